@@ -1,0 +1,43 @@
+# strand-cross echo-timing comparator
+
+CELLS := ec_bias ec_input ec_limamp_first ec_limamp ec_icomp ec_outbuf ec_tloop
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/echo_comp.toml
+
+.PHONY: all netlists sim unit test blocks clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and when many start
+# in one second, so the cells are netlisted one after another.
+.NOTPARALLEL:
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+sim: netlists
+	signoff sim $(CONFIG) func --corner tt
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Block benches of the design review, outside sign-off.
+blocks: netlists
+	signoff sim signoff/blocks.toml inp_step --corner tt
+	signoff sim signoff/blocks.toml limamp_rest --corner tt
+	signoff sim signoff/blocks.toml limamp_rest --corner slow
+	signoff sim signoff/blocks.toml limamp_rest --corner fast
+	signoff sim signoff/blocks.toml dly --corner fast
+
+test: netlists unit
+	signoff run $(CONFIG)
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Edge and delay figures from the waveforms that the whole-circuit benches write.
+
+    edges.py func    DIR   errors       missed, wrong or extra output decisions
+    edges.py dly     DIR   variation_ns, delay_10mv_ns and each direction's spread
+    edges.py step    DIR   the same figures, prefixed step_, for the zero crossing of a
+                           differential current (column difference, in A)
+    edges.py chatter DIR   extra_edges, and the probes' ringing
+    edges.py noisy   DIR   noisy_extra_edges, of the run with a random input
+
+Each bench writes its runs as ngspice wrdata tables (wr_singlescale, wr_vecnames)
+named BENCH_* in DIR, with the columns time, inp, ref, out and vdd (chatter adds
+trip and the probes it watches for ringing). Any missing or garbled table, or an
+edge that cannot be measured, stops with a non-zero exit and no figure.
+"""
+
+import glob
+import math
+import os
+import sys
+
+INPUT_BAND = 0.5e-3  # V either side of the reference; the smallest step is 3 mV
+OUTPUT_BAND = 0.2    # share of vdd either side of vdd/2
+SETTLED = 5e-9       # the overdrive is read this long after its crossing
+CURRENT_BAND = 0.2e-6  # A either side of zero; 3 mV gives about 1.8 uA
+DEADLINE = 50e-9     # a decision must follow its crossing within this, inside the 60 ns hold
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def load(path):
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: no data")
+    names = [name.lower() for name in rows[0]]
+    table = {name: [] for name in names}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} columns, header has {len(names)}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: not finite")
+        for name, value in zip(names, values):
+            table[name].append(value)
+    time = table.get("time")
+    if time is None or any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: no rising time column")
+    return table
+
+
+def column(table, name, path=""):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name}")
+    return table[name]
+
+
+def tables(folder, bench):
+    paths = sorted(glob.glob(os.path.join(folder, f"{bench}_*")))
+    if not paths:
+        raise MeasureError(f"{folder}: no {bench}_* table")
+    return [(path, load(path)) for path in paths]
+
+
+# CROSSINGS
+
+def crossings(time, values, level, band):
+    """(time, +1 or -1) each time values leave the band about level on the other side.
+
+    The time is that of the last pass through level before the band was left."""
+    found, state, last = [], None, None
+    for index in range(len(time)):
+        value = values[index] - level[index] if isinstance(level, list) else values[index] - level
+        if index and previous * value <= 0 and previous != value:
+            share = previous / (previous - value)
+            last = time[index - 1] + share * (time[index] - time[index - 1])
+        previous = value
+        side = 1 if value > band else -1 if value < -band else 0
+        if side and side != state:
+            if state is not None:
+                found.append((last if last is not None else time[index], side))
+            state = side
+    return found
+
+
+def input_crossings(table, path=""):
+    return crossings(column(table, "time"), column(table, "inp", path), column(table, "ref", path), INPUT_BAND)
+
+
+def output_edges(table, path=""):
+    vdd = column(table, "vdd", path)
+    half = [value / 2 for value in vdd]
+    return crossings(column(table, "time"), column(table, "out", path), half, OUTPUT_BAND * vdd[0])
+
+
+def current_edges(table, path=""):
+    return crossings(column(table, "time"), column(table, "difference", path), 0.0, CURRENT_BAND)
+
+
+def difference_at(table, before):
+    """inp - ref at the last sample before a time."""
+    time, inp, ref = table["time"], table["inp"], table["ref"]
+    index = max(0, sum(1 for stamp in time if stamp < before) - 1)
+    return inp[index] - ref[index]
+
+
+# FIGURES
+
+def decision_errors(inputs, outputs, settle, end, deadline=DEADLINE):
+    """Missed, wrong and extra output edges against the input crossings after settle.
+
+    The decision is the first edge of the crossing's sense within the deadline. Every
+    other edge before the next crossing is wrong or extra."""
+    inputs = [crossing for crossing in inputs if crossing[0] >= settle]
+    bounds = [crossing[0] for crossing in inputs] + [end]
+    errors = sum(1 for stamp, _ in outputs if settle <= stamp < bounds[0])
+    for (start, direction), stop in zip(inputs, bounds[1:]):
+        inside = [(stamp, sense) for stamp, sense in outputs if start <= stamp < stop]
+        decided = any(sense == direction and stamp - start <= deadline for stamp, sense in inside)
+        errors += len(inside) + 1 - 2 * decided
+    return errors
+
+
+def delays(inputs, outputs, end):
+    """Delay of each input crossing to the first output edge of its sense before the next crossing."""
+    found = []
+    bounds = [crossing[0] for crossing in inputs[1:]] + [end]
+    for (start, direction), stop in zip(inputs, bounds):
+        edge = next((stamp for stamp, sense in outputs if start <= stamp < stop and sense == direction), None)
+        if edge is None:
+            raise MeasureError(f"no output edge for the {'rising' if direction > 0 else 'falling'} input at {start * 1e9:.2f} ns")
+        found.append((start, direction, edge - start, stop))
+    return found
+
+
+def func(folder, settle):
+    total = 0
+    for path, table in tables(folder, "func"):
+        total += decision_errors(input_crossings(table, path), output_edges(table, path), settle, table["time"][-1])
+    return {"errors": total}
+
+
+def dly(folder, settle):
+    return spread(folder, settle, "dly", output_edges)
+
+
+def step(folder, settle):
+    """The zero crossing of a differential current, for a block ahead of the output."""
+    found = spread(folder, settle, "step", current_edges)
+    return {f"step_{name}": value for name, value in found.items()}
+
+
+def spread(folder, settle, bench, edges_of):
+    rows = []
+    for path, table in tables(folder, bench):
+        inputs = [crossing for crossing in input_crossings(table, path) if crossing[0] >= settle]
+        if not inputs:
+            raise MeasureError(f"{path}: no input crossing after {settle * 1e9:g} ns")
+        for start, direction, delay, stop in delays(inputs, edges_of(table, path), table["time"][-1]):
+            overdrive = abs(difference_at(table, min(start + SETTLED, stop))) * 1e3
+            rows.append((direction, overdrive, delay * 1e9))
+    every = [delay for _, _, delay in rows]
+    tens = [delay for _, overdrive, delay in rows if abs(overdrive - 10) < 2]
+    if not tens:
+        raise MeasureError("no crossing at 10 mV overdrive")
+    figures = {"variation_ns": max(every) - min(every), "delay_10mv_ns": max(tens),
+               "delay_min_ns": min(every), "delay_max_ns": max(every)}
+    for direction, name in ((1, "rise"), (-1, "fall")):
+        chosen = [delay for sense, _, delay in rows if sense == direction]
+        if not chosen:
+            raise MeasureError(f"no {name} crossing")
+        figures[f"{name}_spread_ns"] = max(chosen) - min(chosen)
+    return figures
+
+
+def ringing(time, values, start, stop, band):
+    """Passes through the mean of [start, stop] that leave a band about it: 0 for a settled node."""
+    chosen = [index for index, stamp in enumerate(time) if start <= stamp <= stop]
+    if len(chosen) < 2:
+        raise MeasureError(f"no samples between {start * 1e9:g} and {stop * 1e9:g} ns")
+    part = [values[index] for index in chosen]
+    mean = sum(part) / len(part)
+    return len(crossings([time[index] for index in chosen], part, mean, band))
+
+
+def chatter(folder, settle, probes, bench="chatter"):
+    """Extra output edges against the trip-level crossings, plus any ringing of the probes.
+
+    probes is a list of (column, band, start, stop): after a disturbance the column must
+    stay within band of its own mean between start and stop."""
+    extra = 0
+    for path, table in tables(folder, bench):
+        time = column(table, "time")
+        trip = column(table, "trip", path)
+        inputs = [crossing for crossing in crossings(time, column(table, "inp", path), trip, INPUT_BAND) if crossing[0] >= settle]
+        outputs = [edge for edge in output_edges(table, path) if edge[0] >= settle]
+        bounds = [crossing[0] for crossing in inputs] + [time[-1]]
+        extra += sum(1 for stamp, _ in outputs if stamp < bounds[0])
+        for (start, direction), stop in zip(inputs, bounds[1:]):
+            inside = [sense for stamp, sense in outputs if start <= stamp < stop]
+            extra += len(inside) - min(1, sum(1 for sense in inside if sense == direction))
+        for name, band, start, stop in probes:
+            extra += ringing(time, column(table, name, path), start, stop, band)
+    return {"extra_edges" if bench == "chatter" else f"{bench}_extra_edges": extra}
+
+
+def main(arguments):
+    if len(arguments) < 2 or arguments[0] not in ("func", "dly", "step", "chatter", "noisy"):
+        raise MeasureError("usage: edges.py func|dly|step|chatter|noisy DIR [settle_ns] [probe:band:start_ns:stop_ns ...]")
+    settle = float(arguments[2]) * 1e-9 if len(arguments) > 2 else 0.0
+    if arguments[0] == "chatter":
+        probes = []
+        for word in arguments[3:]:
+            name, band, start, stop = word.split(":")
+            probes.append((name.lower(), float(band), float(start) * 1e-9, float(stop) * 1e-9))
+        return chatter(arguments[1], settle, probes)
+    if arguments[0] == "noisy":
+        return chatter(arguments[1], settle, [], "noisy")
+    return {"func": func, "dly": dly, "step": step}[arguments[0]](arguments[1], settle)
+
+
+if __name__ == "__main__":
+    try:
+        for name, value in main(sys.argv[1:]).items():
+            print(f"{name} = {value:.6g}")
+    except (MeasureError, ValueError) as error:
+        print(f"edges.py: {error}", file=sys.stderr)
+        sys.exit(1)

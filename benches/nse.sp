@@ -1,0 +1,36 @@
+* nse: input-referred noise at the trip point, 0.5 to 10 MHz
+.include ../spice/echo_comp.spice
+.param vref=0.55
+.param trip={vref}
+
+* SUPPLY, BIAS AND TESTER
+vsupply vdd 0 {vdd}
+ibias vdd ibias 10u
+vtest test_en 0 0
+vreference ref_source 0 {vref}
+rref ref_source ref 50
+rinp inp_source inp 50
+xdut vdd 0 inp ref ibias test_en out echo_comp
+cload out 0 50f
+vinp inp_source 0 dc {trip} ac 1
+
+.option method=gear reltol=1e-4
+.control
+save v(out)
+let reference = @vreference[dc]
+let half = @vsupply[dc] / 2
+let low = reference - 0.04
+let high = reference + 0.04
+dc vinp $&low $&high 0.1m
+meas dc trip_level when v(out)=$&half rise=1
+alterparam trip = $&trip_level
+reset
+
+* The third stage input is still linear at the trip point, and the stages after it
+* add nothing that the gain ahead of them does not divide away.
+noise v(xdut.xchain.link2_p, xdut.xchain.link2_n) vinp dec 40 0.5meg 10meg
+setplot noise2
+let noise_uv = inoise_total * 1e6
+print noise_uv
+.endc
+.end
