@@ -24,6 +24,7 @@ OUTPUT_BAND = 0.2    # share of vdd either side of vdd/2
 SETTLED = 5e-9       # the overdrive is read this long after its crossing
 CURRENT_BAND = 0.2e-6  # A either side of zero; 3 mV gives about 1.8 uA
 DEADLINE = 50e-9     # a decision must follow its crossing within this, inside the 60 ns hold
+EARLY = 20e-9        # a slow crossing may switch this early, since the trip level comes from a DC sweep
 
 
 class MeasureError(Exception):
@@ -74,10 +75,11 @@ def tables(folder, bench):
 
 # CROSSINGS
 
-def crossings(time, values, level, band):
+def crossings(time, values, level, band, from_inside=False):
     """(time, +1 or -1) each time values leave the band about level on the other side.
 
-    The time is that of the last pass through level before the band was left."""
+    The time is that of the last pass through level before the band was left. With
+    from_inside, a start within the band counts as the other side of the first departure."""
     found, state, last = [], None, None
     for index in range(len(time)):
         value = values[index] - level[index] if isinstance(level, list) else values[index] - level
@@ -87,7 +89,7 @@ def crossings(time, values, level, band):
         previous = value
         side = 1 if value > band else -1 if value < -band else 0
         if side and side != state:
-            if state is not None:
+            if state is not None or from_inside and index and abs(values[0] - (level[0] if isinstance(level, list) else level)) <= band:
                 found.append((last if last is not None else time[index], side))
             state = side
     return found
@@ -196,17 +198,19 @@ def ringing(time, values, start, stop, band):
 def chatter(folder, settle, probes, bench="chatter"):
     """Extra output edges against the trip-level crossings, plus any ringing of the probes.
 
-    probes is a list of (column, band, start, stop): after a disturbance the column must
-    stay within band of its own mean between start and stop."""
+    Each crossing owns the time from EARLY before it to EARLY before the next one, and
+    may have one edge of its own sense there. The input starts at the trip level, so its
+    first departure counts as a crossing. probes is a list of (column, band, start,
+    stop): after a disturbance the column must stay within band of its own mean."""
     extra = 0
     for path, table in tables(folder, bench):
         time = column(table, "time")
         trip = column(table, "trip", path)
-        inputs = [crossing for crossing in crossings(time, column(table, "inp", path), trip, INPUT_BAND) if crossing[0] >= settle]
+        inputs = [crossing for crossing in crossings(time, column(table, "inp", path), trip, INPUT_BAND, True) if crossing[0] >= settle]
         outputs = [edge for edge in output_edges(table, path) if edge[0] >= settle]
-        bounds = [crossing[0] for crossing in inputs] + [time[-1]]
+        bounds = [crossing[0] - EARLY for crossing in inputs] + [time[-1]]
         extra += sum(1 for stamp, _ in outputs if stamp < bounds[0])
-        for (start, direction), stop in zip(inputs, bounds[1:]):
+        for (_, direction), start, stop in zip(inputs, bounds, bounds[1:]):
             inside = [sense for stamp, sense in outputs if start <= stamp < stop]
             extra += len(inside) - min(1, sum(1 for sense in inside if sense == direction))
         for name, band, start, stop in probes:

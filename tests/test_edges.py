@@ -182,6 +182,20 @@ class Chatter(unittest.TestCase):
         found = edges.chatter(self.folder, 30e-9, [("tail", 1e-6, 100e-9, 170e-9)])
         self.assertGreaterEqual(found["extra_edges"], 12)
 
+    def test_early_edge_on_a_slow_crossing_is_no_extra(self):
+        rows = []
+        for row in waveform([(60e-9, -0.1), (60e-9, 3e-3), (60e-9, -3e-3)], [None, -10e-9, -10e-9]):
+            rows.append((*row, row[2], 1e-5))
+        write(self.folder, "chatter_a.dat", rows, "time inp ref out vdd trip tail")
+        self.assertEqual(edges.chatter(self.folder, 30e-9, [])["extra_edges"], 0)
+
+    def test_start_at_the_trip_level(self):
+        rows = []
+        for row in waveform([(60e-9, 0.0), (60e-9, 3e-3), (60e-9, -3e-3), (60e-9, 3e-3)], [None, 5e-9, 5e-9, 5e-9], [(150e-9, 1.2)]):
+            rows.append((*row, row[2], 1e-5))
+        write(self.folder, "chatter_a.dat", rows, "time inp ref out vdd trip tail")
+        self.assertEqual(edges.chatter(self.folder, 30e-9, [])["extra_edges"], 2)
+
     def test_missing_probe_fails(self):
         self.write_chatter([1e-5] * 4000)
         with self.assertRaises(edges.MeasureError):

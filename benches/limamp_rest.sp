@@ -1,0 +1,48 @@
+* limamp_rest: chain stages at rest under the largest steady input, limiter current
+.include ../build/xschem/ec_bias.spice
+.include ../build/xschem/ec_limamp_first.spice
+.include ../build/xschem/ec_limamp.spice
+
+* SUPPLY AND BIAS
+vsupply vdd 0 {vdd}
+ibias vdd ibias 10u
+xbias vdd 0 ibias vbn vbp ec_bias
+
+* FIRST STAGE
+* Held by the input stage's pre-step, 25 uA +- 17.7 uA, and loaded by a gain stage.
+ifirst_p 0 first_p 42.7u
+ifirst_n 0 first_n 7.3u
+xfirst vdd 0 vbn vbp first_p first_n gain_p gain_n ec_limamp_first
+xgain vdd 0 vbn vbp gain_p gain_n next_p next_n ec_limamp
+vnext_p next_p 0 0.7
+vnext_n next_n 0 0.7
+
+* GAIN STAGE ALONE
+* Driven by the same pre-step, beyond the 15 uA that a stage in the chain can see.
+ilone_p 0 lone_p 42.7u
+ilone_n 0 lone_n 7.3u
+xlone vdd 0 vbn vbp lone_p lone_n lone_out_p lone_out_n ec_limamp
+vlone_p lone_out_p 0 0.7
+vlone_n lone_out_n 0 0.7
+
+.option method=gear reltol=1e-4
+.control
+save v(first_p) v(first_n) v(lone_p) v(lone_n)
++ @n.xfirst.xmlimp1.nsg13_lv_nmos[ids] @n.xfirst.xmlimn1.nsg13_lv_nmos[ids]
++ @n.xlone.xmlimp1.nsg13_lv_nmos[ids] @n.xlone.xmlimn1.nsg13_lv_nmos[ids]
+tran 1n 500n
+let first_difference = v(first_p) - v(first_n)
+let lone_difference = v(lone_p) - v(lone_n)
+let first_stack = abs(@n.xfirst.xmlimp1.nsg13_lv_nmos[ids]) + abs(@n.xfirst.xmlimn1.nsg13_lv_nmos[ids])
+let lone_stack = abs(@n.xlone.xmlimp1.nsg13_lv_nmos[ids]) + abs(@n.xlone.xmlimn1.nsg13_lv_nmos[ids])
+meas tran first_excursion find first_difference at=500n
+meas tran lone_excursion find lone_difference at=500n
+meas tran first_stack_rest find first_stack at=500n
+meas tran lone_stack_rest find lone_stack at=500n
+let first_excursion_mv = first_excursion * 1000
+let gain_excursion_mv = lone_excursion * 1000
+let first_stack_na = first_stack_rest * 1e9
+let gain_stack_na = lone_stack_rest * 1e9
+print first_excursion_mv gain_excursion_mv first_stack_na gain_stack_na
+.endc
+.end
