@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/echo_comp.toml
 
-.PHONY: all netlists sim unit test blocks clean
+.PHONY: all netlists sim unit test clean
 
 all: netlists
 
@@ -26,18 +26,13 @@ sim: netlists
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# Block benches of the design review, outside sign-off.
-blocks: netlists
-	signoff sim signoff/blocks.toml inp_step --corner tt
-	signoff sim signoff/blocks.toml limamp_rest --corner tt
-	signoff sim signoff/blocks.toml limamp_rest --corner slow
-	signoff sim signoff/blocks.toml limamp_rest --corner fast
-	signoff sim signoff/blocks.toml dly --corner fast
-
+# The verdict decides; the bench times and the pending list are printed after it either way.
 test: netlists unit
-	signoff run $(CONFIG)
-	@echo "Pending (signoff/pending):"
-	@cat signoff/pending
+	@signoff run $(CONFIG); verdict=$$?; \
+	echo "ngspice analysis time of each bench:"; \
+	python3 tools/bench_times.py build/signoff/echo_comp/spec || verdict=1; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; \
+	exit $$verdict
 
 clean:
 	rm -rf build

@@ -76,5 +76,6 @@ let out = v(out)
 let vdd = v(vdd)
 let trip = v(ref) + $offset_value
 wrdata noisy_run inp ref out vdd trip
+rusage time
 .endc
 .end

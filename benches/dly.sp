@@ -43,5 +43,6 @@ foreach level 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
   wrdata dly_$level inp ref out vdd
   destroy all
 end
+rusage time
 .endc
 .end

@@ -35,5 +35,6 @@ foreach level 0.15 0.55 0.95
   wrdata func_$level inp ref out vdd
   destroy all
 end
+rusage time
 .endc
 .end

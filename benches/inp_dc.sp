@@ -49,5 +49,6 @@ meas dc n_on when pair_n=10u rise=1
 meas dc p_off when pair_p=10u fall=1
 let overlap_mv = (p_off - n_on) * 1000
 print overlap_mv
+rusage time
 .endc
 .end

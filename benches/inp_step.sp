@@ -48,5 +48,6 @@ foreach level 0.15 0.55 0.95
   wrdata step_$level inp ref difference vdd
   destroy all
 end
+rusage time
 .endc
 .end

@@ -44,5 +44,6 @@ let gain_excursion_mv = lone_excursion * 1000
 let first_stack_na = first_stack_rest * 1e9
 let gain_stack_na = lone_stack_rest * 1e9
 print first_excursion_mv gain_excursion_mv first_stack_na gain_stack_na
+rusage time
 .endc
 .end

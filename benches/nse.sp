@@ -32,5 +32,6 @@ noise v(xdut.xchain.link2_p, xdut.xchain.link2_n) vinp dec 40 0.5meg 10meg
 setplot noise2
 let noise_uv = inoise_total * 1e6
 print noise_uv
+rusage time
 .endc
 .end

@@ -32,5 +32,6 @@ set down = $&trip_down
 let offset_mv = (($up + $down) / 2 - $center) * 1000
 let hysteresis_mv = ($up - $down) * 1000
 print offset_mv hysteresis_mv
+rusage time
 .endc
 .end

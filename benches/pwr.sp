@@ -23,5 +23,6 @@ tran 0.1n 1200n 0 0.5n
 meas tran supply_current avg i(vsupply) from=200n to=1200n
 let power_mw = -supply_current * 1.2 * 1000
 print power_mw
+rusage time
 .endc
 .end

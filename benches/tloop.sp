@@ -47,5 +47,6 @@ let delay_fall_ns = (output_fall - input_fall) * 1e9
 let half_period_ns = (edge_last - edge_first) / 20 * 1e9
 let ratio = half_period_ns / ((delay_rise_ns + delay_fall_ns) / 2)
 print delay_rise_ns delay_fall_ns half_period_ns ratio
+rusage time
 .endc
 .end

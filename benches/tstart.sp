@@ -24,5 +24,6 @@ let half = @vsupply[dc] / 2
 meas tran third_edge when v(out)=$&half cross=3 from=200n
 let start_ns = (third_edge - 200n) * 1e9
 print start_ns
+rusage time
 .endc
 .end

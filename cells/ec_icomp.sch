@@ -11,42 +11,42 @@ C {iopin.sym} -200 120 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=iip}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=iin}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=cmp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mrcv_p w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mrcv_p w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iip}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=iip}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {8/0.5 ng=2 (4 um2) matches the stand-in receiver, moderate inversion at 25 uA} 70 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=Mrcv_n w=8u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/0.5, small because the chain gain makes its mismatch negligible, light decide nodes} 70 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=Mrcv_n w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=iin}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=iin}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-T {8/0.5 ng=2 (4 um2) matches the stand-in receiver, moderate inversion at 25 uA} 430 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=Mcopy_p w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/0.5, same as XMrcv_p} 430 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=Mcopy_p w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=sum}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=iip}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {half copy of i(iip) sunk from the sum node, halves the mirror current} 790 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mcopy_n w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:1 copy of i(iip), the full 15 uA of signal reaches the sum node} 790 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mcopy_n w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=turn}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=iin}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
-T {half copy of i(iin) into the PMOS diode} 1150 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=Mturn_d w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:1 copy of i(iin) into the PMOS diode} 1150 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=Mturn_d w=6u l=0.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l17 lab=turn}
 C {lab_pin.sym} -20 160 0 1 {name=l18 lab=turn}
 C {lab_pin.sym} 20 130 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 160 0 0 {name=l20 lab=vdd}
-T {8/0.5 ng=2 PMOS diode at 12.5 uA, leaves headroom for the sum node at 1.14 V} 70 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 160 0 0 {name=Mturn_o w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {6/0.25 ng=2 PMOS diode at 25 uA, short so the turn node stays small} 70 120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 160 0 0 {name=Mturn_o w=6u l=0.25u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 0 {name=l21 lab=sum}
 C {lab_pin.sym} 340 160 0 1 {name=l22 lab=turn}
 C {lab_pin.sym} 380 130 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 380 160 0 0 {name=l24 lab=vdd}
-T {PMOS copy, sources i(iin)/2 into the sum node} 430 120 0 0 0.15 0.15 {}
+T {PMOS copy, sources i(iin) into the sum node} 430 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 160 0 0 {name=Mclamp_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 130 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 700 160 0 1 {name=l26 lab=cmp}

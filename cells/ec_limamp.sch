@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iip}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=iip}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {and 0.75 V of VGS gives the pair and tail their headroom} 70 -40 0 0 0.15 0.15 {}
+T {0.4/0.5 in strong inversion, low gm sets the stage gain near 2 and 0.75 V of VGS gives the pair and tail their headroom} 70 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MDN w=0.4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=iin}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=iin}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=src_n}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=iip}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {This leaves the pair headroom above a low receiver and keeps its drains off the output.} 790 -40 0 0 0.15 0.15 {}
+T {4/0.15 moderate inversion at 13 uA, most gm per fF of gate and drain Drains fold into the cascode sources, crossed to keep the stage non-inverting. This leaves the pair headroom above a low receiver and keeps its drains off the output.} 790 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MPN w=4u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=src_p}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=iin}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1100 190 0 0 {name=l29 lab=iop}
 C {lab_pin.sym} 1060 160 0 1 {name=l30 lab=cas_gate}
 C {lab_pin.sym} 1100 130 0 0 {name=l31 lab=src_p}
 C {lab_pin.sym} 1100 160 0 0 {name=l32 lab=vdd}
-T {4/0.2, at least 10 uA even with the whole tail on one side} 1150 120 0 0 0.15 0.15 {}
+T {The cascodes hide the source and pair drains from the next stage's input node. 4/0.2, at least 10 uA even with the whole tail on one side} 1150 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MCASN w=4u l=0.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l33 lab=ion}
 C {lab_pin.sym} -20 320 0 1 {name=l34 lab=cas_gate}

@@ -28,7 +28,7 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=src_n}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=iip}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {This leaves the pair headroom above a low receiver and keeps its drains off the output.} 790 -40 0 0 0.15 0.15 {}
+T {16/0.25, 4 um2 because their mismatch reaches the input as directly as the diodes' own Drains fold into the cascode sources, crossed to keep the stage non-inverting. This leaves the pair headroom above a low receiver and keeps its drains off the output.} 790 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MPN w=16u l=0.25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=src_p}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=iin}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 130 0 0 {name=l17 lab=tail}
 C {lab_pin.sym} -20 160 0 1 {name=l18 lab=vbn}
 C {lab_pin.sym} 20 190 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 160 0 0 {name=l20 lab=vss}
-T {The limit still holds once one side takes the whole tail.} 70 120 0 0 0.15 0.15 {}
+T {3 units, 30 uA sets the output limit at 15 uA per side The 4/1 diodes leave this tail only about 0.13 V at tt, at the edge of saturation. The limit still holds once one side takes the whole tail.} 70 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 160 0 0 {name=MSRCP w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 0 {name=l21 lab=src_p}
 C {lab_pin.sym} 340 160 0 1 {name=l22 lab=vbp}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1100 190 0 0 {name=l29 lab=iop}
 C {lab_pin.sym} 1060 160 0 1 {name=l30 lab=cas_gate}
 C {lab_pin.sym} 1100 130 0 0 {name=l31 lab=src_p}
 C {lab_pin.sym} 1100 160 0 0 {name=l32 lab=vdd}
-T {4/0.2, at least 10 uA even with the whole tail on one side} 1150 120 0 0 0.15 0.15 {}
+T {The cascodes hide the source and pair drains from the next stage's input node. 4/0.2, at least 10 uA even with the whole tail on one side} 1150 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MCASN w=4u l=0.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l33 lab=ion}
 C {lab_pin.sym} -20 320 0 1 {name=l34 lab=cas_gate}

@@ -9,12 +9,12 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=cmp}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=outb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Min_p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Min_p w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=cmp_b}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=cmp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {PMOS at four times the NMOS width trims the rise against fall delay of the comparator} 70 -40 0 0 0.15 0.15 {}
+T {PMOS at six times the NMOS width raises the trip point and trims rise against fall} 70 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=Min_n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=cmp_b}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=cmp}

@@ -27,7 +27,7 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=outb}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=test_en}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=drive}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {about 1 pF of channel at drive and slow the edge at x by 0.7 ns} 790 -40 0 0 0.15 0.15 {}
+T {10/1 stays under 0.9 kohm at 0.55 V at ss, small against R1. A 20/2 gate would add about 1 pF of channel at drive and slow the edge at x by 0.7 ns} 790 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=Mdrive_p w=10u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 30 0 0 {name=l13 lab=outb}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=test_enb}
@@ -42,16 +42,16 @@ C {sg13g2_pr/rsil.sym} 360 160 0 0 {name=R2 body=vss w=0.5u l=110u b=1 m=1 model
 C {lab_pin.sym} 360 130 0 0 {name=l19 lab=x}
 C {lab_pin.sym} 360 190 0 0 {name=l20 lab=ref}
 T {R2 about 3 kohm, 2 runs of 110 um} 430 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 160 0 0 {name=Cx w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 160 0 0 {name=Cx w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 720 130 0 0 {name=l21 lab=x}
 C {lab_pin.sym} 720 190 0 0 {name=l22 lab=vss}
-T {12x12 um, about 0.22 pF, the largest share of the load at x} 790 120 0 0 0.15 0.15 {}
+T {6x6 um, about 55 fF, keeps the RC edge small against the comparator delay} 790 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=Msense_n w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 130 0 0 {name=l23 lab=x}
 C {lab_pin.sym} 1060 160 0 1 {name=l24 lab=test_en}
 C {lab_pin.sym} 1100 190 0 0 {name=l25 lab=inp}
 C {lab_pin.sym} 1100 160 0 0 {name=l26 lab=vss}
-T {20/2 pair would add about 1 pF at x. It is still under 1.4 kohm at 0.55 V at ss} 1150 120 0 0 0.15 0.15 {}
+T {5/0.5 instead of 20/2 because this gate carries no DC current, and the channel of a 20/2 pair would add about 1 pF at x. It is still under 1.4 kohm at 0.55 V at ss} 1150 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=Msense_p w=5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l27 lab=x}
 C {lab_pin.sym} -20 320 0 1 {name=l28 lab=test_enb}

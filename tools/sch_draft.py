@@ -2,8 +2,8 @@
 """Draft an xschem leaf schematic from a hand-written SPICE subcircuit.
 
 Every device is placed on a grid and each of its pins gets a net label, so the
-schematic connects by name. The comment line above a device (or after its `$`)
-becomes a text note beside it. The drafted .sch is then the cell's source.
+schematic connects by name. The comment lines above a device (or the text after its
+`$`) become a text note beside it; a section title in capitals starts a new note. The drafted .sch is then the cell's source.
 """
 
 import re
@@ -35,7 +35,8 @@ def parse(text):
             note = ""
             continue
         if stripped.startswith("*"):
-            note = stripped.lstrip("* ").strip()
+            text = stripped.lstrip("* ").strip()
+            note = f"{note} {text}".strip() if note and not note.isupper() else text
             continue
         body, _, tail = stripped.partition(" $ ")
         words = body.split()

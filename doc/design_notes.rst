@@ -1,0 +1,54 @@
+Design notes
+============
+
+Failures met while building the comparator, each with its cause and the fix. Circuit figures are from
+block benches or sign-off runs on the schematic at the corner named.
+
+Circuits
+--------
+
+- **Input stage too slow (first cut).** The zero crossing of the input stage's current after a 3 mV step
+  came 1.08 ns later than after a 100 mV step at tt. The 115/0.5 um PMOS pair put its drain capacitance
+  on the lower fold nodes, which saw only 0.43 mS of common-gate device. We moved both pairs to
+  L = 0.25 um at the same W/L, raised the common-gate currents to 69 and 43 uA and cut the switch devices
+  to a quarter of their width. The spread at the fold nodes came down to about 0.4 ns.
+- **Output common mode drifting with the input level.** Channel-length modulation of the tails and the
+  fold bias diodes moved the 25 uA common mode by 5 uA at tt and let it fall to 18 uA at the slow corner,
+  below the 22 uA that keeps the receiver on under the pre-step. The tails, fold bias diodes and base
+  units are now cascoded, which holds it to 25 +- 1.5 uA at every corner.
+- **Wilson output out of headroom.** At the slow corner the Wilson output that feeds tail_p ran out of
+  headroom once tail_p rose above its diode node, and the N tail starved between 0.2 and 0.45 V.
+  WILSON_FIX
+- **Bias pin too high.** Stacking the cascode diode on the bench diode put the ibias pin 0.9 V above
+  ground, which leaves a real current source no room at 1.14 V. BIAS_FIX
+- **Low chain gain and a systematic offset.** The first chain cut had a current gain near 1.2 a stage, so
+  the mirror error of the comparator's difference mirror (its copy device sees 0.3 V more V_DS than its
+  diode) reached the input as 2.95 mV of systematic offset, and a 3 mV rising step at 0.15 V was missed.
+  Small strong-inversion diodes with a moderate-inversion pair and folded cascode outputs give a gain of
+  about 2 a stage, and the first stage got its own cell with 4 um2 devices for offset.
+- **Loop gates too large.** 20/2 um transmission gates put about 1 pF on node x and made its time constant
+  4.8 ns. A 10/1 um drive gate and a 5/0.5 um sense gate stay under 1.4 kohm at the slow corner and give
+  1.7 ns.
+- **Delay variation.** RECORDED_ATTEMPTS
+
+Benches and measurements
+------------------------
+
+- **Late decisions counted as right.** The func bench first accepted any output edge of the right sense
+  before the next input crossing, so a 3 mV step that was only answered after the input moved on to
+  100 mV passed. A decision now has to come within 50 ns of its crossing, inside the 60 ns hold.
+- **Early edges on the slow sine.** The chatter bench takes the trip level from a DC sweep in 0.1 mV
+  steps, which is good to some tens of microvolts. On a 9.4 uV/ns crossing that moves the expected
+  crossing by a few ns, and an output edge 0.13 ns before it was counted as extra at the fast corner. Each
+  crossing now owns the window from 20 ns before it.
+- **Noise read at a node that does not exist.** ngspice returned zero noise for a node name that was not
+  in the chain, with no error. The bench reads the third stage's input nodes, and the figure is checked
+  against the expected range by its row.
+- **alter after a DC sweep.** ngspice 45 stopped with an internal error when a source was altered after a
+  ``dc`` and a ``noise`` followed. The trip level is now passed as a parameter with ``alterparam`` and
+  ``reset``.
+- **Time terms in a B source at DC.** A behavioural source with ``time >= 6u`` terms gave a non-zero value
+  in the DC sweep, which moved the chatter bench's trip level by 20 mV. The stimulus is now a chain of
+  independent sources that are all zero at DC.
+- **Lost vectors between analyses.** Each ``dc`` opens its own plot, so a trip level measured in the first
+  sweep was gone after the second. The decks keep such values as shell variables.
