@@ -18,9 +18,16 @@ Circuits
   units are now cascoded, which holds it to 25 +- 1.5 uA at every corner.
 - **Wilson output out of headroom.** At the slow corner the Wilson output that feeds tail_p ran out of
   headroom once tail_p rose above its diode node, and the N tail starved between 0.2 and 0.45 V.
-  WILSON_FIX
+  A plain Wilson output stack (one V_SG plus a saturation voltage) does not fit there, so each side is
+  now a four-transistor Wilson whose diode is level-shifted by a wider shift diode running on half a bias
+  unit, with an equal half unit taken back at the input side. The output keeps its current until tail_p
+  is within about 0.2 V of vdd. A common-mode step through the hand-over settles in 10 to 18 ns with no
+  ringing at every corner.
 - **Bias pin too high.** Stacking the cascode diode on the bench diode put the ibias pin 0.9 V above
-  ground, which leaves a real current source no room at 1.14 V. BIAS_FIX
+  ground, which leaves a real current source no room at 1.14 V. The pin now feeds one unit diode (0.42 V
+  at tt), and the cascode gate of the vbp copy comes from a branch of its own. That branch and the PMOS
+  line feed each other and could both rest at zero, so a 0.15/10 um PMOS that is always on starts it. The
+  bias_start bench ramps the supply at every corner and checks that vbp comes up.
 - **Low chain gain and a systematic offset.** The first chain cut had a current gain near 1.2 a stage, so
   the mirror error of the comparator's difference mirror (its copy device sees 0.3 V more V_DS than its
   diode) reached the input as 2.95 mV of systematic offset, and a 3 mV rising step at 0.15 V was missed.
@@ -29,7 +36,20 @@ Circuits
 - **Loop gates too large.** 20/2 um transmission gates put about 1 pF on node x and made its time constant
   4.8 ns. A 10/1 um drive gate and a 5/0.5 um sense gate stay under 1.4 kohm at the slow corner and give
   1.7 ns.
-- **Delay variation.** RECORDED_ATTEMPTS
+- **Test-mode ratio moving with the passive corners.** With a comparator delay of 3 to 4 ns, the 1.7 ns
+  time constant at node x was a large part of the half-period, and the bcs passives at the fast corner
+  shortened it. The ratio at the fast corner came 10.1% below the typical one. The capacitor at x went
+  from 12x12 um to 6x6 um, which brought the shifts to 1.9% (slow) and 3.3% (fast).
+- **Delay variation.** The whole-circuit delay spread took three recorded attempts, each measured by the
+  dly bench on the schematic.
+
+  #. First cut (weak-inversion pairs at L = 0.5 um, five chain stages): 1.84 ns at tt and 2.21 ns at
+     the slow corner. A path probe put 0.98 ns of the 1.5 ns at 0.55 V on the lower fold node alone.
+  #. Faster input stage (pairs at L = 0.25 um, 69 and 43 uA common-gate devices): 1.43 ns at tt, 1.72 ns
+     at slow and 1.39 ns at fast. The slow corner still missed.
+  #. Six chain stages, a 1:1 difference mirror and smaller receiver diodes in the comparator, and the
+     Wilson mirrors restored: 1.28 to 1.41 ns over the three corners, which meets the row. The stretch
+     row of 0.7 ns is still missed.
 
 Benches and measurements
 ------------------------

@@ -1,0 +1,102 @@
+# strand-cross
+
+strand-cross is the echo-timing comparator of an ultrasound flow and level sensor. It is a
+continuous-time level-crossing comparator on IHP SG13G2 whose propagation delay stays the same, within
+1.5 ns, for every input overdrive from 3 to 100 mV and every reference level from 0.15 to 0.95 V. It runs
+from 1.14 to 1.32 V on sg13_lv devices over -20 to 85 C, with a 10 uA bias current from the tester.
+
+A rail-to-rail constant-gm input stage with complementary weak-inversion pairs turns the single-ended
+input into a differential current. A chain of six limiting current amplifiers brings even a 3 mV step
+into limiting, so that the comparator behind it always sees the same current. A Traff current
+comparator and an inverter chain drive the output. In test mode a loop of transmission gates and an
+rsil/cap_cmim network closes the comparator into an oscillation whose half-period tracks the delay.
+
+```
+           +----------+ stage_p/n +-----------------+ decide_p/n +----------+ cmp +-----------+
+ inp ---+->| ec_input |---------->| ec_chain        |----------->| ec_icomp |---->| ec_outbuf |----> out
+ ref ---|->|  N+P WI  |           | first + 5 gain  |            |  Traff   |     |           |--+ outb
+        |  +----------+           +-----------------+            +----------+     +-----------+  |
+        |       ^ vbn/vbp                ^                             ^                         |
+        |  +----------+                  |                             |                         |
+ ibias --->| ec_bias  |------------------+-----------------------------+                         |
+        |  +----------+                                                                          |
+        |  +-----------------------------------------------------------+                         |
+        +--| ec_tloop: gate x->inp, gate outb->R1, R1/R2 rsil to ref,  |<------------------------+
+           | cap_cmim at x, closed while test_en is high               |
+           +-----------------------------------------------------------+
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.32 V |
+| inp | input | signal, compared with ref |
+| ref | input | reference level, 0.15 to 0.95 V |
+| ibias | input | 10 uA bench current into the pin, which sits one V_GS (about 0.42 V) above vss |
+| test_en | input | high closes the test loop |
+| out | output | high while inp is above ref, drives 50 fF |
+
+## Results
+
+RESULTS_TABLE
+
+## Cells
+
+| Cell | Source | Function |
+|---|---|---|
+| ec_bias | cells/ec_bias.sch | bench current into unit-device gate voltages vbn and vbp, with a cascode branch and its start-up device |
+| ec_input | cells/ec_input.sch | N and P weak-inversion pairs, Wilson constant-gm compensation, folded summing with common-mode compensation |
+| ec_limamp_first | cells/ec_limamp_first.sch | first chain stage, 4 um2 input devices for offset |
+| ec_limamp | cells/ec_limamp.sch | limiting current amplifier: diode inputs, pair limited by its 30 uA tail, folded cascode outputs, diode-stack limiters between the inputs |
+| ec_chain | spice/ec_chain.spice | ec_limamp_first and five ec_limamp |
+| ec_icomp | cells/ec_icomp.sch | difference mirror and Traff current comparator |
+| ec_outbuf | cells/ec_outbuf.sch | inverter chain for out and outb |
+| ec_tloop | cells/ec_tloop.sch | production test loop, open in normal mode |
+| echo_comp | spice/echo_comp.spice | top level, with estimated wire loads between the cells |
+
+The leaf schematics were drafted from SPICE netlists by `tools/sch_draft.py`, which places each device
+with a label on every pin and its size reason beside it. They are edited as schematics, and the Makefile
+netlists them with xschem.
+
+## Tools
+
+The project needs ngspice 45, xschem, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`, and the
+sign-off command `signoff`, which runs the benches at every corner and holds each figure to the
+specification. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | netlists the cells and runs the func bench at the typical corner |
+| `make test` | netlists the cells, runs the unit tests of the measurement scripts, runs `signoff run signoff/echo_comp.toml` whole, then prints each bench's analysis time and the pending list |
+
+`.ci/run` calls `make test`.
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`. Signals come through 50 ohm with 0.1 ns edges, the bias
+from a 10 uA bench source, and out carries 50 fF. `benches/edges.py` turns the waveforms of func, dly,
+inp_step and chatter into figures, and `tests/` holds its tests.
+
+| Bench | Figures | What it runs |
+|---|---|---|
+| func | errors | steps of 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V; missed, wrong and extra decisions |
+| dly | variation_ns, delay_10mv_ns, rise_spread_ns, fall_spread_ns | 3, 5, 10, 30 and 100 mV both ways at refs 0.15 to 0.95 V in 0.1 V steps, one transient per reference |
+| pwr | power_mw | supply current with the bench current, times 1.2 V, 10 MHz steps at 0.55 V |
+| ofs | offset_mv | DC sweeps up and down around the reference, one mismatch sample a run |
+| nse | noise_uv | `.noise` at the trip point, 0.5 to 10 MHz, referred to inp |
+| inp_dc | overlap_mv, gm/I and V_GS of each input device | input stage and bias alone, common mode swept from 0 to vdd |
+| chatter | extra_edges, noisy_extra_edges | 2 us at the trip point, two periods of a 3 mV sine at 0.5 MHz, then inp and ref stepped together through the pair hand-over and back while the Wilson currents and the comparator's follower node are watched for ringing; then the same with a seeded random input of the `.noise` rms |
+| tstart | start_ns | test_en raised and inp released, time to the third out edge |
+| tloop | ratio, gate resistances | 10 mV delays at 0.55 V, then ten test-mode periods |
+| inp_step | step_variation_ns | input stage into the first chain stage, zero crossing of the differential current |
+| limamp_rest | limiter currents and input excursions | chain stages held by the input stage's pre-step |
+| bias_start | settle_us, vbp_drop_v | 1 us supply ramp, bias and supply current settling |
+
+BENCH_TIMES
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the design reviews and what covers each.
+- `doc/design_notes.rst`: failures met on the way, with cause and fix.
