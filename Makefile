@@ -1,11 +1,11 @@
 # strand-cross echo-timing comparator
 
-CELLS := ec_bias ec_input ec_limamp_first ec_limamp ec_icomp ec_outbuf ec_tloop
+CELLS := ec_bias ec_input ec_limamp_first ec_limamp_early ec_limamp ec_icomp ec_outbuf ec_tloop
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/echo_comp.toml
 
-.PHONY: all netlists sim unit test clean
+.PHONY: all netlists sim unit test plots clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ test: netlists unit
 	python3 tools/bench_times.py build/signoff/echo_comp/spec || verdict=1; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$verdict
+
+# Needs matplotlib and the dly tables of a finished sign-off run.
+plots:
+	python3 tools/plot_delay.py build/signoff/echo_comp/spec/dly doc/delay_vs_overdrive.png
 
 clean:
 	rm -rf build

@@ -192,12 +192,12 @@ C {lab_pin.sym} 1060 1120 0 1 {name=l126 lab=casc_n}
 C {lab_pin.sym} 1100 1150 0 0 {name=l127 lab=base_up}
 C {lab_pin.sym} 1100 1120 0 0 {name=l128 lab=vss}
 T {The cascode sits on a stacked-diode copy, so the unit works at the V_DS of the vbn diode on every corner. The fold sources multiply any base error eightfold. 2/1 like the stacked diode} 1150 1080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=Mfbpdiode w=6u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1280 0 0 {name=Mfbpdiode w=6u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1310 0 0 {name=l129 lab=fold_ref_p}
 C {lab_pin.sym} -20 1280 0 1 {name=l130 lab=fold_bias_p}
 C {lab_pin.sym} 20 1250 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 20 1280 0 0 {name=l132 lab=vdd}
-T {6/0.5 diode, 1:7.9 to the fold sources} 70 1240 0 0 0.15 0.15 {}
+T {6/1 diode, 1:7.9 to the fold sources, same L} 70 1240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1280 0 0 {name=Mfbpcasc w=1.6u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1310 0 0 {name=l133 lab=fold_bias_p}
 C {lab_pin.sym} 340 1280 0 1 {name=l134 lab=vcg_p}
@@ -233,48 +233,48 @@ C {lab_pin.sym} 700 1440 0 1 {name=l154 lab=casc_p}
 C {lab_pin.sym} 740 1410 0 0 {name=l155 lab=base_dn}
 C {lab_pin.sym} 740 1440 0 0 {name=l156 lab=vdd}
 T {same scheme on the PMOS side, 6/1 like the stacked diode} 790 1400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1440 0 0 {name=Mfbndiode w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1440 0 0 {name=Mfbndiode w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1410 0 0 {name=l157 lab=fold_ref_n}
 C {lab_pin.sym} 1060 1440 0 1 {name=l158 lab=fold_bias_n}
 C {lab_pin.sym} 1100 1470 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1100 1440 0 0 {name=l160 lab=vss}
-T {2/1 diode, 1:5.2 to the fold sinks} 1150 1400 0 0 0.15 0.15 {}
+T {2/2 diode, 1:5.3 to the fold sinks, same L} 1150 1400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mfbncasc w=2.3u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l161 lab=fold_bias_n}
 C {lab_pin.sym} -20 1600 0 1 {name=l162 lab=vcg_n}
 C {lab_pin.sym} 20 1630 0 0 {name=l163 lab=fold_ref_n}
 C {lab_pin.sym} 20 1600 0 0 {name=l164 lab=vss}
 T {cascode on vcg_n for the same reason, 2.3/0.15} 70 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1600 0 0 {name=Mfbnadd w=5.2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1600 0 0 {name=Mfbnadd w=5.9u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1630 0 0 {name=l165 lab=fold_bias_n}
 C {lab_pin.sym} 340 1600 0 1 {name=l166 lab=switch_n}
 C {lab_pin.sym} 380 1570 0 0 {name=l167 lab=wilson_pz}
 C {lab_pin.sym} 380 1600 0 0 {name=l168 lab=vdd}
-T {5.2/0.5 beside XMwilpd, adds s_n/10} 430 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=Mfbnsub w=3.46u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5.9/0.5 beside XMwilpd, adds about s_n/9, trimmed for the 2 um sinks} 430 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=Mfbnsub w=3.6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1570 0 0 {name=l169 lab=fold_bias_n}
 C {lab_pin.sym} 700 1600 0 1 {name=l170 lab=switch_p}
 C {lab_pin.sym} 740 1630 0 0 {name=l171 lab=wilson_nz}
 C {lab_pin.sym} 740 1600 0 0 {name=l172 lab=vss}
-T {3.46/1 beside XMwilnd, removes s_p/10} 790 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1600 0 0 {name=Mfoldup_p w=47.3u l=0.5u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.6/1 beside XMwilnd, removes about s_p/10, trimmed the same way} 790 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1600 0 0 {name=Mfoldup_p w=47.3u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1630 0 0 {name=l173 lab=fold_up_p}
 C {lab_pin.sym} 1060 1600 0 1 {name=l174 lab=fold_bias_p}
 C {lab_pin.sym} 1100 1570 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 1100 1600 0 0 {name=l176 lab=vdd}
-T {47.3/0.5, about 78 uA at mid range, 24 um2 for offset} 1150 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=Mfoldup_n w=47.3u l=0.5u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {47.3/1, about 78 uA at mid range. L = 1 um halves the Vt mismatch of the 0.5 um version and lowers gm, while the drain capacitance on fold_up stays the same.} 1150 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=Mfoldup_n w=47.3u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l177 lab=fold_up_n}
 C {lab_pin.sym} -20 1760 0 1 {name=l178 lab=fold_bias_p}
 C {lab_pin.sym} 20 1730 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 20 1760 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1760 0 0 {name=Mfolddn_p w=10.4u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1760 0 0 {name=Mfolddn_p w=10.6u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1730 0 0 {name=l181 lab=fold_dn_p}
 C {lab_pin.sym} 340 1760 0 1 {name=l182 lab=fold_bias_n}
 C {lab_pin.sym} 380 1790 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 380 1760 0 0 {name=l184 lab=vss}
-T {10.4/1, about 53 uA at mid range, 10 um2 for offset} 430 1720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=Mfolddn_n w=10.4u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10.6/2, about 53 uA at mid range. At 1 um these were a leading offset term beside the pair. L = 2 um keeps the drain capacitance on fold_dn. They run near the edge of saturation at ss, and the 2 % extra width makes up for it in the common mode.} 430 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=Mfolddn_n w=10.6u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1730 0 0 {name=l185 lab=fold_dn_n}
 C {lab_pin.sym} 700 1760 0 1 {name=l186 lab=fold_bias_n}
 C {lab_pin.sym} 740 1790 0 0 {name=l187 lab=vss}
@@ -338,13 +338,13 @@ C {lab_pin.sym} 380 2210 0 0 {name=l229 lab=vcg_p}
 C {lab_pin.sym} 340 2240 0 1 {name=l230 lab=vbn}
 C {lab_pin.sym} 380 2270 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 380 2240 0 0 {name=l232 lab=vss}
-T {The long device runs in triode and sets the upper fold nodes about 0.2 V below vdd. unit on vbn} 430 2200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2240 0 0 {name=Mcgpdrop w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {The long device runs in triode and sets the drop of the upper fold nodes. unit on vbn} 430 2200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2240 0 0 {name=Mcgpdrop w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 2270 0 0 {name=l233 lab=cgp_drop}
 C {lab_pin.sym} 700 2240 0 1 {name=l234 lab=vcg_p}
 C {lab_pin.sym} 740 2210 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 740 2240 0 0 {name=l236 lab=vdd}
-T {2/1 triode drop} 790 2200 0 0 0.15 0.15 {}
+T {2/2 triode drop, sets the upper fold nodes about 0.2 V below vdd at ss} 790 2200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2240 0 0 {name=Mcgprep w=1.35u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2270 0 0 {name=l237 lab=vcg_p}
 C {lab_pin.sym} 1060 2240 0 1 {name=l238 lab=vcg_p}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 380 2370 0 0 {name=l245 lab=cgn_drop}
 C {lab_pin.sym} 340 2400 0 1 {name=l246 lab=vcg_n}
 C {lab_pin.sym} 380 2430 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 380 2400 0 0 {name=l248 lab=vss}
-T {0.8/2 triode drop, sets the lower fold nodes near 0.18 V} 430 2360 0 0 0.15 0.15 {}
+T {0.8/2 triode drop, sets the lower fold nodes near 0.15 V at ss. A 0.8/4 drop let the long sinks saturate at ss, but it squeezed the NMOS common-gate devices and widened the delay spread at ff from 1.30 to 1.52 ns.} 430 2360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=Mcgnrep w=2.1u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2370 0 0 {name=l249 lab=vcg_n}
 C {lab_pin.sym} 700 2400 0 1 {name=l250 lab=vcg_n}

@@ -1,13 +1,14 @@
 Design notes
 ============
 
-Failures met while building the comparator, each with its cause and the fix. Circuit figures are from
-block benches or sign-off runs on the schematic at the corner named.
+Failures met while building the comparator, each with its cause and the fix. Figures called block-bench
+figures come from design-time decks of one or two cells that are not kept in the project. All other
+figures come from the benches in ``benches/``, run by ``signoff`` on the schematic at the corner named.
 
 Circuits
 --------
 
-- **Input stage too slow (first cut).** The zero crossing of the input stage's current after a 3 mV step
+- **Input stage too slow (first cut).** In a block bench, the zero crossing of the input stage's current after a 3 mV step
   came 1.08 ns later than after a 100 mV step at tt. The 115/0.5 um PMOS pair put its drain capacitance
   on the lower fold nodes, which saw only 0.43 mS of common-gate device. We moved both pairs to
   L = 0.25 um at the same W/L, raised the common-gate currents to 69 and 43 uA and cut the switch devices
@@ -15,14 +16,15 @@ Circuits
 - **Output common mode drifting with the input level.** Channel-length modulation of the tails and the
   fold bias diodes moved the 25 uA common mode by 5 uA at tt and let it fall to 18 uA at the slow corner,
   below the 22 uA that keeps the receiver on under the pre-step. The tails, fold bias diodes and base
-  units are now cascoded, which holds it to 25 +- 1.5 uA at every corner.
+  units are now cascoded. In the block bench the common mode stays within 24.2 to 27.4 uA over the input
+  range at the three corners.
 - **Wilson output out of headroom.** At the slow corner the Wilson output that feeds tail_p ran out of
   headroom once tail_p rose above its diode node, and the N tail starved between 0.2 and 0.45 V.
   A plain Wilson output stack (one V_SG plus a saturation voltage) does not fit there, so each side is
   now a four-transistor Wilson whose diode is level-shifted by a wider shift diode running on half a bias
   unit, with an equal half unit taken back at the input side. The output keeps its current until tail_p
   is within about 0.2 V of vdd. A common-mode step through the hand-over settles in 10 to 18 ns with no
-  ringing at every corner.
+  ringing at every corner in a block bench, and the chatter bench's common-mode step finds no ringing.
 - **Bias pin too high.** Stacking the cascode diode on the bench diode put the ibias pin 0.9 V above
   ground, which leaves a real current source no room at 1.14 V. The pin now feeds one unit diode (0.42 V
   at tt), and the cascode gate of the vbp copy comes from a branch of its own. That branch and the PMOS
@@ -36,6 +38,14 @@ Circuits
 - **Loop gates too large.** 20/2 um transmission gates put about 1 pF on node x and made its time constant
   4.8 ns. A 10/1 um drive gate and a 5/0.5 um sense gate stay under 1.4 kohm at the slow corner and give
   1.7 ns.
+- **No margin on the offset.** With the six-stage chain the offset sigma over 30 samples came to 6.00 mV
+  at 0.15 V, where only the PMOS pair works. A threshold-shift sensitivity run at tt showed that the
+  input pairs were not the cause. Stage 1 gains only about 1.2, so the 0.4/0.5 um input diodes of stages
+  2 and 3 (2.1 mV each), the lower fold sinks (1.7 mV each) and the first stage's diodes and pair
+  (about 1.2 mV each) led. Stages 2 and 3 are now a cell of their own (ec_limamp_early) with 0.8/1 um
+  diodes and a 6/0.25 um pair, and the fold sinks and sources run at twice their length with the same
+  width, so the fold nodes keep their capacitance. The sigma came to 4.23 mV, and the delay spread at the
+  fast corner rose from 1.30 to 1.46 ns.
 - **Test-mode ratio moving with the passive corners.** With a comparator delay of 3 to 4 ns, the 1.7 ns
   time constant at node x was a large part of the half-period, and the bcs passives at the fast corner
   shortened it. The ratio at the fast corner came 10.1% below the typical one. The capacitor at x went
@@ -48,8 +58,8 @@ Circuits
   #. Faster input stage (pairs at L = 0.25 um, 69 and 43 uA common-gate devices): 1.43 ns at tt, 1.72 ns
      at slow and 1.39 ns at fast. The slow corner still missed.
   #. Six chain stages, a 1:1 difference mirror and smaller receiver diodes in the comparator, and the
-     Wilson mirrors restored: 1.28 to 1.41 ns over the three corners, which meets the row. The stretch
-     row of 0.7 ns is still missed.
+     Wilson mirrors restored: 1.28 to 1.41 ns over the three corners, which meets the row. The offset
+     change below then moved it to 1.37 to 1.46 ns. The stretch row of 0.7 ns is still missed.
 
 Benches and measurements
 ------------------------

@@ -22,12 +22,12 @@ schematic with estimated wire loads, unless a line says otherwise.
      - Pair drains fold through common-gate devices straight into the first chain stage's input diodes.
        The pairs run at L = 0.25 um with the weak-inversion W/L, and the common-gate devices carry 69 and
        43 uA.
-     - Bench ``inp_step`` (row ``input_step_spread``, at most 0.45 ns at tt): RESULT_R1. Bench ``dly``.
+     - Bench ``inp_step`` (row ``input_step_spread``, at most 0.45 ns at tt): 0.70 ns at tt, which misses the row and stands in the pending list. The whole-circuit row ``delay_variation`` is met, 1.37 to 1.46 ns over the corners.. Bench ``dly``.
    * - R2
      - Input pairs outside weak inversion leave a dead zone at the slow corner.
      - high
      - Both pairs at an inversion coefficient below 0.3 (gm/I of about 33 per volt at the slow corner).
-     - Bench ``inp_dc`` (row ``overlap``): RESULT_R2.
+     - Bench ``inp_dc`` (row ``overlap``): 90 mV at the slow corner. The input devices show gm/I of 32.8 (NMOS) and 32.6 (PMOS) per volt there, at V_GS of 0.39 V and V_SG of 0.42 V..
    * - R3
      - A rail-referred diode stack cannot set the limit, and the first stage's input diode cuts off under
        the pre-step.
@@ -35,29 +35,31 @@ schematic with estimated wire loads, unless a line says otherwise.
      - 25 uA common mode into every receiver against a signal of at most 17.7 uA. Each stage limits by
        its 30 uA tail. The diode stacks sit between the two input nodes.
      - Bench ``limamp_rest`` (rows ``first_stage_limiter_rest`` and ``gain_stage_limiter_rest``, at most
-       250 nA at every corner): RESULT_R3.
+       250 nA at every corner): 11 nA (first stage) and 84 nA (gain stage alone) at the fast corner, the worst. The first stage's input nodes sit 145 to 190 mV apart under the pre-step..
    * - R4
      - The variation budget was set at 27 C, and the fast corner at 85 C grows it.
      - high
      - Budget split at 27 C. The dly bench runs at every corner on the schematic.
-     - Row ``delay_variation`` at the fast corner: RESULT_R4.
+     - Row ``delay_variation`` at the fast corner: 1.46 ns, the worst corner of the row..
    * - R5
      - The first chain stage was missing from the offset budget.
      - medium
-     - First-stage input devices of 4 um2, fold sources of at least 8 um2.
-     - Row ``offset_sigma`` (30 fixed-seed samples at each reference): RESULT_R5.
+     - First-stage input devices of 4 um2 and fold sources of at least 8 um2. The second and third chain
+       stages got larger input devices too, and the fold sources and sinks run at twice their first
+       length (47 and 21 um2), because a sensitivity run showed those terms leading.
+     - Row ``offset_sigma`` (30 fixed-seed samples at each reference): 2.91 to 4.23 mV over the three references, the worst at 0.15 V..
    * - R6
      - Silent devices hide noise chatter on the slowest crossing.
      - medium, partly accepted
      - The stability row stays noiseless. The chatter bench also prints the extra edges of a run with a
        seeded random input of the ``.noise`` rms, for information.
-     - Bench ``chatter`` (``noisy_extra_edges``): RESULT_R6.
+     - Bench ``chatter`` (``noisy_extra_edges``): 0 extra edges without noise, 16 to 19 with the random input, at every corner..
    * - R7
      - Short loop gates sit below threshold at the slow corner.
      - medium
      - The gates are sized for resistance against capacitance (10/1 um drive gate, 5/0.5 um sense gate),
        because 20/2 um gates put about 1 pF on node x and made its time constant 4.8 ns.
-     - Bench ``tloop`` prints both gate resistances at every corner: RESULT_R7.
+     - Bench ``tloop`` prints both gate resistances at every corner: 717 and 869 ohm at tt, 950 and 1354 ohm at the slow corner, 611 and 673 ohm at the fast corner (drive and sense gate).
    * - R8
      - The sequencer passes dead and runaway oscillators at extreme window pins.
      - low
@@ -94,7 +96,7 @@ A second reading of the plan raised three more cases.
    * - S2
      - Five equal stages leave slow nodes ahead of limiting, so 3 mV misses the variation row.
      - high
-     - RESULT_S2
+     - The chain has six stages: a first stage with 4 um2 input devices, two early stages with larger input devices for offset, and three small, fast gain stages. A 3 mV step limits ahead of the comparator, whose difference mirror copies the full signal 1:1.
      - Bench ``dly`` at every corner.
    * - S3
      - The stability bench cannot see an oscillating Wilson loop, because the tail ripple splits equally
@@ -103,4 +105,4 @@ A second reading of the plan raised three more cases.
      - The chatter bench now also steps inp and ref together through the pair hand-over and back, and
        counts every pass of the Wilson output currents and of the comparator's follower node through
        their own settled mean as an extra edge.
-     - Bench ``chatter`` (row ``stability``): RESULT_S3.
+     - Bench ``chatter`` (row ``stability``): 0 extra edges at every corner..

@@ -1,5 +1,3 @@
-* Echo-timing comparator, top level
-
 .include ../build/xschem/ec_bias.spice
 .include ../build/xschem/ec_input.spice
 .include ../build/xschem/ec_icomp.spice

@@ -14,7 +14,7 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 ```
            +----------+ stage_p/n +-----------------+ decide_p/n +----------+ cmp +-----------+
  inp ---+->| ec_input |---------->| ec_chain        |----------->| ec_icomp |---->| ec_outbuf |----> out
- ref ---|->|  N+P WI  |           | first + 5 gain  |            |  Traff   |     |           |--+ outb
+ ref ---|->|  N+P WI  |           | six stages      |            |  Traff   |     |           |--+ outb
         |  +----------+           +-----------------+            +----------+     +-----------+  |
         |       ^ vbn/vbp                ^                             ^                         |
         |  +----------+                  |                             |                         |
@@ -48,8 +48,9 @@ RESULTS_TABLE
 | ec_bias | cells/ec_bias.sch | bench current into unit-device gate voltages vbn and vbp, with a cascode branch and its start-up device |
 | ec_input | cells/ec_input.sch | N and P weak-inversion pairs, Wilson constant-gm compensation, folded summing with common-mode compensation |
 | ec_limamp_first | cells/ec_limamp_first.sch | first chain stage, 4 um2 input devices for offset |
+| ec_limamp_early | cells/ec_limamp_early.sch | second and third chain stages, larger input devices for offset |
 | ec_limamp | cells/ec_limamp.sch | limiting current amplifier: diode inputs, pair limited by its 30 uA tail, folded cascode outputs, diode-stack limiters between the inputs |
-| ec_chain | spice/ec_chain.spice | ec_limamp_first and five ec_limamp |
+| ec_chain | spice/ec_chain.spice | ec_limamp_first, two ec_limamp_early and three ec_limamp |
 | ec_icomp | cells/ec_icomp.sch | difference mirror and Traff current comparator |
 | ec_outbuf | cells/ec_outbuf.sch | inverter chain for out and outb |
 | ec_tloop | cells/ec_tloop.sch | production test loop, open in normal mode |
