@@ -39,7 +39,48 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `make test` (signoff 1.6c) on a clean clone of commit 35db032 on
+2026-12-23. Every cell ran as its schematic with estimated wire loads, since no layout is drawn yet.
+Where names the worst corner, and every row ran at every corner it names. The table was written by
+`tools/results_table.py` from that run's `report.json` and `spec/table.md`. The verdict of that run was
+SIGNOFF OPEN: every failed row is in `signoff/pending`, and the model, the sequencer and its flow are not
+built yet.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| function_tt | at most 0 | 0 | edges | tt | met on the schematic |
+| function | at most 0 | 0 | edges | tt | met on the schematic |
+| delay_variation | at most 1.5 | 1.464 | ns | fast | met on the schematic |
+| delay_10mv | at most 30 | 3.6359 | ns | slow | met on the schematic |
+| power | at most 1.2 | 1.067 | mW | tt | met on the schematic |
+| offset_sigma | at most 6 | 4.2291 | mV | tt vref=0.15, sigma of 30 samples | met on the schematic |
+| noise | at most 300 | 94.864 | uV | fast vref=0.15 | met on the schematic |
+| overlap | at least 1 | 90.1 | mV | slow | met on the schematic |
+| stability | at most 0 | 0 | edges | tt | met on the schematic |
+| startup | at most 500 | 12.905 | ns | slow | met on the schematic |
+| model_agreement | at most 0.5 | - | ns | - | not measured |
+| seq_bench | at most 0 | - | checks | - | not measured |
+| seq_reset | at most 0 | - | outputs | - | not measured |
+| seq_setup_slack | at least 0 | - | ns | - | not measured |
+| seq_hold_slack | at least 0 | - | ns | - | not measured |
+| seq_violations | at most 0 | - | violations | - | not measured |
+| input_step_spread | at most 0.45 | 0.70203 | ns | tt | missed on the schematic |
+| first_stage_limiter_rest | at most 250 | 11.046 | nA | fast | met on the schematic |
+| gain_stage_limiter_rest | at most 250 | 84.053 | nA | fast | met on the schematic |
+| bias_startup | at most 2 | 0.99755 | us | fast | met on the schematic |
+| bias_running | at least 0.3 | 0.47732 | V | fast | met on the schematic |
+| delay spread, stretch limit | at most 0.7 | 1.464 | ns | fast | missed on the schematic (stretch) |
+| input-referred noise, stretch limit | at most 250 | 94.864 | uV | fast vref=0.15 | met on the schematic (stretch) |
+| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2213 |  | tt | measured on the schematic (stretch) |
+| the same ratio at the slow corner | no limit | 1.2675 |  | slow | measured on the schematic (stretch) |
+| the same ratio at the fast corner | no limit | 1.1692 |  | fast | measured on the schematic (stretch) |
+
+The specification holds delay_variation and delay_10mv on the extracted core. They are met here on the
+schematic only, because the layout of ec_chain and ec_icomp is not drawn yet. The tracking goals came to 3.79% (ratio_shift_slow_pct) and 4.27% (ratio_shift_fast_pct), against 10%.
+
+![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
+
+The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables of the same run.
 
 ## Cells
 
@@ -70,6 +111,7 @@ everything that failed stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the cells and runs the func bench at the typical corner |
+| `make plots` | draws the delay plot from the last sign-off run (needs matplotlib) |
 | `make test` | netlists the cells, runs the unit tests of the measurement scripts, runs `signoff run signoff/echo_comp.toml` whole, then prints each bench's analysis time and the pending list |
 
 `.ci/run` calls `make test`.
@@ -95,7 +137,25 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 | limamp_rest | limiter currents and input excursions | chain stages held by the input stage's pre-step |
 | bias_start | settle_us, vbp_drop_v | 1 us supply ramp, bias and supply current settling |
 
-BENCH_TIMES
+### Analysis time
+
+ngspice analysis time of each bench in the same run, summed over its runs, as `make test` prints it. The
+spec check took 234 s of wall time on 8 cores.
+
+| Bench | Runs | Analysis time (s) |
+|---|---|---|
+| bias_start | 3 | 36.1 |
+| chatter | 3 | 41.5 |
+| dly | 3 | 35.4 |
+| func | 3 | 11.3 |
+| inp_dc | 1 | 1.9 |
+| inp_step | 1 | 10.9 |
+| limamp_rest | 3 | 0.8 |
+| nse | 9 | 4.1 |
+| ofs | 90 | 413.4 |
+| pwr | 1 | 11.5 |
+| tloop | 3 | 282.3 |
+| tstart | 3 | 141.2 |
 
 ## Documents
 
