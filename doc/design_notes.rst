@@ -82,3 +82,14 @@ Benches and measurements
   independent sources that are all zero at DC.
 - **Lost vectors between analyses.** Each ``dc`` opens its own plot, so a trip level measured in the first
   sweep was gone after the second. The decks keep such values as shell variables.
+
+Crossings of the ranges
+-----------------------
+
+We ran the shortest benches once outside the locked corners with ``signoff sim``. Fast transistors at
+85 C on the 1.14 V supply: func gave no error, inp_dc an overlap of 369 mV, limamp_rest 11 and 84 nA
+of limiter current, and tloop a ratio of 1.161. The dly bench gave a spread of 1.78 ns, which misses the
+1.5 ns row. This case is now the row ``delay_variation_fast_low_supply`` and stands in the pending list.
+Slow and cold transistors on the lowest supply are the locked slow corner. For passives against
+transistors we ran the tloop deck that signoff wrote, by hand, with fast transistors and wcs passives
+(ratio 1.230) and slow transistors with bcs passives (ratio 1.220), against 1.221 at tt.
