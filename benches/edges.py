@@ -148,7 +148,10 @@ def delays(inputs, outputs, end):
 def func(folder, settle):
     total = 0
     for path, table in tables(folder, "func"):
-        total += decision_errors(input_crossings(table, path), output_edges(table, path), settle, table["time"][-1])
+        inputs = input_crossings(table, path)
+        if not any(crossing[0] >= settle for crossing in inputs):
+            raise MeasureError(f"{path}: no input crossing after {settle * 1e9:g} ns")
+        total += decision_errors(inputs, output_edges(table, path), settle, table["time"][-1])
     return {"errors": total}
 
 
@@ -207,6 +210,8 @@ def chatter(folder, settle, probes, bench="chatter"):
         time = column(table, "time")
         trip = column(table, "trip", path)
         inputs = [crossing for crossing in crossings(time, column(table, "inp", path), trip, INPUT_BAND, True) if crossing[0] >= settle]
+        if not inputs:
+            raise MeasureError(f"{path}: the input never crosses the trip level after {settle * 1e9:g} ns")
         outputs = [edge for edge in output_edges(table, path) if edge[0] >= settle]
         bounds = [crossing[0] - EARLY for crossing in inputs] + [time[-1]]
         extra += sum(1 for stamp, _ in outputs if stamp < bounds[0])

@@ -30,6 +30,11 @@ reset
 * add nothing that the gain ahead of them does not divide away.
 noise v(xdut.xchain.link2_p, xdut.xchain.link2_n) vinp dec 40 0.5meg 10meg
 setplot noise2
+
+* A node name that the chain lacks gives zero noise without an error.
+if inoise_total <= 0
+  echo Error: no noise at the chain nodes
+end
 let noise_uv = inoise_total * 1e6
 print noise_uv
 rusage time

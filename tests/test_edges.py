@@ -144,6 +144,11 @@ class Decisions(unittest.TestCase):
         write(self.folder, "func_a.dat", waveform(self.segments, delays, extra))
         return edges.func(self.folder, 30e-9)["errors"]
 
+    def test_no_crossing_fails(self):
+        self.segments = [(60e-9, -0.1), (60e-9, -0.1)]
+        with self.assertRaises(edges.MeasureError):
+            self.errors([None, None])
+
     def test_clean_run(self):
         self.assertEqual(self.errors([None, 12e-9, None, 12e-9, None]), 0)
 
