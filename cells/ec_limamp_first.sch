@@ -62,12 +62,12 @@ C {lab_pin.sym} 20 350 0 0 {name=l33 lab=ion}
 C {lab_pin.sym} -20 320 0 1 {name=l34 lab=cas_gate}
 C {lab_pin.sym} 20 290 0 0 {name=l35 lab=src_n}
 C {lab_pin.sym} 20 320 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 320 0 0 {name=MCASD w=1u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 320 0 0 {name=MCASD w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 350 0 0 {name=l37 lab=cas_gate}
 C {lab_pin.sym} 340 320 0 1 {name=l38 lab=cas_gate}
 C {lab_pin.sym} 380 290 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 380 320 0 0 {name=l40 lab=vdd}
-T {1/1.5 diode at 10 uA, about 0.9 V below vdd, leaves 0.2 V on the sources at ss} 430 280 0 0 0.15 0.15 {}
+T {1/1 diode at 10 uA splits vdd minus the next receiver evenly between the sources and the cascodes. With 1/1.5 the cascodes fell into triode at 1.14 V and 85 C and the spread at 1.14 V with ff devices grew by 0.2 ns. A 3/1 diode starves the sources instead.} 430 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 320 0 0 {name=MCASB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 290 0 0 {name=l41 lab=cas_gate}
 C {lab_pin.sym} 700 320 0 1 {name=l42 lab=vbn}

@@ -89,7 +89,14 @@ Crossings of the ranges
 We ran the shortest benches once outside the locked corners with ``signoff sim``. Fast transistors at
 85 C on the 1.14 V supply: func gave no error, inp_dc an overlap of 369 mV, limamp_rest 11 and 84 nA
 of limiter current, and tloop a ratio of 1.161. The dly bench gave a spread of 1.78 ns, which misses the
-1.5 ns row. This case is now the row ``delay_variation_fast_low_supply`` and stands in the pending list.
+1.5 ns row. This case is now the row ``delay_variation_fast_low_supply``.
+
+A path probe put the extra spread in the chain, not the input stage. In each chain stage the PMOS source
+and its folded cascode share vdd less the next receiver's 0.68 V, which leaves 0.46 V at 1.14 V. The
+cascode gate came from a 1/1.5 um diode 0.88 V below vdd, so the whole loss of supply came out of the
+cascodes, which fell into triode. A 1/1 um diode raises the gate by about 70 mV and splits the headroom
+evenly. That brought the crossing from 1.78 to 1.58 ns over five references, and every locked corner
+improved a little. The row still misses and stands in the pending list.
 Slow and cold transistors on the lowest supply are the locked slow corner. For passives against
 transistors we ran the tloop deck that signoff wrote, by hand, with fast transistors and wcs passives
 (ratio 1.230) and slow transistors with bcs passives (ratio 1.220), against 1.221 at tt.
