@@ -44,7 +44,7 @@ Circuits
   2 and 3 (2.1 mV each), the lower fold sinks (1.7 mV each) and the first stage's diodes and pair
   (about 1.2 mV each) led. Stages 2 and 3 are now a cell of their own (ec_limamp_early) with 0.8/1 um
   diodes and a 6/0.25 um pair, and the fold sinks and sources run at twice their length with the same
-  width, so the fold nodes keep their capacitance. The sigma came to 4.23 mV, and the delay spread at the
+  width, so the fold nodes keep their capacitance. The sigma came to 4.23 mV (4.25 mV in the final run), and the delay spread at the
   fast corner rose from 1.30 to 1.46 ns.
 - **Test-mode ratio moving with the passive corners.** With a comparator delay of 3 to 4 ns, the 1.7 ns
   time constant at node x was a large part of the half-period, and the bcs passives at the fast corner
@@ -59,7 +59,8 @@ Circuits
      at slow and 1.39 ns at fast. The slow corner still missed.
   #. Six chain stages, a 1:1 difference mirror and smaller receiver diodes in the comparator, and the
      Wilson mirrors restored: 1.28 to 1.41 ns over the three corners, which meets the row. The offset
-     change below then moved it to 1.37 to 1.46 ns. The stretch row of 0.7 ns is still missed.
+     change below then moved it to 1.37 to 1.46 ns, and the cascode change of the crossings section to
+     1.34 to 1.46 ns. The stretch row of 0.7 ns is still missed.
 
 Benches and measurements
 ------------------------

@@ -22,7 +22,7 @@ schematic with estimated wire loads, unless a line says otherwise.
      - Pair drains fold through common-gate devices straight into the first chain stage's input diodes.
        The pairs run at L = 0.25 um with the weak-inversion W/L, and the common-gate devices carry 69 and
        43 uA.
-     - Bench ``inp_step`` (row ``input_step_spread``, at most 0.45 ns at tt): 0.70 ns at tt, which misses the row and stands in the pending list. The whole-circuit row ``delay_variation`` is met, 1.37 to 1.46 ns over the corners.. Bench ``dly``.
+     - Bench ``inp_step`` (row ``input_step_spread``, at most 0.45 ns at tt): 0.70 ns at tt, which misses the row and stands in the pending list. The whole-circuit row ``delay_variation`` is met, 1.34 to 1.46 ns over the corners.. Bench ``dly``.
    * - R2
      - Input pairs outside weak inversion leave a dead zone at the slow corner.
      - high
@@ -47,7 +47,7 @@ schematic with estimated wire loads, unless a line says otherwise.
      - First-stage input devices of 4 um2 and fold sources of at least 8 um2. The second and third chain
        stages got larger input devices too, and the fold sources and sinks run at twice their first
        length (47 and 21 um2), because a sensitivity run showed those terms leading.
-     - Row ``offset_sigma`` (30 fixed-seed samples at each reference): 2.91 to 4.23 mV over the three references, the worst at 0.15 V..
+     - Row ``offset_sigma`` (30 fixed-seed samples at each reference): 2.91 to 4.25 mV over the three references, the worst at 0.15 V..
    * - R6
      - Silent devices hide noise chatter on the slowest crossing.
      - medium, partly accepted

@@ -39,44 +39,46 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 
 ## Results
 
-The figures below come from `make test` (signoff 1.6c) on a clean clone of commit 35db032 on
+The figures below come from `make test` (signoff 1.6c) on a clean clone of commit 3baf1fb on
 2026-12-23. Every cell ran as its schematic with estimated wire loads, since no layout is drawn yet.
 Where names the worst corner, and every row ran at every corner it names. The table was written by
 `tools/results_table.py` from that run's `report.json` and `spec/table.md`. The verdict of that run was
 SIGNOFF OPEN: every failed row is in `signoff/pending`, and the model, the sequencer and its flow are not
-built yet.
+built yet. The row delay_variation_fast_low_supply is the project's own: it holds the delay spread at the
+crossing of fast transistors, 85 C and 1.14 V, which the locked corners leave out, and it is missed.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | function_tt | at most 0 | 0 | edges | tt | met on the schematic |
 | function | at most 0 | 0 | edges | tt | met on the schematic |
-| delay_variation | at most 1.5 | 1.464 | ns | fast | met on the schematic |
-| delay_10mv | at most 30 | 3.6359 | ns | slow | met on the schematic |
-| power | at most 1.2 | 1.067 | mW | tt | met on the schematic |
-| offset_sigma | at most 6 | 4.2291 | mV | tt vref=0.15, sigma of 30 samples | met on the schematic |
-| noise | at most 300 | 94.864 | uV | fast vref=0.15 | met on the schematic |
+| delay_variation | at most 1.5 | 1.4581 | ns | fast | met on the schematic |
+| delay_10mv | at most 30 | 3.6981 | ns | slow | met on the schematic |
+| power | at most 1.2 | 1.052 | mW | tt | met on the schematic |
+| offset_sigma | at most 6 | 4.2498 | mV | tt vref=0.15, sigma of 30 samples | met on the schematic |
+| noise | at most 300 | 94.602 | uV | fast vref=0.15 | met on the schematic |
 | overlap | at least 1 | 90.1 | mV | slow | met on the schematic |
 | stability | at most 0 | 0 | edges | tt | met on the schematic |
-| startup | at most 500 | 12.905 | ns | slow | met on the schematic |
+| startup | at most 500 | 13.12 | ns | slow | met on the schematic |
 | model_agreement | at most 0.5 | - | ns | - | not measured |
 | seq_bench | at most 0 | - | checks | - | not measured |
 | seq_reset | at most 0 | - | outputs | - | not measured |
 | seq_setup_slack | at least 0 | - | ns | - | not measured |
 | seq_hold_slack | at least 0 | - | ns | - | not measured |
 | seq_violations | at most 0 | - | violations | - | not measured |
-| input_step_spread | at most 0.45 | 0.70203 | ns | tt | missed on the schematic |
+| input_step_spread | at most 0.45 | 0.69808 | ns | tt | missed on the schematic |
 | first_stage_limiter_rest | at most 250 | 11.046 | nA | fast | met on the schematic |
 | gain_stage_limiter_rest | at most 250 | 84.053 | nA | fast | met on the schematic |
-| bias_startup | at most 2 | 0.99755 | us | fast | met on the schematic |
+| bias_startup | at most 2 | 0.99748 | us | fast | met on the schematic |
 | bias_running | at least 0.3 | 0.47732 | V | fast | met on the schematic |
-| delay spread, stretch limit | at most 0.7 | 1.464 | ns | fast | missed on the schematic (stretch) |
-| input-referred noise, stretch limit | at most 250 | 94.864 | uV | fast vref=0.15 | met on the schematic (stretch) |
-| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2213 |  | tt | measured on the schematic (stretch) |
-| the same ratio at the slow corner | no limit | 1.2675 |  | slow | measured on the schematic (stretch) |
-| the same ratio at the fast corner | no limit | 1.1692 |  | fast | measured on the schematic (stretch) |
+| delay_variation_fast_low_supply | at most 1.5 | 1.5805 | ns | fast vdd=1.14 | missed on the schematic |
+| delay spread, stretch limit | at most 0.7 | 1.4581 | ns | fast | missed on the schematic (stretch) |
+| input-referred noise, stretch limit | at most 250 | 94.602 | uV | fast vref=0.15 | met on the schematic (stretch) |
+| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2221 |  | tt | measured on the schematic (stretch) |
+| the same ratio at the slow corner | no limit | 1.2653 |  | slow | measured on the schematic (stretch) |
+| the same ratio at the fast corner | no limit | 1.1683 |  | fast | measured on the schematic (stretch) |
 
 The specification holds delay_variation and delay_10mv on the extracted core. They are met here on the
-schematic only, because the layout of ec_chain and ec_icomp is not drawn yet. The tracking goals came to 3.79% (ratio_shift_slow_pct) and 4.27% (ratio_shift_fast_pct), against 10%.
+schematic only, because the layout of ec_chain and ec_icomp is not drawn yet. The tracking goals came to 3.54% (ratio_shift_slow_pct) and 4.41% (ratio_shift_fast_pct), against 10%.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
@@ -140,22 +142,22 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 ### Analysis time
 
 ngspice analysis time of each bench in the same run, summed over its runs, as `make test` prints it. The
-spec check took 234 s of wall time on 8 cores.
+spec check took 244 s of wall time on 8 cores.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| bias_start | 3 | 36.1 |
-| chatter | 3 | 41.5 |
-| dly | 3 | 35.4 |
-| func | 3 | 11.3 |
-| inp_dc | 1 | 1.9 |
-| inp_step | 1 | 10.9 |
-| limamp_rest | 3 | 0.8 |
+| bias_start | 3 | 31.6 |
+| chatter | 3 | 41.2 |
+| dly | 4 | 45.0 |
+| func | 3 | 13.5 |
+| inp_dc | 1 | 1.5 |
+| inp_step | 1 | 9.3 |
+| limamp_rest | 3 | 0.9 |
 | nse | 9 | 4.1 |
-| ofs | 90 | 413.4 |
-| pwr | 1 | 11.5 |
-| tloop | 3 | 282.3 |
-| tstart | 3 | 141.2 |
+| ofs | 90 | 375.5 |
+| pwr | 1 | 12.3 |
+| tloop | 3 | 244.3 |
+| tstart | 3 | 143.1 |
 
 ## Documents
 
