@@ -1,9 +1,10 @@
 # strand-cross
 
 strand-cross is the echo-timing comparator of an ultrasound flow and level sensor. It is a
-continuous-time level-crossing comparator on IHP SG13G2 whose propagation delay stays the same, within
-1.5 ns, for every input overdrive from 3 to 100 mV and every reference level from 0.15 to 0.95 V. It runs
-from 1.14 to 1.32 V on sg13_lv devices over -20 to 85 C, with a 10 uA bias current from the tester.
+continuous-time level-crossing comparator on IHP SG13G2 whose propagation delay must stay within 1.5 ns
+for every input overdrive from 3 to 100 mV and every reference level from 0.15 to 0.95 V. It runs from
+1.14 to 1.32 V on sg13_lv devices over -20 to 85 C, with a 10 uA bias current from the tester. The
+results below show where the delay and the other figures stand.
 
 A rail-to-rail constant-gm input stage with complementary weak-inversion pairs turns the single-ended
 input into a differential current. A chain of six limiting current amplifiers brings even a 3 mV step
@@ -25,17 +26,6 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
            | cap_cmim at x, closed while test_en is high               |
            +-----------------------------------------------------------+
 ```
-
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.14 to 1.32 V |
-| inp | input | signal, compared with ref |
-| ref | input | reference level, 0.15 to 0.95 V |
-| ibias | input | 10 uA bench current into the pin, which sits one V_GS (about 0.42 V) above vss |
-| test_en | input | high closes the test loop |
-| out | output | high while inp is above ref, drives 50 fF |
 
 ## Results
 
@@ -83,6 +73,17 @@ schematic only, because the layout of ec_chain and ec_icomp is not drawn yet. Th
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
 The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables of the same run.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.32 V |
+| inp | input | signal, compared with ref |
+| ref | input | reference level, 0.15 to 0.95 V |
+| ibias | input | 10 uA bench current into the pin, which sits one V_GS (about 0.42 V) above vss |
+| test_en | input | high closes the test loop |
+| out | output | high while inp is above ref, drives 50 fF |
 
 ## Cells
 
