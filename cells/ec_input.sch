@@ -262,7 +262,7 @@ C {lab_pin.sym} 1100 1630 0 0 {name=l173 lab=fold_up_p}
 C {lab_pin.sym} 1060 1600 0 1 {name=l174 lab=fold_bias_p}
 C {lab_pin.sym} 1100 1570 0 0 {name=l175 lab=vdd}
 C {lab_pin.sym} 1100 1600 0 0 {name=l176 lab=vdd}
-T {47.3/1, about 78 uA at mid range. L = 1 um halves the Vt mismatch of the 0.5 um version and lowers gm, while the drain capacitance on fold_up stays the same.} 1150 1560 0 0 0.15 0.15 {}
+T {47.3/1, about 78 uA at mid range. L = 1 um doubles the gate area of the 0.5 um version, which cuts the Vt mismatch by the square root of two and lowers gm, while the drain capacitance on fold_up stays the same.} 1150 1560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1760 0 0 {name=Mfoldup_n w=47.3u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 0 {name=l177 lab=fold_up_n}
 C {lab_pin.sym} -20 1760 0 1 {name=l178 lab=fold_bias_p}
