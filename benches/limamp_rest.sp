@@ -1,6 +1,7 @@
 * limamp_rest: chain stages at rest under the largest steady input, limiter current
 .include ../build/xschem/ec_bias.spice
 .include ../build/xschem/ec_limamp_first.spice
+.include ../build/xschem/ec_limamp_early.spice
 .include ../build/xschem/ec_limamp.spice
 
 * SUPPLY AND BIAS
@@ -9,11 +10,11 @@ ibias vdd ibias 10u
 xbias vdd 0 ibias vbn vbp ec_bias
 
 * FIRST STAGE
-* Held by the input stage's pre-step, 25 uA +- 17.7 uA, and loaded by a gain stage.
+* Held by the input stage's pre-step, 25 uA +- 17.7 uA, and loaded by the second stage.
 ifirst_p 0 first_p 42.7u
 ifirst_n 0 first_n 7.3u
 xfirst vdd 0 vbn vbp first_p first_n gain_p gain_n ec_limamp_first
-xgain vdd 0 vbn vbp gain_p gain_n next_p next_n ec_limamp
+xgain vdd 0 vbn vbp gain_p gain_n next_p next_n ec_limamp_early
 vnext_p next_p 0 0.7
 vnext_n next_n 0 0.7
 

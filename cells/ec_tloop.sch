@@ -27,7 +27,7 @@ C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=outb}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=test_en}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=drive}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {10/1 stays under 0.9 kohm at 0.55 V at ss, small against R1. A 20/2 gate would add about 1 pF of channel at drive and slow the edge at x by 0.7 ns} 790 -40 0 0 0.15 0.15 {}
+T {10/1 stays under 1 kohm at 0.55 V at ss, small against R1. A 20/2 gate would add about 1 pF of channel at drive and slow the edge at x by 0.7 ns} 790 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=Mdrive_p w=10u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 30 0 0 {name=l13 lab=outb}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=test_enb}
