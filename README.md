@@ -29,7 +29,7 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 
 ## Results
 
-The figures below come from `make test` (signoff 1.6c) on a clean clone of commit 3baf1fb on
+The figures below come from `make test` (signoff 1.6c) on a clean clone of commit d37da54 on
 2026-12-23. Every cell ran as its schematic with estimated wire loads, since no layout is drawn yet.
 Where names the worst corner, and every row ran at every corner it names. The table was written by
 `tools/results_table.py` from that run's `report.json` and `spec/table.md`. The verdict of that run was
@@ -143,22 +143,22 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 ### Analysis time
 
 ngspice analysis time of each bench in the same run, summed over its runs, as `make test` prints it. The
-spec check took 244 s of wall time on 8 cores.
+spec check took 225 s of wall time on 8 cores.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| bias_start | 3 | 31.6 |
-| chatter | 3 | 41.2 |
-| dly | 4 | 45.0 |
-| func | 3 | 13.5 |
-| inp_dc | 1 | 1.5 |
-| inp_step | 1 | 9.3 |
+| bias_start | 3 | 29.0 |
+| chatter | 3 | 41.1 |
+| dly | 4 | 36.2 |
+| func | 3 | 10.1 |
+| inp_dc | 1 | 1.4 |
+| inp_step | 1 | 8.6 |
 | limamp_rest | 3 | 0.9 |
-| nse | 9 | 4.1 |
-| ofs | 90 | 375.5 |
-| pwr | 1 | 12.3 |
-| tloop | 3 | 244.3 |
-| tstart | 3 | 143.1 |
+| nse | 9 | 3.3 |
+| ofs | 90 | 341.2 |
+| pwr | 1 | 10.3 |
+| tloop | 3 | 241.2 |
+| tstart | 3 | 137.0 |
 
 ## Documents
 
