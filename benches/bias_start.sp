@@ -1,4 +1,4 @@
-* bias_start: bias and comparator coming up on a supply ramp
+* bias_start: bias and comparator coming up on a supply ramp, and from the dead state
 .include ../spice/echo_comp.spice
 .param vref=0.55
 
@@ -14,21 +14,43 @@ rinp inp_source inp 50
 xdut vdd 0 inp ref ibias test_en out echo_comp
 cload out 0 50f
 
+* DEAD START
+* A second comparator on a settled supply starts with its self-biased loop held at zero
+* current: vbp at the rail and the cascode bias at ground. Only the start-up device can
+* leave that state, and a supply ramp alone can start the loop through its capacitances.
+vsupply_dead vdd_dead 0 {vdd}
+ibias_dead vdd_dead ibias_dead 10u
+vinp_dead inp_dead_source 0 {vref-0.1}
+rinp_dead inp_dead_source inp_dead 50
+xdead vdd_dead 0 inp_dead ref ibias_dead test_en out_dead echo_comp
+cload_dead out_dead 0 50f
+.ic v(xdead.vbp)={vdd} v(xdead.xbias.casc_bias)=0
+
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(xdut.vbp) v(xdut.vbn) i(vsupply)
-tran 1n 4u uic
-meas tran vbp_end find v(xdut.vbp) at=4u
+save v(vdd) v(xdut.vbp) i(vsupply) v(xdead.vbp) i(vsupply_dead)
+tran 1n 4u
 meas tran vdd_end find v(vdd) at=4u
-meas tran current_end find i(vsupply) at=4u
-let vbp_error = abs(v(xdut.vbp) - vbp_end)
-let current_error = abs(i(vsupply) - current_end) / abs(current_end)
-meas tran vbp_settled when vbp_error=5m fall=last
-meas tran current_settled when current_error=0.02 fall=last
-let settle_us = (vbp_settled > current_settled ? vbp_settled : current_settled) * 1e6
-let vbp_drop_v = vdd_end - vbp_end
-let supply_ua = -current_end * 1e6
-print settle_us vbp_drop_v supply_ua
+
+* SETTLING
+* The last sample outside the band gives the settling time, and zero for a node that
+* never left it, so a loop that stays dead is judged by its vbp drop.
+meas tran ramp_vbp_end find v(xdut.vbp) at=4u
+meas tran ramp_current_end find i(vsupply) at=4u
+let ramp_outside = (abs(v(xdut.vbp) - ramp_vbp_end) gt 5m) + (abs(i(vsupply) - ramp_current_end) gt abs(0.02 * ramp_current_end))
+let ramp_us = vecmax(time * (ramp_outside gt 0)) * 1e6
+let ramp_drop_v = vdd_end - ramp_vbp_end
+
+meas tran dead_vbp_end find v(xdead.vbp) at=4u
+meas tran dead_current_end find i(vsupply_dead) at=4u
+let dead_outside = (abs(v(xdead.vbp) - dead_vbp_end) gt 5m) + (abs(i(vsupply_dead) - dead_current_end) gt abs(0.02 * dead_current_end))
+let dead_us = vecmax(time * (dead_outside gt 0)) * 1e6
+let dead_drop_v = vdd_end - dead_vbp_end
+
+let settle_us = (ramp_us gt dead_us) * ramp_us + (ramp_us le dead_us) * dead_us
+let vbp_drop_v = (ramp_drop_v lt dead_drop_v) * ramp_drop_v + (ramp_drop_v ge dead_drop_v) * dead_drop_v
+let supply_ua = -ramp_current_end * 1e6
+print ramp_us dead_us settle_us ramp_drop_v dead_drop_v vbp_drop_v supply_ua
 rusage time
 .endc
 .end
