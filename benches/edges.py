@@ -10,8 +10,11 @@
 
 Each bench writes its runs as ngspice wrdata tables (wr_singlescale, wr_vecnames)
 named BENCH_* in DIR, with the columns time, inp, ref, out and vdd (chatter adds
-trip and the probes it watches for ringing). Any missing or garbled table, or an
-edge that cannot be measured, stops with a non-zero exit and no figure.
+trip and the probes it watches for ringing). A dly or step table holds one step
+from its operating point. Every column must hold still up to settle_ns, the input
+crosses once after it, and DIR/run.log must show no transient operating point.
+Any missing or garbled table, or an edge that cannot be measured, stops with a
+non-zero exit and no figure.
 """
 
 import glob
@@ -23,6 +26,8 @@ INPUT_BAND = 0.5e-3  # V either side of the reference; the smallest step is 3 mV
 OUTPUT_BAND = 0.2    # share of vdd either side of vdd/2
 SETTLED = 5e-9       # the overdrive is read this long after its crossing
 CURRENT_BAND = 0.2e-6  # A either side of zero; 3 mV gives about 1.8 uA
+VOLTAGE_DRIFT = 1e-3   # V a node may move before a single step
+CURRENT_DRIFT = 20e-9  # A, the same for a current
 DEADLINE = 50e-9     # a decision must follow its crossing within this, inside the 60 ns hold
 EARLY = 20e-9        # a slow crossing may switch this early, since the trip level comes from a DC sweep
 
@@ -100,13 +105,7 @@ def input_crossings(table, path=""):
 
 
 def output_edges(table, path=""):
-    vdd = column(table, "vdd", path)
-    half = [value / 2 for value in vdd]
-    return crossings(column(table, "time"), column(table, "out", path), half, OUTPUT_BAND * vdd[0])
-
-
-def current_edges(table, path=""):
-    return crossings(column(table, "time"), column(table, "difference", path), 0.0, CURRENT_BAND)
+    return crossings(column(table, "time"), *output_response(table, path))
 
 
 def difference_at(table, before):
@@ -156,24 +155,81 @@ def func(folder, settle):
 
 
 def dly(folder, settle):
-    return spread(folder, settle, "dly", output_edges)
+    return spread(folder, settle, "dly", output_response)
 
 
 def step(folder, settle):
     """The zero crossing of a differential current, for a block ahead of the output."""
-    found = spread(folder, settle, "step", current_edges)
+    found = spread(folder, settle, "step", current_response)
     return {f"step_{name}": value for name, value in found.items()}
 
 
-def spread(folder, settle, bench, edges_of):
-    rows = []
-    for path, table in tables(folder, bench):
-        inputs = [crossing for crossing in input_crossings(table, path) if crossing[0] >= settle]
-        if not inputs:
-            raise MeasureError(f"{path}: no input crossing after {settle * 1e9:g} ns")
-        for start, direction, delay, stop in delays(inputs, edges_of(table, path), table["time"][-1]):
-            overdrive = abs(difference_at(table, min(start + SETTLED, stop))) * 1e3
-            rows.append((direction, overdrive, delay * 1e9))
+# SINGLE CROSSINGS
+
+def output_response(table, path=""):
+    vdd = column(table, "vdd", path)
+    return column(table, "out", path), [value / 2 for value in vdd], OUTPUT_BAND * vdd[0]
+
+
+def current_response(table, path=""):
+    return column(table, "difference", path), 0.0, CURRENT_BAND
+
+
+def operating_point(folder):
+    """Fails on a log in which ngspice fell back to a transient operating point."""
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    for line in text.splitlines():
+        if "transient op" in line.lower() or "operating point could not" in line.lower():
+            raise MeasureError(f"{path}: no operating point ({line.strip()})")
+
+
+def settled(table, path, settle):
+    """Fails unless every column holds its first value up to settle."""
+    time = table["time"]
+    count = sum(1 for stamp in time if stamp <= settle)
+    if count < 2:
+        raise MeasureError(f"{path}: no samples before {settle * 1e9:g} ns")
+    for name, values in table.items():
+        if name == "time":
+            continue
+        allowed = CURRENT_DRIFT if name == "difference" else VOLTAGE_DRIFT
+        drift = max(abs(value - values[0]) for value in values[:count])
+        if drift > allowed:
+            raise MeasureError(f"{path}: {name} moves by {drift:.3g} before {settle * 1e9:g} ns")
+
+
+def crossing_delay(table, path, settle, response_of):
+    """(direction, overdrive in mV, delay in ns) of a table that holds one step.
+
+    The input must cross the reference once, after settle, and the response must start
+    on the input's side and take the crossing's side before it takes the other again."""
+    settled(table, path, settle)
+    inputs = input_crossings(table, path)
+    if len(inputs) != 1 or inputs[0][0] < settle:
+        raise MeasureError(f"{path}: {len(inputs)} input crossings, one after {settle * 1e9:g} ns expected")
+    start, direction = inputs[0]
+    values, level, band = response_of(table, path)
+    offset = values[0] - (level[0] if isinstance(level, list) else level)
+    if offset * direction > -band:
+        raise MeasureError(f"{path}: the response does not start on the input's side")
+    time = column(table, "time")
+    if time[-1] < start + SETTLED:
+        raise MeasureError(f"{path}: ends {(time[-1] - start) * 1e9:.2f} ns after the crossing")
+    edges = crossings(time, values, level, band)
+    if not edges or edges[0][1] != direction or edges[0][0] < start:
+        raise MeasureError(f"{path}: no response to the {'rising' if direction > 0 else 'falling'} input at {start * 1e9:.2f} ns")
+    overdrive = abs(difference_at(table, start + SETTLED)) * 1e3
+    return direction, overdrive, (edges[0][0] - start) * 1e9
+
+
+def spread(folder, settle, bench, response_of):
+    operating_point(folder)
+    rows = [crossing_delay(table, path, settle, response_of) for path, table in tables(folder, bench)]
     every = [delay for _, _, delay in rows]
     tens = [delay for _, overdrive, delay in rows if abs(overdrive - 10) < 2]
     if not tens:

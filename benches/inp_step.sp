@@ -2,7 +2,8 @@
 .include ../build/xschem/ec_bias.spice
 .include ../build/xschem/ec_input.spice
 .include ../build/xschem/ec_limamp_first.spice
-.param vref=0.55
+.param max_step=20p
+.csparam max_step={max_step}
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -12,7 +13,7 @@ xbias vdd 0 ibias vbn vbp ec_bias
 * INPUT STAGE AND ITS RECEIVER
 * The zero-volt sources read the currents into the first chain stage, whose own
 * outputs go to fixed nodes at the level of the next stage's input.
-vreference ref_source 0 {vref}
+vreference ref_source 0 0.55
 rref ref_source ref 50
 rinp inp_source inp 50
 xdut vdd 0 inp ref vbn vbp stage_p stage_n ec_input
@@ -22,31 +23,35 @@ xreceiver vdd 0 vbn vbp receive_p receive_n next_p next_n ec_limamp_first
 vnext_p next_p 0 0.7
 vnext_n next_n 0 0.7
 
-* STEPS
-vinp inp_source 0 pwl(
-+ 0n {vref-0.1} 200n {vref-0.1} 200.1n {vref+0.003} 260n {vref+0.003}
-+ 260.1n {vref+0.1} 320n {vref+0.1} 320.1n {vref-0.003} 380n {vref-0.003}
-+ 380.1n {vref-0.1} 440n {vref-0.1} 440.1n {vref+0.01} 500n {vref+0.01}
-+ 500.1n {vref+0.1} 560n {vref+0.1} 560.1n {vref-0.01} 620n {vref-0.01}
-+ 620.1n {vref-0.1} 680n {vref-0.1} 680.1n {vref+0.1} 740n {vref+0.1}
-+ 740.1n {vref+0.1} 800n {vref+0.1} 800.1n {vref-0.1} 860n {vref-0.1}
-+ 860.1n {vref-0.1} 920n {vref-0.1} )
+* STEP
+* One transient a crossing from the operating point, with a 3 ns pre-roll as in dly.
+vinp inp_source 0 pwl(0 0.45 3n 0.45 3.1n 0.56 25n 0.56)
 
 .option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames
-save v(inp) v(ref) v(vdd) i(vsense_p) i(vsense_n)
+save v(inp) v(ref) v(vdd) i(vsense_p) i(vsense_n) v(stage_p) v(stage_n) v(vbn) v(vbp)
 foreach level 0.15 0.55 0.95
-  alterparam vref=$level
-  reset
-  tran 0.02n 920n 0 0.1n
-  let inp = v(inp)
-  let ref = v(ref)
-  let difference = i(vsense_p) - i(vsense_n)
-  let vdd = v(vdd)
-  wrdata step_$level inp ref difference vdd
-  destroy all
+  alter vreference dc = $level
+  foreach size 0.003 0.01 0.1
+    foreach direction 1 -1
+      let rest = $level - $direction * 0.1
+      let final = $level + $direction * $size
+      alter @vinp[pwl] = [ 0 $&rest 3n $&rest 3.1n $&final 25n $&final ]
+      tran 10p 25n 0 $&max_step
+      let inp = v(inp)
+      let ref = v(ref)
+      let difference = i(vsense_p) - i(vsense_n)
+      let vdd = v(vdd)
+      let stage_p = v(stage_p)
+      let stage_n = v(stage_n)
+      let vbn = v(vbn)
+      let vbp = v(vbp)
+      wrdata step_{$level}_{$size}_{$direction} inp ref difference vdd stage_p stage_n vbn vbp
+      destroy all
+    end
+  end
 end
 rusage time
 .endc

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -66,73 +67,163 @@ class Crossings(unittest.TestCase):
         self.assertEqual([sense for _, sense in edges.crossings(time, values, 0.5, 0.1)], [1])
 
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+PRE_ROLL = 3e-9
+FINE = 0.01e-9
+
+
+def single_step(direction, overdrive, delay, respond=True, pre_roll=PRE_ROLL, drift=0.0):
+    """Rows of a one-step table: inp rests 100 mV on the far side, steps at pre_roll, out follows after delay.
+
+    The input crossing falls 0.1 / (0.1 + overdrive) of a sample after pre_roll. drift is
+    added to out, scaled by the time, to spoil the rest."""
+    rows, index = [], 0
+    crossing = pre_roll + FINE * 0.1 / (0.1 + overdrive)
+    while index * FINE <= 25e-9:
+        time = index * FINE
+        inp = REF + (direction * overdrive if time > pre_roll else -direction * 0.1)
+        high = (direction > 0) == (respond and time >= crossing + delay)
+        rows.append((time, inp, REF, (VDD if high else 0.0) + drift * time / 25e-9, VDD))
+        index += 1
+    return rows
+
+
+def clean_log(folder):
+    shutil.copy(os.path.join(CASES, "dly_clean.log"), os.path.join(folder, "run.log"))
+
+
 class Delays(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
+        clean_log(self.folder)
 
-    def figures(self, rising, falling, name="dly_a.dat"):
-        segments, delays = [(60e-9, -0.1)], [None]
-        for overdrive in (3e-3, 10e-3, 100e-3):
-            segments += [(60e-9, overdrive), (60e-9, 0.1), (60e-9, -overdrive), (60e-9, -0.1)]
-            delays += [rising[overdrive], None, falling[overdrive], None]
-        write(self.folder, name, waveform(segments, delays))
-        return edges.dly(self.folder, 30e-9)
+    def write_set(self, rising, falling, prefix="dly_0.55"):
+        for direction, chosen in ((1, rising), (-1, falling)):
+            for overdrive, delay in chosen.items():
+                write(self.folder, f"{prefix}_{overdrive:g}_{direction}", single_step(direction, overdrive, delay))
+
+    def figures(self):
+        return edges.dly(self.folder, PRE_ROLL)
 
     def test_known_spread(self):
-        found = self.figures({3e-3: 14e-9, 10e-3: 13e-9, 100e-3: 12e-9}, {3e-3: 15e-9, 10e-3: 13.5e-9, 100e-3: 12.5e-9})
-        self.assertAlmostEqual(found["variation_ns"], 3.0, delta=0.06)
-        self.assertAlmostEqual(found["delay_10mv_ns"], 13.5, delta=0.06)
-        self.assertAlmostEqual(found["rise_spread_ns"], 2.0, delta=0.06)
-        self.assertAlmostEqual(found["fall_spread_ns"], 2.5, delta=0.06)
+        self.write_set({3e-3: 4.0e-9, 10e-3: 3.5e-9, 100e-3: 3.0e-9}, {3e-3: 4.4e-9, 10e-3: 3.6e-9, 100e-3: 3.2e-9})
+        found = self.figures()
+        self.assertAlmostEqual(found["variation_ns"], 1.4, delta=0.02)
+        self.assertAlmostEqual(found["delay_10mv_ns"], 3.6, delta=0.02)
+        self.assertAlmostEqual(found["rise_spread_ns"], 1.0, delta=0.02)
+        self.assertAlmostEqual(found["fall_spread_ns"], 1.2, delta=0.02)
+        self.assertAlmostEqual(found["delay_min_ns"], 3.0, delta=0.02)
+        self.assertAlmostEqual(found["delay_max_ns"], 4.4, delta=0.02)
 
     def test_worst_in_either_order(self):
-        first = self.figures({3e-3: 12e-9, 10e-3: 16e-9, 100e-3: 12e-9}, {3e-3: 12e-9, 10e-3: 12e-9, 100e-3: 12e-9}, "dly_b.dat")
-        os.remove(os.path.join(self.folder, "dly_b.dat"))
-        second = self.figures({3e-3: 12e-9, 10e-3: 12e-9, 100e-3: 12e-9}, {3e-3: 12e-9, 10e-3: 16e-9, 100e-3: 12e-9}, "dly_b.dat")
+        self.write_set({3e-3: 3e-9, 10e-3: 5e-9, 100e-3: 3e-9}, {3e-3: 3e-9, 10e-3: 3e-9, 100e-3: 2e-9})
+        first = self.figures()
+        shutil.rmtree(self.folder)
+        self.setUp()
+        self.write_set({3e-3: 2e-9, 10e-3: 3e-9, 100e-3: 3e-9}, {3e-3: 3e-9, 10e-3: 5e-9, 100e-3: 3e-9})
+        second = self.figures()
         for found in (first, second):
-            self.assertAlmostEqual(found["delay_10mv_ns"], 16.0, delta=0.06)
-            self.assertAlmostEqual(found["variation_ns"], 4.0, delta=0.06)
+            self.assertAlmostEqual(found["delay_10mv_ns"], 5.0, delta=0.02)
+            self.assertAlmostEqual(found["variation_ns"], 3.0, delta=0.02)
+            self.assertAlmostEqual(found["delay_min_ns"], 2.0, delta=0.02)
+        self.assertAlmostEqual(first["rise_spread_ns"], 2.0, delta=0.02)
+        self.assertAlmostEqual(second["fall_spread_ns"], 2.0, delta=0.02)
 
     def test_worst_over_tables(self):
-        self.figures({3e-3: 12e-9, 10e-3: 12e-9, 100e-3: 12e-9}, {3e-3: 12e-9, 10e-3: 12e-9, 100e-3: 12e-9}, "dly_a.dat")
-        found = self.figures({3e-3: 12e-9, 10e-3: 20e-9, 100e-3: 12e-9}, {3e-3: 12e-9, 10e-3: 12e-9, 100e-3: 12e-9}, "dly_b.dat")
-        self.assertAlmostEqual(found["delay_10mv_ns"], 20.0, delta=0.06)
+        self.write_set({3e-3: 3e-9, 10e-3: 3e-9, 100e-3: 3e-9}, {3e-3: 3e-9, 10e-3: 3e-9, 100e-3: 3e-9}, "dly_0.15")
+        self.write_set({3e-3: 3e-9, 10e-3: 6e-9, 100e-3: 3e-9}, {3e-3: 3e-9, 10e-3: 3e-9, 100e-3: 3e-9}, "dly_0.95")
+        self.assertAlmostEqual(self.figures()["delay_10mv_ns"], 6.0, delta=0.02)
 
     def test_missing_edge_fails(self):
-        segments = [(60e-9, -0.1), (60e-9, 10e-3), (60e-9, 0.1), (60e-9, -10e-3)]
-        write(self.folder, "dly_a.dat", waveform(segments, [None, 10e-9, None, None]))
+        self.write_set({10e-3: 3e-9}, {})
+        write(self.folder, "dly_0.55_0.01_-1", single_step(-1, 10e-3, 3e-9, respond=False))
         with self.assertRaises(edges.MeasureError):
-            edges.dly(self.folder, 30e-9)
+            self.figures()
+
+    def test_wrong_sense_fails(self):
+        self.write_set({10e-3: 3e-9}, {10e-3: 3e-9})
+        rows = [(time, inp, ref, VDD - out, vdd) for time, inp, ref, out, vdd in single_step(1, 10e-3, 3e-9)]
+        write(self.folder, "dly_0.55_0.01_1", rows)
+        with self.assertRaises(edges.MeasureError):
+            self.figures()
+
+    def test_moving_before_the_step_fails(self):
+        self.write_set({10e-3: 3e-9}, {10e-3: 3e-9})
+        write(self.folder, "dly_0.55_0.01_1", single_step(1, 10e-3, 3e-9, drift=0.05))
+        with self.assertRaises(edges.MeasureError):
+            self.figures()
+
+    def test_step_inside_the_pre_roll_fails(self):
+        self.write_set({10e-3: 3e-9}, {10e-3: 3e-9})
+        write(self.folder, "dly_0.55_0.01_1", single_step(1, 10e-3, 3e-9, pre_roll=1e-9))
+        with self.assertRaises(edges.MeasureError):
+            self.figures()
+
+    def test_two_crossings_fail(self):
+        self.write_set({10e-3: 3e-9}, {10e-3: 3e-9})
+        rows = single_step(1, 10e-3, 3e-9)
+        rows = [(time, inp if time < 15e-9 else REF - 0.1, ref, out, vdd) for time, inp, ref, out, vdd in rows]
+        write(self.folder, "dly_0.55_0.01_1", rows)
+        with self.assertRaises(edges.MeasureError):
+            self.figures()
+
+    def test_transient_operating_point_fails(self):
+        self.write_set({10e-3: 3e-9}, {10e-3: 3e-9})
+        shutil.copy(os.path.join(CASES, "dly_transient_op.log"), os.path.join(self.folder, "run.log"))
+        with self.assertRaises(edges.MeasureError):
+            self.figures()
+
+    def test_missing_log_fails(self):
+        self.write_set({10e-3: 3e-9}, {10e-3: 3e-9})
+        os.remove(os.path.join(self.folder, "run.log"))
+        with self.assertRaises(edges.MeasureError):
+            self.figures()
 
     def test_no_table_fails(self):
         with self.assertRaises(edges.MeasureError):
-            edges.dly(self.folder, 30e-9)
+            self.figures()
 
     def test_garbled_table_fails(self):
-        with open(os.path.join(self.folder, "dly_a.dat"), "w") as handle:
+        self.write_set({10e-3: 3e-9}, {10e-3: 3e-9})
+        with open(os.path.join(self.folder, "dly_0.55_0.03_1"), "w") as handle:
             handle.write("time inp ref out vdd\n0 0.5 0.55 0 1.2\n1e-9 0.5 0.55 nonsense 1.2\n2e-9 0.5 0.55 0 1.2\n")
         with self.assertRaises(edges.MeasureError):
-            edges.dly(self.folder, 0)
+            self.figures()
 
     def test_short_row_fails(self):
-        with open(os.path.join(self.folder, "dly_a.dat"), "w") as handle:
+        self.write_set({10e-3: 3e-9}, {10e-3: 3e-9})
+        with open(os.path.join(self.folder, "dly_0.55_0.03_1"), "w") as handle:
             handle.write("time inp ref out vdd\n0 0.5 0.55 0 1.2\n1e-9 0.5 0.55 1.2\n2e-9 0.5 0.55 0 1.2\n")
         with self.assertRaises(edges.MeasureError):
-            edges.dly(self.folder, 0)
+            self.figures()
 
 
 class CurrentSteps(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        clean_log(self.folder)
+
+    def write_current(self, direction, overdrive, delay):
+        rows = [(time, inp, ref, (out - VDD / 2) * 1e-5, vdd) for time, inp, ref, out, vdd in single_step(direction, overdrive, delay)]
+        write(self.folder, f"step_0.55_{overdrive:g}_{direction}", rows, "time inp ref difference vdd")
+
     def test_known_spread_of_a_current(self):
-        folder = tempfile.mkdtemp()
-        segments, delays = [(60e-9, -0.1)], [None]
         for overdrive, late in ((3e-3, 1.5e-9), (10e-3, 1.0e-9), (100e-3, 0.5e-9)):
-            segments += [(60e-9, overdrive), (60e-9, 0.1), (60e-9, -overdrive), (60e-9, -0.1)]
-            delays += [late, None, late, None]
-        rows = [(time, inp, ref, (out - VDD / 2) * 1e-5, vdd) for time, inp, ref, out, vdd in waveform(segments, delays)]
-        write(folder, "step_a.dat", rows, "time inp ref difference vdd")
-        found = edges.step(folder, 30e-9)
-        self.assertAlmostEqual(found["step_variation_ns"], 1.0, delta=0.06)
-        self.assertAlmostEqual(found["step_delay_max_ns"], 1.5, delta=0.06)
+            self.write_current(1, overdrive, late)
+            self.write_current(-1, overdrive, late + 0.2e-9)
+        found = edges.step(self.folder, PRE_ROLL)
+        self.assertAlmostEqual(found["step_variation_ns"], 1.2, delta=0.02)
+        self.assertAlmostEqual(found["step_delay_max_ns"], 1.7, delta=0.02)
+        self.assertAlmostEqual(found["step_rise_spread_ns"], 1.0, delta=0.02)
+        self.assertAlmostEqual(found["step_delay_10mv_ns"], 1.2, delta=0.02)
+
+    def test_current_moving_before_the_step_fails(self):
+        self.write_current(1, 10e-3, 1e-9)
+        rows = [(time, inp, ref, (out - VDD / 2) * 1e-5 + 1e-6 * time / 25e-9, vdd)
+                for time, inp, ref, out, vdd in single_step(-1, 10e-3, 1e-9)]
+        write(self.folder, "step_0.55_0.01_-1", rows, "time inp ref difference vdd")
+        with self.assertRaises(edges.MeasureError):
+            edges.step(self.folder, PRE_ROLL)
 
 
 class Decisions(unittest.TestCase):
