@@ -18,20 +18,57 @@ vinp inp_source 0 dc {vref}
 save v(out)
 let reference = @vreference[dc]
 let half = @vsupply[dc] / 2
-let low = reference - 0.04
-let high = reference + 0.04
 set center = $&reference
 
-* Each dc opens a plot of its own, so the trip levels are kept as variables.
-dc vinp $&low $&high 0.1m
+* COARSE SWEEP
+* Each dc solves its own operating point, which costs as much as a few hundred sweep points, so a
+* single coarse sweep in 2 mV steps places the trip level. Each dc opens a plot of its own, so the
+* levels are kept as variables.
+let low = reference - 0.04
+let high = reference + 0.04
+dc vinp $&low $&high 2m
+let trip_up = 0
 meas dc trip_up when v(out)=$&half rise=1
+if trip_up eq 0
+  echo Error: the coarse sweep does not trip
+  set failed
+end
+let low = trip_up - 4m
+let high = trip_up + 4m
+set low = $&low
+set high = $&high
+
+* FINE SWEEPS
+* 0.1 mV steps over 4 mV either side of the coarse level. A hysteresis beyond that leaves one
+* sweep without its edge. The output must start and end on opposite sides of vdd/2.
+dc vinp $low $high 0.1m
+let first = v(out)[0]
+let last = v(out)[length(v(out)) - 1]
+let trip_up = 0
+meas dc trip_up when v(out)=$&half rise=1
+if trip_up eq 0 or first gt half or last lt half
+  echo Error: the fine upward sweep does not trip once
+  set failed
+end
 set up = $&trip_up
-dc vinp $&high $&low -0.1m
+dc vinp $high $low -0.1m
+let first = v(out)[0]
+let last = v(out)[length(v(out)) - 1]
+let trip_down = 0
 meas dc trip_down when v(out)=$&half fall=1
+if trip_down eq 0 or first lt half or last gt half
+  echo Error: the fine downward sweep does not trip once
+  set failed
+end
 set down = $&trip_down
+
 let offset_mv = (($up + $down) / 2 - $center) * 1000
 let hysteresis_mv = ($up - $down) * 1000
-print offset_mv hysteresis_mv
+if $?failed
+  echo Error: no offset from this sample
+else
+  print offset_mv hysteresis_mv
+end
 rusage time
 .endc
 .end

@@ -1,17 +1,19 @@
 * tloop: test-mode half-period against the normal-mode 10 mV delays at 0.55 V
 .include ../spice/echo_comp.spice
 .param vref=0.55
+.param max_step=20p
+.csparam max_step={max_step}
 
 * SUPPLY, BIAS AND TESTER
-* Normal-mode 10 mV steps first, then the tester releases inp and raises test_en at 400 ns.
+* Normal-mode 10 mV steps first, then the tester releases inp and raises test_en at 260 ns.
 vsupply vdd 0 {vdd}
 ibias vdd ibias 10u
-vtest test_en 0 pwl(0 0 400n 0 400.1n {vdd})
-vrelease release 0 pwl(0 1 400n 1 400.1n 0)
+vtest test_en 0 pwl(0 0 260n 0 260.1n {vdd})
+vrelease release 0 pwl(0 1 260n 1 260.1n 0)
 vreference ref_source 0 {vref}
 rref ref_source ref 50
-vinp inp_source 0 pwl(0 {vref-0.1} 200n {vref-0.1} 200.1n {vref+0.01} 260n {vref+0.01}
-+ 260.1n {vref+0.1} 320n {vref+0.1} 320.1n {vref-0.01} 380n {vref-0.01} 380.1n {vref-0.1})
+vinp inp_source 0 pwl(0 {vref-0.1} 20n {vref-0.1} 20.1n {vref+0.01} 80n {vref+0.01}
++ 80.1n {vref+0.1} 140n {vref+0.1} 140.1n {vref-0.01} 200n {vref-0.01} 200.1n {vref-0.1})
 sinp inp_source inp release 0 tester
 .model tester sw vt=0.5 vh=0.1 ron=50 roff=1e9
 xdut vdd 0 inp ref ibias test_en out echo_comp
@@ -33,15 +35,15 @@ let r_gate_inp = (v(xprobe.x) - v(probe_inp)) / i(vprobe_inp)
 print r_gate_outb r_gate_inp
 
 save v(inp) v(out) v(ref)
-tran 0.1n 1400n 0 0.5n
+tran 0.1n 420n 0 $&max_step
 let half = @vsupply[dc] / 2
 let reference = @vreference[dc]
-meas tran input_rise when v(inp)=$&reference rise=1 from=150n
-meas tran output_rise when v(out)=$&half rise=1 from=150n
-meas tran input_fall when v(inp)=$&reference fall=1 from=300n
-meas tran output_fall when v(out)=$&half fall=1 from=300n
-meas tran edge_first when v(out)=$&half rise=3 from=400n
-meas tran edge_last when v(out)=$&half rise=13 from=400n
+meas tran input_rise when v(inp)=$&reference rise=1 from=10n
+meas tran output_rise when v(out)=$&half rise=1 from=10n
+meas tran input_fall when v(inp)=$&reference fall=1 from=130n
+meas tran output_fall when v(out)=$&half fall=1 from=130n
+meas tran edge_first when v(out)=$&half rise=3 from=260n
+meas tran edge_last when v(out)=$&half rise=13 from=260n
 let delay_rise_ns = (output_rise - input_rise) * 1e9
 let delay_fall_ns = (output_fall - input_fall) * 1e9
 let half_period_ns = (edge_last - edge_first) / 20 * 1e9

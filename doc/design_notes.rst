@@ -84,6 +84,36 @@ Benches and measurements
 - **Lost vectors between analyses.** Each ``dc`` opens its own plot, so a trip level measured in the first
   sweep was gone after the second. The decks keep such values as shell variables.
 
+- **Delay bench time step.** The first dly bench ran one 1400 ns transient a reference with a 0.5 ns
+  maximum step, which timed a slow 3 mV edge 0.10 to 0.15 ns early and read a spread of 1.46 ns at the
+  fast corner. The bench now runs every crossing as a transient of its own, 25 ns long, from the
+  operating point with the input 100 mV on the far side of the reference. The maximum step is the
+  parameter ``max_step`` of ``benches/dly.sp`` and is 20 ps. We checked it on the schematic at the fast
+  corner with ``signoff sim signoff/echo_comp.toml dly --corner fast`` and the same command with
+  ``--at max_step=10p``: variation_ns came to 1.637 and 1.641 ns (1.793 and 1.796 ns at 1.14 V). A run
+  over refs 0.15 and 0.85 alone gave 1.624 ns at 40 ps, 0.013 ns short of 20 ps, which leaves too little
+  room for the slower extracted core. At 20 ps the 90 transients of a corner take 238 s of analysis time.
+- **Short runs against the long transient.** With the same 20 ps step, the old deck of one 1400 ns
+  transient a reference, run by hand on the netlist that signoff wrote for the fast corner, gave
+  variation_ns of 1.6369 ns against 1.6370 ns from the short runs. No crossing moved by more than
+  2.5 ps, so 60 ns of dwell and a fresh operating point give the same delays. The long deck took
+  about 20 minutes of CPU time for the corner.
+- **Input step bench time step.** inp_step runs the same short transients as dly (refs 0.15, 0.55 and
+  0.95 V, 3, 10 and 100 mV both ways) with its own ``max_step`` of 20 ps. On the schematic,
+  step_variation_ns came to 0.7258 ns at tt and 0.8751 ns at fast, and ``--at max_step=10p`` gave
+  0.7269 and 0.8755 ns. The old deck, one long transient a reference at a 0.1 ns step, had read
+  0.698 ns at tt. A corner takes about 20 s.
+- **Test-loop bench time step.** tloop timed its 10 mV delays at a 0.5 ns step as well. It now runs
+  420 ns instead of 1400 ns (the tenth test-mode period ends near 360 ns) with a ``max_step`` of 20 ps.
+  On the schematic at the fast corner the ratio came to 1.1549, and ``--at max_step=10p`` gave 1.1546.
+  At tt the ratio is 1.2125 against 1.2221 from the old deck. A run takes about 43 s of analysis time.
+- **Operating point of a short run.** When the operating point fails, ngspice falls back to a
+  transient operating point and only notes it in the log. ``benches/edges.py`` fails the dly and
+  inp_step figures when the run's log holds such a note, when any saved node moves by more than 1 mV
+  in the 3 ns before the step, or when out does not start on the input's side. We forced the fallback
+  by hand with ``.option itl1=2 gminsteps=0 srcsteps=0`` at the fast corner. The log of that run is kept
+  as a test case.
+
 Crossings of the ranges
 -----------------------
 
