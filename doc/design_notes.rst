@@ -94,7 +94,7 @@ Benches and measurements
   over refs 0.15 and 0.85 alone gave 1.624 ns at 40 ps, 0.013 ns short of 20 ps, which leaves too little
   room for the slower extracted core. At 20 ps the 90 transients of a corner take 238 s of analysis time.
 - **Short runs against the long transient.** With the same 20 ps step, the old deck of one 1400 ns
-  transient a reference, run by hand on the netlist that signoff wrote for the fast corner, gave
+  transient a reference, run in ngspice on the netlist that signoff wrote for the fast corner, gave
   variation_ns of 1.6369 ns against 1.6370 ns from the short runs. No crossing moved by more than
   2.5 ps, so 60 ns of dwell and a fresh operating point give the same delays. The long deck took
   about 20 minutes of CPU time for the corner.
@@ -106,13 +106,15 @@ Benches and measurements
 - **Test-loop bench time step.** tloop timed its 10 mV delays at a 0.5 ns step as well. It now runs
   420 ns instead of 1400 ns (the tenth test-mode period ends near 360 ns) with a ``max_step`` of 20 ps.
   On the schematic at the fast corner the ratio came to 1.1549, and ``--at max_step=10p`` gave 1.1546.
-  At tt the ratio is 1.2125 against 1.2221 from the old deck. A run takes about 43 s of analysis time.
+  At 20 ps the ratio is 1.2125 at tt and 1.2558 at slow (1.2221 and 1.2653 from the old deck), which
+  puts the shifts from tt at 3.6% (slow) and 4.8% (fast). A run takes about 43 s of analysis time.
 - **Operating point of a short run.** When the operating point fails, ngspice falls back to a
   transient operating point and only notes it in the log. ``benches/edges.py`` fails the dly and
   inp_step figures when the run's log holds such a note, when any saved node moves by more than 1 mV
-  in the 3 ns before the step, or when out does not start on the input's side. We forced the fallback
-  by hand with ``.option itl1=2 gminsteps=0 srcsteps=0`` at the fast corner. The log of that run is kept
-  as a test case.
+  in the 3 ns before the step, or when out does not start on the input's side. A copy of the deck with
+  ``.option itl1=2 gminsteps=0 srcsteps=0`` at the fast corner fell back in this way and edges.py gave
+  no figure. The log of that run is kept as a test case, and a copy run with ``uic`` failed on the
+  pre-roll.
 
 Crossings of the ranges
 -----------------------
