@@ -2,10 +2,13 @@
 
 CELLS := ec_bias ec_input ec_limamp_first ec_limamp_early ec_limamp ec_icomp ec_outbuf ec_tloop
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := ec_limamp_first ec_limamp_early ec_limamp ec_icomp
+LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/echo_comp.toml
 
-.PHONY: all netlists sim unit test plots clean
+.PHONY: all netlists lvs-netlists layout layout-plot sim unit test plots clean
 
 all: netlists
 
@@ -19,6 +22,28 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+# The drawn cells' schematics for LVS, without the wire loads that stand in for their layout
+# (instances marked lvs_ignore).
+lvs-netlists: $(LVS_NETLISTS)
+
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/lvs "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+		-o $(CURDIR)/build/lvs -N $*.spice $< > build/lvs/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/lvs/$*.log)"; exit 1; }
+
+# The core's layout, drawn from the sizes in the netlisted schematics.
+layout: netlists lvs-netlists
+	@mkdir -p build/layout
+	rm -f build/layout/ec_chain.gds build/layout/ec_icomp.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ec_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/ec_chain.gds -a -s build/layout/ec_icomp.gds || { echo "no GDS written (see build/layout/magic.log)"; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/ec_chain.gds ec_chain doc/ec_chain_layout.png 1600
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/ec_icomp.gds ec_icomp doc/ec_icomp_layout.png 1000
 
 sim: netlists
 	signoff sim $(CONFIG) func --corner tt

@@ -83,13 +83,13 @@ C {lab_pin.sym} 1060 320 0 1 {name=l46 lab=sum}
 C {lab_pin.sym} 1100 350 0 0 {name=l47 lab=supply_n}
 C {lab_pin.sym} 1100 320 0 0 {name=l48 lab=vss}
 T {small gate on the sum node} 1150 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=Cw_sum C=3f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=Cw_sum C=3f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 450 0 0 {name=l49 lab=sum}
 C {lab_pin.sym} 0 510 0 0 {name=l50 lab=vss}
 T {WIRE LOAD} 70 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 480 0 0 {name=Cw_turn C=2f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 360 480 0 0 {name=Cw_turn C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 360 450 0 0 {name=l51 lab=turn}
 C {lab_pin.sym} 360 510 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 480 0 0 {name=Cw_cmp C=2f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 720 480 0 0 {name=Cw_cmp C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 720 450 0 0 {name=l53 lab=cmp}
 C {lab_pin.sym} 720 510 0 0 {name=l54 lab=vss}

@@ -95,10 +95,10 @@ C {lab_pin.sym} 740 450 0 0 {name=l57 lab=lim_n}
 C {lab_pin.sym} 700 480 0 1 {name=l58 lab=lim_n}
 C {lab_pin.sym} 740 510 0 0 {name=l59 lab=iip}
 C {lab_pin.sym} 740 480 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 480 0 0 {name=CWP C=2f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1080 480 0 0 {name=CWP C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1080 450 0 0 {name=l61 lab=iop}
 C {lab_pin.sym} 1080 510 0 0 {name=l62 lab=vss}
 T {20 um route to the next stage} 1150 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=CWN C=2f model=cparasitic spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=CWN C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 0 610 0 0 {name=l63 lab=ion}
 C {lab_pin.sym} 0 670 0 0 {name=l64 lab=vss}

@@ -1,7 +1,3 @@
-.include ../build/xschem/ec_limamp_first.spice
-.include ../build/xschem/ec_limamp_early.spice
-.include ../build/xschem/ec_limamp.spice
-
 .subckt ec_chain vdd vss vbn vbp iip iin iop ion
 
 * STAGES

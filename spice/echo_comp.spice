@@ -1,5 +1,8 @@
 .include ../build/xschem/ec_bias.spice
 .include ../build/xschem/ec_input.spice
+.include ../build/xschem/ec_limamp_first.spice
+.include ../build/xschem/ec_limamp_early.spice
+.include ../build/xschem/ec_limamp.spice
 .include ../build/xschem/ec_icomp.spice
 .include ../build/xschem/ec_outbuf.spice
 .include ../build/xschem/ec_tloop.spice
