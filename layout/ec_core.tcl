@@ -6,10 +6,11 @@ catch {crashbackups stop}
 
 # RULES AND PITCHES (um)
 set pitch 0.6           ;# metal3 track pitch
-set width 0.3           ;# tracks, jumpers and via pads
+set track 0.2           ;# metal3 track width
+set pad_size 0.3        ;# via pads and metal4 risers
 set stub 0.2            ;# metal2 drops from the device contacts
-set finger_gap 0.42     ;# active to active inside a group
-set group_gap 1.2
+set finger_gap 0.3      ;# active to active inside a group
+set group_gap 0.8
 set well_gap 2.6        ;# nwell to nwell on another net
 set margin 3.4          ;# cell edge to the first finger
 set link_gap 2.4        ;# between two chain stages
@@ -28,24 +29,34 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc pad {layer x y} {
-    set half [expr {$::width / 2.0}]
+    set half [expr {$::pad_size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc hwire {layer x1 x2 y} {
-    set half [expr {$::width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+    set half [expr {$::track / 2.0}]
+    set end [expr {$::pad_size / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $end}] [expr {$y - $half}] [expr {max($x1, $x2) + $end}] [expr {$y + $half}]
 }
 
 proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
+    set half [expr {$::pad_size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# A via onto a track, as wide as the track across it, so that two vias close together on
+# one track leave no notch. Its ends along the track and the riser give the endcaps.
+proc track_via {via x y} {
+    set half [expr {$::track / 2.0}]
+    rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - $half}] [expr {$x + 0.15}] [expr {$y + $half}]
 }
 
 # A metal2 drop from a device contact at y_from to the via on its track at y_to.
 proc drop {x from to} {
     set end [expr {$to > $from ? $to + 0.15 : $to - 0.15}]
     rect metal2 [expr {$x - $::stub / 2.0}] $from [expr {$x + $::stub / 2.0}] $end
-    pad via2 $x $to
+    track_via via2 $x $to
 }
 
 proc port_label {name x y} {
@@ -72,28 +83,30 @@ proc read_sizes {cell} {
 }
 
 # DEVICE CELLS
+# Gate contacts on one side only (down or up), so that drains and sources leave on the other.
 set made [dict create]
-proc device_cell {type w l} {
-    set key $type/$w/$l
+proc device_cell {type w l fingers side} {
+    set key $type/$w/$l/$fingers/$side
     if {![dict exists $::made $key]} {
         # Source and drain vias sit at the end away from the gate contact, which
         # keeps them clear of the gate via on narrow fingers.
-        if {$type eq "n"} {
-            set name [magic::gencell_makecell sg13g2::sg13_lv_nmos w $w l $l nf 1 m 1 guard 0 \
-                topc 0 botc 1 viasrc +60 viadrn +60]
+        if {$side eq "down"} {
+            set contacts {topc 0 botc 1 viasrc +60 viadrn +60}
         } else {
-            set name [magic::gencell_makecell sg13g2::sg13_lv_pmos w $w l $l nf 1 m 1 guard 0 \
-                topc 1 botc 0 viasrc -60 viadrn -60]
+            set contacts {topc 1 botc 0 viasrc -60 viadrn -60}
         }
-        dict set ::made $key $name
+        set generator [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+        dict set ::made $key [magic::gencell_makecell $generator w $w l $l nf $fingers m 1 guard 0 {*}$contacts]
     }
     return [dict get $::made $key]
 }
 
-# FINGERS
-# A group is {kind device ...}: cc interleaves two devices ABBA, row keeps the listed order,
-# both with a dummy at each end; plain has no dummies; island sits in its own well.
-proc group_fingers {group devices sizes} {
+# UNITS
+# A group is {kind device ...}. cc interleaves two devices ABBA, row keeps the listed order,
+# both with a dummy at each end; plain has no dummies; island sits in a well of its own,
+# tied to the net named last. A unit of two or more fingers shares its inner diffusions and
+# puts the drain in the middle: {device type w l fingers outer inner gate}.
+proc group_units {group devices sizes} {
     set kind [lindex $group 0]
     set names [lrange $group 1 end]
     if {$kind eq "island"} {
@@ -103,34 +116,46 @@ proc group_fingers {group devices sizes} {
     if {$kind eq "cc"} {
         lassign $names first second
         set count [lindex [dict get $sizes $first] 2]
-        for {set index 0} {$index < 2 * $count} {incr index} {
-            lappend order [expr {$index % 4 == 0 || $index % 4 == 3 ? $first : $second}]
+        set per [expr {$count % 2 == 0 && $count >= 4 ? 2 : 1}]
+        for {set index 0} {$index < 2 * $count / $per} {incr index} {
+            lappend order [list [expr {$index % 4 == 0 || $index % 4 == 3 ? $first : $second}] $per]
+        }
+    } elseif {$kind eq "row"} {
+        foreach name $names {
+            for {set index 0} {$index < [lindex [dict get $sizes $name] 2]} {incr index} {
+                lappend order [list $name 1]
+            }
         }
     } else {
         foreach name $names {
-            for {set index 0} {$index < [lindex [dict get $sizes $name] 2]} {incr index} {
-                lappend order $name
-            }
+            lappend order [list $name [lindex [dict get $sizes $name] 2]]
         }
     }
-    set fingers {}
-    foreach name $order {
+    set units {}
+    foreach entry $order {
+        lassign $entry name per
         lassign [dict get $sizes $name] w l count
         lassign [dict get $devices $name] type drain gate source
-        lappend fingers [list $name $type [expr {$w / $count}] $l $drain $gate $source]
+        set finger [expr {$w / $count}]
+        if {$per == 1} {
+            lappend units [list $name $type $finger $l 1 $drain $source $gate]
+        } else {
+            lappend units [list $name $type $finger $l $per $source $drain $gate]
+        }
     }
     if {$kind eq "cc" || $kind eq "row"} {
-        lassign [lindex $fingers 0] name type w l
+        lassign [lindex $units 0] name type w l
         set rail [expr {$type eq "n" ? "vss" : "vdd"}]
-        set dummy [list dummy $type $w $l $rail $rail $rail]
-        set fingers [list $dummy {*}$fingers $dummy]
+        set dummy [list dummy $type $w $l 1 $rail $rail $rail]
+        set units [list $dummy {*}$units $dummy]
     }
-    return $fingers
+    return $units
 }
 
-proc half_width {l} { return [expr {$l / 2.0 + 0.34}] }
+proc finger_pitch {l} { return [expr {$l + 0.38}] }
+proc half_width {l fingers} { return [expr {$fingers * [finger_pitch $l] / 2.0 + 0.15}] }
 
-# Finger centres along a row, from x0. Returns {fingers-with-x islands end}.
+# Unit centres along a row from x0. Returns {units islands main_end end}.
 proc place_row {groups devices sizes x0} {
     set cursor $x0
     set placed {}
@@ -141,10 +166,10 @@ proc place_row {groups devices sizes x0} {
             set cursor [expr {$cursor - $::group_gap + $::well_gap + 3.2}]
             set start $cursor
         }
-        foreach finger [group_fingers $group $devices $sizes] {
-            set half [half_width [lindex $finger 3]]
+        foreach unit [group_units $group $devices $sizes] {
+            set half [half_width [lindex $unit 3] [lindex $unit 4]]
             set centre [expr {$cursor + $half}]
-            lappend placed [list $centre {*}$finger]
+            lappend placed [list $centre {*}$unit]
             set cursor [expr {$centre + $half + $::finger_gap}]
         }
         if {[lindex $group 0] eq "island"} {
@@ -158,39 +183,78 @@ proc place_row {groups devices sizes x0} {
 }
 
 # FRAME
-# Heights shared by every cell drawn with the same channels, so that the bias and supply
-# tracks of neighbouring chain stages line up.
-proc frame {channels wide_n wide_p} {
+# A cell is a stack of bands from the bottom: {channel NAME NETS}, {row TYPE SIDE GROUPS SD GATE}
+# (SIDE is where the gate contacts are), {well} and {endwell} around the PMOS rows.
+# Each band gets its height here, so that cells drawn from one stack and one set of row widths
+# share the heights of their tracks, and the bias and supply tracks of chain stages line up.
+proc frame {stack widths} {
     global pitch
-    set y 0.6
-    set frame [dict create ptap_bottom $y]
-    set y [expr {$y + 1.0}]
-    foreach channel {ngate nsd psd pgate} {
-        set count($channel) [llength [dict get $channels $channel]]
+    set frame [dict create ptap_bottom 0.6]
+    set y 1.1
+    foreach band $stack index [lsearch -all $stack *] {
+        switch [lindex $band 0] {
+            channel {
+                set y [expr {$y + 0.5}]
+                dict set frame [lindex $band 1] $y
+                set y [expr {$y + ([llength [lindex $band 2]] - 1) * $pitch + 0.5}]
+            }
+            row {
+                set y [expr {$y + 0.3}]
+                set wide [lindex $widths $index]
+                if {[lindex $band 2] eq "down"} {
+                    dict set frame row$index [expr {$y + 0.37 + $wide}]
+                } else {
+                    dict set frame row$index $y
+                }
+                set y [expr {$y + 0.37 + $wide + 0.3}]
+            }
+            well {
+                set y [expr {$y + 0.3}]
+                dict set frame ntap_bottom $y
+                set y [expr {$y + 1.0}]
+            }
+            endwell {
+                set y [expr {$y + 0.7}]
+                dict set frame ntap_top $y
+                set y [expr {$y + 0.5}]
+            }
+        }
     }
-    dict set frame ngate $y
-    set y [expr {$y + ($count(ngate) - 1) * $pitch + 0.8 + 0.37 + $wide_n}]
-    dict set frame n_top $y
-    set y [expr {$y + 0.9}]
-    dict set frame nsd $y
-    set y [expr {$y + $count(nsd) * $pitch}]
-    dict set frame psd $y
-    set y [expr {$y + ($count(psd) - 1) * $pitch + 1.0}]
-    dict set frame ntap_bottom $y
-    set y [expr {$y + 1.2}]
-    dict set frame p_bottom $y
-    set y [expr {$y + $wide_p + 0.37 + 1.0}]
-    dict set frame ntap_top $y
-    set y [expr {$y + 1.0}]
-    dict set frame pgate $y
-    set y [expr {$y + ($count(pgate) - 1) * $pitch + 1.0}]
-    dict set frame ptap_top $y
-    dict set frame height [expr {$y + 0.6}]
+    dict set frame ptap_top [expr {$y + 0.5}]
+    dict set frame height [expr {$y + 1.1}]
     return $frame
 }
 
-proc track_y {frame channels channel net} {
-    set index [lsearch -exact [dict get $channels $channel] $net]
+# Widest finger of each row band, over every cell drawn from the stack.
+proc row_widths {stack devices size_list} {
+    set widths {}
+    foreach band $stack {
+        set wide 0
+        if {[lindex $band 0] eq "row"} {
+            foreach sizes $size_list {
+                foreach group [lindex $band 3] {
+                    foreach unit [group_units $group $devices $sizes] {
+                        set wide [expr {max($wide, [lindex $unit 2])}]
+                    }
+                }
+            }
+        }
+        lappend widths $wide
+    }
+    return $widths
+}
+
+proc channel_nets {stack channel} {
+    foreach band $stack {
+        if {[lindex $band 0] eq "channel" && [lindex $band 1] eq $channel} {
+            return [lindex $band 2]
+        }
+    }
+    error "no channel $channel"
+}
+
+proc track_y {frame stack channel net} {
+    set index [lsearch -exact [channel_nets $stack $channel] $net]
     if {$index < 0} { error "net $net has no track in channel $channel" }
     return [expr {[dict get $frame $channel] + $index * $::pitch}]
 }
@@ -230,102 +294,126 @@ proc clear_of {x others} {
 }
 
 # CELL
-# Draws one cell: device rows, channel tracks, jumpers between channels and the tap rings.
-# Nets in global run across the whole cell; ends lists nets taken to the left (l) or right (r) edge.
-proc draw_cell {name devices sizes rows channels frame global ends} {
-    global pitch width stub margin
-    set n_row [place_row [dict get $rows n] $devices $sizes $margin]
-    set p_row [place_row [dict get $rows p] $devices $sizes $margin]
-    set right [expr {max([lindex $n_row 3], [lindex $p_row 3]) + $margin}]
-
-    set cells {}
-    foreach {row kind} [list $n_row n $p_row p] {
-        foreach finger [lindex $row 0] {
-            lassign $finger centre device type w l drain gate source
-            lappend cells [list [device_cell $type $w $l] $centre $type $w $l $drain $gate $source]
+# Draws one cell from its stack: device rows, metal2 drops to the channel tracks, metal4
+# risers between channels and the tap rings. Nets in global run across the whole cell at
+# the channel named; ends takes a net's track in a channel to the left (l) or right (r) edge.
+proc draw_cell {name devices sizes stack frame global ends} {
+    global margin
+    set rows {}
+    set right 0
+    set p_end 0
+    set islands {}
+    foreach band $stack index [lsearch -all $stack *] {
+        if {[lindex $band 0] ne "row"} { continue }
+        lassign $band kind type side groups sd gate_channel
+        set row [place_row $groups $devices $sizes $margin]
+        lappend rows [list $index $type $side $sd $gate_channel [lindex $row 0]]
+        set right [expr {max($right, [lindex $row 3] + $margin)}]
+        if {$type eq "p"} {
+            set p_end [expr {max($p_end, [lindex $row 2])}]
+            lappend islands {*}[lindex $row 1]
         }
     }
 
+    # Device cells are generated before the cell is opened, since generating one
+    # changes the edit cell.
+    foreach row $rows {
+        foreach unit [lindex $row 5] {
+            lassign $unit centre device type w l fingers
+            device_cell $type $w $l $fingers [lindex $row 2]
+        }
+    }
     cellname create $name
     load $name
     box values 0 0 0 0
 
     # DEVICES AND DROPS
     set points [dict create]
-    foreach placed $cells {
-        lassign $placed cell centre type w l drain gate source
-        set offset [expr {$l / 2.0 + 0.19}]
-        if {$type eq "n"} {
-            set middle [expr {[dict get $frame n_top] - $w / 2.0}]
-            set origin [expr {$middle - 0.095}]
-            set gate_y [expr {$middle - $w / 2.0 - 0.22}]
-            set sd nsd
-            set gc ngate
-        } else {
-            set middle [expr {[dict get $frame p_bottom] + $w / 2.0}]
-            set origin [expr {$middle + 0.095}]
-            set gate_y [expr {$middle + $w / 2.0 + 0.22}]
-            set sd psd
-            set gc pgate
-        }
-        box values [snap $centre]um [snap $origin]um [snap $centre]um [snap $origin]um
-        getcell $cell child 0 0
-        # Metal1 runs on past the diffusion on the drop side, since a narrow finger's contact
-        # metal alone is under the minimum metal1 area.
-        set beyond [expr {$type eq "n" ? $middle + $w / 2.0 + 0.3 : $middle - $w / 2.0 - 0.3}]
-        foreach x [list [expr {$centre - $offset}] [expr {$centre + $offset}]] {
-            rect metal1 [expr {$x - 0.13}] $middle [expr {$x + 0.13}] $beyond
-        }
-        foreach {x net channel from} [list [expr {$centre - $offset}] $drain $sd $middle \
-                                          [expr {$centre + $offset}] $source $sd $middle \
-                                          $centre $gate $gc $gate_y] {
-            drop $x $from [track_y $frame $channels $channel $net]
-            dict lappend points $net [list $channel $x]
+    foreach row $rows {
+        lassign $row index type side sd gate_channel units
+        set edge [dict get $frame row$index]
+        foreach unit $units {
+            lassign $unit centre device type w l fingers outer inner gate
+            if {$side eq "down"} {
+                set middle [expr {$edge - $w / 2.0}]
+                set origin [expr {$middle - 0.095}]
+                set gate_y [expr {$middle - $w / 2.0 - 0.22}]
+                set beyond [expr {$middle + $w / 2.0 + 0.3}]
+            } else {
+                set middle [expr {$edge + $w / 2.0}]
+                set origin [expr {$middle + 0.095}]
+                set gate_y [expr {$middle + $w / 2.0 + 0.22}]
+                set beyond [expr {$middle - $w / 2.0 - 0.3}]
+            }
+            box values [snap $centre]um [snap $origin]um [snap $centre]um [snap $origin]um
+            getcell [device_cell $type $w $l $fingers $side] child 0 0
+            set step [finger_pitch $l]
+            set first [expr {$centre - $fingers * $step / 2.0}]
+            for {set strip 0} {$strip <= $fingers} {incr strip} {
+                set x [expr {$first + $strip * $step}]
+                set net [expr {$strip % 2 == 0 ? $outer : $inner}]
+                # Metal1 runs on past the diffusion on the drop side, since a narrow
+                # finger's contact metal alone is under the minimum metal1 area.
+                rect metal1 [expr {$x - 0.13}] $middle [expr {$x + 0.13}] $beyond
+                drop $x $middle [track_y $frame $stack $sd $net]
+                dict lappend points $net [list $sd $x]
+            }
+            for {set finger 0} {$finger < $fingers} {incr finger} {
+                set x [expr {$first + ($finger + 0.5) * $step}]
+                drop $x $gate_y [track_y $frame $stack $gate_channel $gate]
+                dict lappend points $gate [list $gate_channel $x]
+            }
         }
     }
 
     # TAP RINGS AND SUPPLY PINS
+    set pin_x [expr {$margin - 0.6}]
     set ptap_bottom [dict get $frame ptap_bottom]
     ring p 0.6 $ptap_bottom [expr {$right - 0.6}] [dict get $frame ptap_top]
-    set pin_x [expr {$margin - 0.6}]
-    ring_pin $pin_x $ptap_bottom [track_y $frame $channels ngate vss]
-    dict lappend points vss [list ngate $pin_x]
+    set lowest [lindex [lsearch -inline -index 0 $stack channel] 1]
+    ring_pin $pin_x $ptap_bottom [track_y $frame $stack $lowest vss]
+    dict lappend points vss [list $lowest $pin_x]
 
     set ntap_bottom [dict get $frame ntap_bottom]
     set ntap_top [dict get $frame ntap_top]
-    set ntap_right [expr {[lindex $p_row 2] + 1.0}]
+    set ntap_right [expr {$p_end + 1.0}]
     ring n [expr {$margin - 1.0}] $ntap_bottom $ntap_right $ntap_top
     rect nwell [expr {$margin - 1.6}] [expr {$ntap_bottom - 0.6}] [expr {$ntap_right + 0.6}] [expr {$ntap_top + 0.6}]
-    ring_pin $pin_x $ntap_bottom [track_y $frame $channels psd vdd]
-    dict lappend points vdd [list psd $pin_x]
+    set below [lindex [lsearch -index 0 -inline -all [lrange $stack 0 [lsearch -index 0 $stack well]] channel] end 1]
+    ring_pin $pin_x $ntap_bottom [track_y $frame $stack $below vdd]
+    dict lappend points vdd [list $below $pin_x]
 
-    foreach island [lindex $p_row 1] {
+    foreach island $islands {
         lassign $island start end net
         set left [expr {$start - 1.0}]
         set island_right [expr {$end + 1.0}]
         ring n $left $ntap_bottom $island_right $ntap_top
         rect nwell [expr {$left - 0.6}] [expr {$ntap_bottom - 0.6}] [expr {$island_right + 0.6}] [expr {$ntap_top + 0.6}]
         set x [expr {$start - 0.5}]
-        ring_pin $x $ntap_bottom [track_y $frame $channels psd $net]
-        dict lappend points $net [list psd $x]
+        ring_pin $x $ntap_bottom [track_y $frame $stack $below $net]
+        dict lappend points $net [list $below $x]
     }
 
-    # JUMPERS
-    # A net with drops in more than one channel gets a metal4 riser through all of them.
+    # RISERS
+    # A net with drops in more than one channel gets a metal4 riser through all of them,
+    # and an edge net one at the edge's end of its tracks.
     set risers {}
     dict for {net list} $points {
         set used [lsort -unique [lmap point $list {lindex $point 0}]]
         if {[llength $used] < 2} { continue }
         set xs [lmap point $list {lindex $point 1}]
         set x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        if {[dict exists $ends $net]} {
+            set x [expr {[lindex [dict get $ends $net] 1] eq "l" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+        }
         while {![clear_of $x $risers]} {
             set x [expr {$x + 0.8}]
         }
         lappend risers $x
-        set ys [lmap channel $used {track_y $frame $channels $channel $net}]
+        set ys [lmap channel $used {track_y $frame $stack $channel $net}]
         vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         foreach y $ys {
-            pad via3 $x $y
+            track_via via3 $x $y
         }
         foreach channel $used {
             dict lappend points $net [list $channel $x]
@@ -336,7 +424,7 @@ proc draw_cell {name devices sizes rows channels frame global ends} {
     dict for {net list} $points {
         foreach channel [lsort -unique [lmap point $list {lindex $point 0}]] {
             set xs [lmap point $list {expr {[lindex $point 0] eq $channel ? [lindex $point 1] : [continue]}}]
-            set y [track_y $frame $channels $channel $net]
+            set y [track_y $frame $stack $channel $net]
             set low [tcl::mathfunc::min {*}$xs]
             set high [tcl::mathfunc::max {*}$xs]
             if {[dict exists $global $net] && [dict get $global $net] eq $channel} {
@@ -349,6 +437,12 @@ proc draw_cell {name devices sizes rows channels frame global ends} {
                 } else {
                     set high [expr {$right - 0.15}]
                 }
+            }
+            # A track under the minimum metal3 area is lengthened.
+            if {$high - $low < 0.6} {
+                set centre [expr {($low + $high) / 2.0}]
+                set low [expr {$centre - 0.3}]
+                set high [expr {$centre + 0.3}]
             }
             hwire metal3 $low $high $y
         }
@@ -374,39 +468,33 @@ set stage_devices {
     MCASN  {p ion cas_gate src_n}
     MCASD  {p cas_gate cas_gate vdd}
 }
-set stage_rows {
-    n {{cc MDP MDN} {row MLIMP1 MLIMP2 MLIMN2 MLIMN1} {cc MPP MPN} {plain MTAIL} {plain MCASB}}
-    p {{plain MCASD} {cc MCASP MCASN} {cc MSRCP MSRCN}}
+# The input devices sit in the lower NMOS row, below the pair, with their gate tracks. The
+# cascodes sit at the output end. The p and n signal tracks are kept apart by the quiet
+# tracks between them, and lie alike in every channel, so that both links are alike.
+set stage_stack {
+    {channel nsd_low {lim_p iip vss iin lim_n}}
+    {row n up {{cc MDP MDN} {row MLIMP1 MLIMP2 MLIMN2 MLIMN1}} nsd_low ngate_low}
+    {channel ngate_low {lim_p iip vss iin lim_n}}
+    {channel ngate {iip vbn vss iin}}
+    {row n down {{cc MPP MPN} {plain MTAIL} {plain MCASB}} nsd ngate}
+    {channel nsd {cas_gate src_p tail vss src_n}}
+    {channel psd {cas_gate iop src_p vdd ion src_n}}
+    {well}
+    {row p up {{plain MCASD} {cc MSRCP MSRCN} {cc MCASP MCASN}} psd pgate}
+    {endwell}
+    {channel pgate {vdd cas_gate vbp}}
 }
-# Tracks from the bottom of each channel. The p and n signal tracks sit side by side in the
-# same order in every channel, so that the links between stages are alike.
-set stage_channels {
-    ngate {vbn vss iip iin lim_p lim_n}
-    nsd   {vss tail lim_p lim_n iip iin src_p src_n cas_gate}
-    psd   {cas_gate src_p src_n iop ion vdd}
-    pgate {vdd cas_gate vbp}
-}
-set stage_global {vbn ngate vss nsd vdd psd vbp pgate}
-set stage_ends {iip {nsd l} iin {nsd l} iop {psd r} ion {psd r}}
+set stage_global {vbn ngate vss ngate vdd psd vbp pgate}
+set stage_ends {iip {ngate l} iin {ngate l} iop {psd r} ion {psd r}}
 
 set stages {ec_limamp_first ec_limamp_early ec_limamp}
-set wide_n 0
-set wide_p 0
 foreach stage $stages {
     set sizes($stage) [read_sizes $stage]
-    dict for {device size} $sizes($stage) {
-        lassign $size w l count
-        if {[lindex [dict get $stage_devices $device] 0] eq "n"} {
-            set wide_n [expr {max($wide_n, $w / $count)}]
-        } else {
-            set wide_p [expr {max($wide_p, $w / $count)}]
-        }
-    }
 }
-set stage_frame [frame $stage_channels $wide_n $wide_p]
+set stage_frame [frame $stage_stack [row_widths $stage_stack $stage_devices [lmap stage $stages {set sizes($stage)}]]]
 foreach stage $stages {
-    set stage_width($stage) [draw_cell $stage $stage_devices $sizes($stage) $stage_rows \
-        $stage_channels $stage_frame $stage_global $stage_ends]
+    set stage_width($stage) [draw_cell $stage $stage_devices $sizes($stage) $stage_stack \
+        $stage_frame $stage_global $stage_ends]
 }
 
 # CHAIN
@@ -414,10 +502,9 @@ cellname create ec_chain
 load ec_chain
 set x 0
 set order {ec_limamp_first ec_limamp_early ec_limamp_early ec_limamp ec_limamp ec_limamp}
-set channel_y [lmap net {iip iin iop ion} {
-    track_y $stage_frame $stage_channels [expr {[string match io* $net] ? "psd" : "nsd"}] $net
-}]
-lassign $channel_y iip_y iin_y iop_y ion_y
+lassign [lmap {channel net} {ngate iip ngate iin psd iop psd ion} {
+    track_y $stage_frame $stage_stack $channel $net
+}] iip_y iin_y iop_y ion_y
 foreach stage $order index {1 2 3 4 5 6} {
     box values [snap $x]um 0um [snap $x]um 0um
     getcell $stage child 0 0
@@ -430,9 +517,9 @@ foreach stage $order index {1 2 3 4 5 6} {
         set n_riser [expr {$right + 1.7}]
         foreach riser [list $p_riser $n_riser] from [list $iop_y $ion_y] to [list $iip_y $iin_y] {
             hwire metal3 [expr {$right - 0.3}] $riser $from
-            pad via3 $riser $from
+            track_via via3 $riser $from
             vwire metal4 $riser $from $to
-            pad via3 $riser $to
+            track_via via3 $riser $to
             hwire metal3 $riser [expr {$next + 0.3}] $to
         }
         set x $next
@@ -444,7 +531,7 @@ set chain_width $x
 
 # Supply and bias tracks run through the gaps between stages.
 foreach {net channel} $stage_global {
-    set y [track_y $stage_frame $stage_channels $channel $net]
+    set y [track_y $stage_frame $stage_stack $channel $net]
     hwire metal3 -1.0 [expr {$chain_width + 1.0}] $y
     port_label $net -0.9 $y
 }
@@ -475,37 +562,27 @@ set icomp_devices {
 }
 # The p and n receivers mirror each other about the middle of their group. The PMOS clamp's
 # body is its source, so it sits in a well of its own tied to sum.
-set icomp_rows {
-    n {{row Mcopy_p Mrcv_p Mrcv_n Mcopy_n} {plain Mclamp_n} {plain Minv_n} {plain Mstarve_n}}
-    p {{cc Mturn_d Mturn_o} {plain Minv_p} {plain Mstarve_p} {island Mclamp_p sum}}
+set icomp_stack {
+    {channel ngate {vbn iip vss iin sum cmp}}
+    {row n down {{row Mcopy_p Mrcv_p Mrcv_n Mcopy_n} {plain Mclamp_n} {plain Minv_n} {plain Mstarve_n}} nsd ngate}
+    {channel nsd {iip vss iin turn sum cmp supply_n vdd}}
+    {channel psd {vss turn sum cmp supply_p vdd}}
+    {well}
+    {row p up {{cc Mturn_d Mturn_o} {plain Minv_p} {plain Mstarve_p} {island Mclamp_p sum}} psd pgate}
+    {endwell}
+    {channel pgate {vdd turn sum cmp vbp}}
 }
-set icomp_channels {
-    ngate {vbn vss iip iin sum cmp}
-    nsd   {vss iip iin turn sum cmp supply_n vdd}
-    psd   {vss turn sum cmp supply_p vdd}
-    pgate {vdd turn sum cmp vbp}
-}
-set icomp_ends {iip {nsd l} iin {nsd l} cmp {nsd r}}
+set icomp_global {vbn ngate vss ngate vdd psd vbp pgate}
+set icomp_ends {iip {ngate l} iin {ngate l} cmp {nsd r}}
 set icomp_sizes [read_sizes ec_icomp]
-set wide_n 0
-set wide_p 0
-dict for {device size} $icomp_sizes {
-    lassign $size w l count
-    if {[lindex [dict get $icomp_devices $device] 0] eq "n"} {
-        set wide_n [expr {max($wide_n, $w / $count)}]
-    } else {
-        set wide_p [expr {max($wide_p, $w / $count)}]
-    }
+set icomp_frame [frame $icomp_stack [row_widths $icomp_stack $icomp_devices [list $icomp_sizes]]]
+set icomp_width [draw_cell ec_icomp $icomp_devices $icomp_sizes $icomp_stack \
+    $icomp_frame $icomp_global $icomp_ends]
+foreach {net channel} $icomp_global {
+    port_label $net 0.3 [track_y $icomp_frame $icomp_stack $channel $net]
 }
-set icomp_frame [frame $icomp_channels $wide_n $wide_p]
-set icomp_width [draw_cell ec_icomp $icomp_devices $icomp_sizes $icomp_rows $icomp_channels \
-    $icomp_frame $stage_global $icomp_ends]
-load ec_icomp
-foreach {net channel} $stage_global {
-    port_label $net 0.3 [track_y $icomp_frame $icomp_channels $channel $net]
-}
-port_label iip 0.3 [track_y $icomp_frame $icomp_channels nsd iip]
-port_label iin 0.3 [track_y $icomp_frame $icomp_channels nsd iin]
-port_label cmp [expr {$icomp_width - 0.3}] [track_y $icomp_frame $icomp_channels nsd cmp]
+port_label iip 0.3 [track_y $icomp_frame $icomp_stack ngate iip]
+port_label iin 0.3 [track_y $icomp_frame $icomp_stack ngate iin]
+port_label cmp [expr {$icomp_width - 0.3}] [track_y $icomp_frame $icomp_stack nsd cmp]
 gds write [file join $out ec_icomp.gds]
 quit -noprompt
