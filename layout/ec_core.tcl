@@ -5,7 +5,7 @@ drc off
 catch {crashbackups stop}
 
 # RULES AND PITCHES (um)
-set pitch 0.6           ;# metal3 track pitch
+set pitch 0.7           ;# metal3 track pitch
 set track 0.2           ;# metal3 track width
 set pad_size 0.3        ;# via pads and metal4 risers
 set stub 0.2            ;# metal2 drops from the device contacts
@@ -88,12 +88,13 @@ set made [dict create]
 proc device_cell {type w l fingers side} {
     set key $type/$w/$l/$fingers/$side
     if {![dict exists $::made $key]} {
-        # Source and drain vias sit at the end away from the gate contact, which
-        # keeps them clear of the gate via on narrow fingers.
+        # No source or drain vias from the generator: each strip gets its own via beyond
+        # the end of the diffusion, which keeps metal2 away from the gate contact's via
+        # and from the side of the gate.
         if {$side eq "down"} {
-            set contacts {topc 0 botc 1 viasrc +60 viadrn +60}
+            set contacts {topc 0 botc 1 viasrc 0 viadrn 0}
         } else {
-            set contacts {topc 1 botc 0 viasrc -60 viadrn -60}
+            set contacts {topc 1 botc 0 viasrc 0 viadrn 0}
         }
         set generator [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
         dict set ::made $key [magic::gencell_makecell $generator w $w l $l nf $fingers m 1 guard 0 {*}$contacts]
@@ -338,12 +339,16 @@ proc draw_cell {name devices sizes stack frame global ends} {
                 set middle [expr {$edge - $w / 2.0}]
                 set origin [expr {$middle - 0.095}]
                 set gate_y [expr {$middle - $w / 2.0 - 0.22}]
-                set beyond [expr {$middle + $w / 2.0 + 0.3}]
+                set inside [expr {$edge - 0.1}]
+                set via_y [expr {$edge + 0.2}]
+                set beyond [expr {$edge + 0.35}]
             } else {
                 set middle [expr {$edge + $w / 2.0}]
                 set origin [expr {$middle + 0.095}]
                 set gate_y [expr {$middle + $w / 2.0 + 0.22}]
-                set beyond [expr {$middle - $w / 2.0 - 0.3}]
+                set inside [expr {$edge + 0.1}]
+                set via_y [expr {$edge - 0.2}]
+                set beyond [expr {$edge - 0.35}]
             }
             box values [snap $centre]um [snap $origin]um [snap $centre]um [snap $origin]um
             getcell [device_cell $type $w $l $fingers $side] child 0 0
@@ -352,10 +357,9 @@ proc draw_cell {name devices sizes stack frame global ends} {
             for {set strip 0} {$strip <= $fingers} {incr strip} {
                 set x [expr {$first + $strip * $step}]
                 set net [expr {$strip % 2 == 0 ? $outer : $inner}]
-                # Metal1 runs on past the diffusion on the drop side, since a narrow
-                # finger's contact metal alone is under the minimum metal1 area.
-                rect metal1 [expr {$x - 0.13}] $middle [expr {$x + 0.13}] $beyond
-                drop $x $middle [track_y $frame $stack $sd $net]
+                rect metal1 [expr {$x - 0.13}] $inside [expr {$x + 0.13}] $beyond
+                rect via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
+                drop $x [expr {($via_y + $inside) / 2.0}] [track_y $frame $stack $sd $net]
                 dict lappend points $net [list $sd $x]
             }
             for {set finger 0} {$finger < $fingers} {incr finger} {
