@@ -51,9 +51,13 @@ sim: netlists
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# The verdict decides; the bench times and the pending list are printed after it either way.
-test: netlists unit
-	@signoff run $(CONFIG); verdict=$$?; \
+# The verdicts decide; the bench times and the pending list are printed after them either way.
+# The drawn core's configurations run first, since they are short.
+test: netlists unit layout
+	@verdict=0; \
+	for config in signoff/ec_chain.toml signoff/ec_icomp.toml $(CONFIG); do \
+		signoff run $$config || verdict=1; \
+	done; \
 	echo "ngspice analysis time of each bench:"; \
 	python3 tools/bench_times.py build/signoff/echo_comp/spec || verdict=1; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \

@@ -94,8 +94,8 @@ The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables o
 | ec_limamp_first | cells/ec_limamp_first.sch | first chain stage, 4 um2 input devices for offset |
 | ec_limamp_early | cells/ec_limamp_early.sch | second and third chain stages, larger input devices for offset |
 | ec_limamp | cells/ec_limamp.sch | limiting current amplifier: diode inputs, pair limited by its 30 uA tail, folded cascode outputs, diode-stack limiters between the inputs |
-| ec_chain | spice/ec_chain.spice | ec_limamp_first, two ec_limamp_early and three ec_limamp |
-| ec_icomp | cells/ec_icomp.sch | difference mirror and Traff current comparator |
+| ec_chain | spice/ec_chain.spice, layout/ec_core.tcl | ec_limamp_first, two ec_limamp_early and three ec_limamp |
+| ec_icomp | cells/ec_icomp.sch, layout/ec_core.tcl | difference mirror and Traff current comparator |
 | ec_outbuf | cells/ec_outbuf.sch | inverter chain for out and outb |
 | ec_tloop | cells/ec_tloop.sch | production test loop, open in normal mode |
 | echo_comp | spice/echo_comp.spice | top level, with estimated wire loads between the cells |
@@ -103,6 +103,48 @@ The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables o
 The leaf schematics were drafted from SPICE netlists by `tools/sch_draft.py`, which places each device
 with a label on every pin and its size reason beside it. They are edited as schematics, and the Makefile
 netlists them with xschem.
+
+## Layout
+
+The chain and the current comparator are drawn by one Magic script, `layout/ec_core.tcl`, from the
+kit's sg13_lv_nmos and sg13_lv_pmos generators. It reads W, L and the finger count of every device from
+the netlisted schematics, so a resized cell is redrawn by `make layout`. Each chain stage has its input
+diodes and limiters in a lower NMOS row, the pair, tail and cascode bias in an upper one and the PMOS
+sources and cascodes in an n-well with its own tap ring, all inside the stage's substrate ring. Matched
+pairs are interleaved ABBA with a dummy at each end of the group. The six stages sit in one row along the
+signal, with bias and supply tracks running through. Both links between stages have the same metal3 and
+metal4 lengths.
+
+![Drawn chain](doc/ec_chain_layout.png)
+
+![Drawn current comparator](doc/ec_icomp_layout.png)
+
+The pictures are drawn by `make layout-plot` (`tools/plot_layout.py`). Each drawn cell has its own
+configuration of kind analog with one row. LVS compares against netlists that xschem writes with
+`lvs_ignore` set, which leaves out the schematic wire loads (`cparasitic`, marked `lvs_ignore=open`),
+while the whole circuit still simulates them.
+
+The figures below come from `signoff run` (signoff 1.6c) on `signoff/ec_chain.toml` and
+`signoff/ec_icomp.toml` at commit 2bce02d, on the extracted layout (capacitance only). Both runs gave
+SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match (90 devices and 8 ports for the
+chain, 12 devices and 7 ports for the comparator), and the planted fault `layout_crossed_links` caught
+by LVS.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| chain_delay_3mv | at most 10 | 3.708 | 3.603 | 3.970 | ns |
+| icomp_decide | at most 4 | 0.814 | 1.045 | 0.716 | ns |
+
+The limits are the chain's and the comparator's shares of the planned delay at 10 mV. Halving the time
+step moved chain_delay_3mv at fast by 0.0002 ns and icomp_decide at slow by 0.001 ns.
+
+The extracted chain is slower than its schematic. At tt the chain_step bench gives 2.57 ns (3 mV) and
+1.56 ns (100 mV) on the schematic with its 2 fF wire loads, and 3.71 and 2.28 ns on the extracted
+layout, so the spread between the two steps grows from 1.01 to 1.43 ns. Magic finds 12 to 15 fF on each
+link node and each fold node (`src_p`, `src_n`) of a stage, against the 2 fF of the estimate. About half
+of it is to vss and the substrate, and the p and n sides of a node differ by up to 1.9 fF (the fold nodes),
+since src_p has a neighbouring track on both sides in both channels and src_n lies at a channel's
+edge.
 
 ## Tools
 
@@ -115,7 +157,9 @@ everything that failed stands in `signoff/pending`.
 |---|---|
 | `make sim` | netlists the cells and runs the func bench at the typical corner |
 | `make plots` | draws the delay plot from the last sign-off run (needs matplotlib) |
-| `make test` | netlists the cells, runs the unit tests of the measurement scripts, runs `signoff run signoff/echo_comp.toml` whole, then prints each bench's analysis time and the pending list |
+| `make layout` | draws ec_chain and ec_icomp with Magic into `build/layout/` from the sizes in the netlisted schematics |
+| `make layout-plot` | draws `doc/ec_chain_layout.png` and `doc/ec_icomp_layout.png` from that GDS with KLayout (`$PYTHON_EXE`) |
+| `make test` | netlists the cells, runs the unit tests of the measurement scripts, draws the core, runs `signoff run` whole on `signoff/ec_chain.toml`, `signoff/ec_icomp.toml` and `signoff/echo_comp.toml`, then prints each bench's analysis time and the pending list |
 
 `.ci/run` calls `make test`.
 
@@ -139,6 +183,8 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 | inp_step | step_variation_ns | input stage into the first chain stage, zero crossing of the differential current |
 | limamp_rest | limiter currents and input excursions | chain stages held by the input stage's pre-step |
 | bias_start | settle_us, vbp_drop_v | 1 us supply ramp, bias and supply current settling |
+| chain_step | delay_3mv_ns, spread_ns | ec_chain alone, fed 25 uA +- 17.7 uA by bench sources and stepped by 0.9 and 17.7 uA both ways, into ec_icomp; to the zero crossing of its output currents |
+| icomp_decide | decide_ns | ec_icomp behind one ec_limamp held limited and switched both ways; from the crossing of its input currents to cmp at half the supply |
 
 ### Analysis time
 
