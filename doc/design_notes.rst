@@ -101,3 +101,28 @@ improved a little. The row still misses and stands in the pending list.
 Slow and cold transistors on the lowest supply are the locked slow corner. For passives against
 transistors we ran the tloop deck that signoff wrote, by hand, with fast transistors and wcs passives
 (ratio 1.230) and slow transistors with bcs passives (ratio 1.220), against 1.221 at tt.
+
+Layout
+------
+
+Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, LVS or extraction.
+
+- **Generator vias on narrow fingers.** On fingers under 1 um wide the generator's source and drain via
+  came within 0.12 to 0.18 um of the gate contact's via in metal2 (M2.b, 0.21 um). The devices are now
+  generated without source and drain vias, and each strip gets its own via beyond the end of the
+  diffusion, on a metal1 run that also meets the minimum metal1 area of narrow contacts (M1.d).
+- **Drops crossing in a shared gate channel.** With the input row and the pair row facing one gate
+  channel, a drop from below and a drop from above at the same x overlapped in metal2, which shorted the
+  links to vss (LVS). Each row now has a gate channel of its own, and a metal4 riser joins a net's tracks
+  in both.
+- **Notches at close vias.** Via pads wider than a track left metal3 notches where two vias sat within
+  0.5 um on one track (M3.b). The vias are now as wide as the track across it and take their endcap along
+  it.
+- **Wire load of the first cut.** The first drawing had one NMOS row, full-length tracks and p and n
+  tracks side by side, and put 28 to 32 fF on each link node (12 to 14 fF of it between p and n) and
+  about 25 fF on the fold nodes. chain_step at tt gave 6.26 ns (3 mV) and 3.92 ns (100 mV) against
+  2.44 and 1.47 ns on the schematic without wire loads. Two NMOS rows, cascodes at the output end,
+  quiet tracks between the p and n tracks and shorter tracks brought the link nodes to 14 to 15 fF and
+  the fold nodes to 11 to 13 fF, and the bench to 3.71 and 2.28 ns. A wider track pitch (1.0 against
+  0.7 um) moved them by under 0.5 fF, so the rest is the metal's own load to the substrate and the
+  diffusions of the separate matched fingers, not coupling between tracks.
