@@ -120,9 +120,9 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
   it.
 - **Wire load of the first cut.** The first drawing had one NMOS row, full-length tracks and p and n
   tracks side by side, and put 28 to 32 fF on each link node (12 to 14 fF of it between p and n) and
-  about 25 fF on the fold nodes. chain_step at tt gave 6.26 ns (3 mV) and 3.92 ns (100 mV) against
+  23 to 31 fF on the fold nodes. chain_step at tt gave 6.26 ns (3 mV) and 3.92 ns (100 mV) against
   2.44 and 1.47 ns on the schematic without wire loads. Two NMOS rows, cascodes at the output end,
   quiet tracks between the p and n tracks and shorter tracks brought the link nodes to 14 to 15 fF and
   the fold nodes to 11 to 13 fF, and the bench to 3.71 and 2.28 ns. A wider track pitch (1.0 against
-  0.7 um) moved them by under 0.5 fF, so the rest is the metal's own load to the substrate and the
+  0.7 um) moved them by under 0.7 fF, so the rest is the metal's own load to the substrate and the
   diffusions of the separate matched fingers, not coupling between tracks.
