@@ -222,7 +222,6 @@ proc frame {stack widths} {
         }
     }
     dict set frame ptap_top [expr {$y + 0.5}]
-    dict set frame height [expr {$y + 1.1}]
     return $frame
 }
 
