@@ -100,9 +100,11 @@ The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables o
 | ec_tloop | cells/ec_tloop.sch | production test loop, open in normal mode |
 | echo_comp | spice/echo_comp.spice | top level, with estimated wire loads between the cells |
 
-The leaf schematics were drafted from SPICE netlists by `tools/sch_draft.py`, which places each device
-with a label on every pin and its size reason beside it. They are edited as schematics, and the Makefile
-netlists them with xschem.
+The chain stages (ec_limamp_first, ec_limamp_early, ec_limamp) and ec_icomp are wired schematics with
+symbols: the signal runs from the input pins on the left to the output pins on the right, rails and bias
+are labels, each device has its size beside it and the reasons stand in a note block. The other leaf
+cells are still drafts from `tools/sch_draft.py`, which places each device with a label on every pin and
+its size reason beside it. The Makefile netlists every cell with xschem.
 
 ## Layout
 
