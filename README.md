@@ -127,7 +127,7 @@ configuration of kind analog with one row. LVS compares against netlists that xs
 while the whole circuit still simulates them.
 
 The figures below come from `signoff run` (signoff 1.6c) on `signoff/ec_chain.toml` and
-`signoff/ec_icomp.toml` at commit 2bce02d, on the extracted layout (capacitance only). Both runs gave
+`signoff/ec_icomp.toml` at commit f37099a, on the extracted layout (capacitance only). Both runs gave
 SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match (90 devices and 8 ports for the
 chain, 12 devices and 7 ports for the comparator), and the planted fault `layout_crossed_links` caught
 by LVS.
