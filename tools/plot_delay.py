@@ -18,16 +18,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import edges  # noqa: E402
 
 CORNERS = ("slow", "tt", "fast")
+PRE_ROLL = 3e-9  # the dly bench holds the input still this long before its step
 
 
 def curves(folder):
+    """{(reference, direction): [(overdrive mV, delay ns)]} from tables dly_REF_SIZE_DIRECTION."""
     found = {}
     for path, table in edges.tables(str(folder), "dly"):
         level = float(Path(path).name.split("_")[1])
-        inputs = [crossing for crossing in edges.input_crossings(table, path) if crossing[0] >= 150e-9]
-        for start, direction, delay, stop in edges.delays(inputs, edges.output_edges(table, path), table["time"][-1]):
-            overdrive = abs(edges.difference_at(table, min(start + edges.SETTLED, stop))) * 1e3
-            found.setdefault((level, direction), []).append((overdrive, delay * 1e9))
+        direction, overdrive, delay = edges.crossing_delay(table, path, PRE_ROLL, edges.output_response)
+        found.setdefault((level, direction), []).append((overdrive, delay))
     return found
 
 
