@@ -69,3 +69,17 @@ T {WIRE LOAD} 790 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1080 320 0 0 {name=Cvbp C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1080 290 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 1080 350 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=Cibias C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 450 0 0 {name=l41 lab=ibias}
+C {lab_pin.sym} 0 510 0 0 {name=l42 lab=vss}
+T {pin to the diode, about 20 um} 70 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 480 0 0 {name=Ccascbias C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 450 0 0 {name=l43 lab=casc_bias}
+C {lab_pin.sym} 360 510 0 0 {name=l44 lab=vss}
+T {local nets, about 10 um} 430 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 720 480 0 0 {name=Ccascmid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 450 0 0 {name=l45 lab=casc_mid}
+C {lab_pin.sym} 720 510 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 480 0 0 {name=Ccopyp C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 450 0 0 {name=l47 lab=copy_p}
+C {lab_pin.sym} 1080 510 0 0 {name=l48 lab=vss}

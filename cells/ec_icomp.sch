@@ -93,3 +93,17 @@ C {lab_pin.sym} 360 510 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 720 480 0 0 {name=Cw_cmp C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 720 450 0 0 {name=l53 lab=cmp}
 C {lab_pin.sym} 720 510 0 0 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 480 0 0 {name=Cw_iip C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 450 0 0 {name=l55 lab=iip}
+C {lab_pin.sym} 1080 510 0 0 {name=l56 lab=vss}
+T {receiver diode to its copy, about 20 um} 1150 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=Cw_iin C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 610 0 0 {name=l57 lab=iin}
+C {lab_pin.sym} 0 670 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 640 0 0 {name=Cw_supply_p C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 610 0 0 {name=l59 lab=supply_p}
+C {lab_pin.sym} 360 670 0 0 {name=l60 lab=vss}
+T {starved supplies, about 10 um} 430 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 720 640 0 0 {name=Cw_supply_n C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 610 0 0 {name=l61 lab=supply_n}
+C {lab_pin.sym} 720 670 0 0 {name=l62 lab=vss}

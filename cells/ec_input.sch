@@ -436,3 +436,100 @@ C {lab_pin.sym} 360 3070 0 0 {name=l294 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 720 3040 0 0 {name=Ctailp C=3f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 720 3010 0 0 {name=l295 lab=tail_p}
 C {lab_pin.sym} 720 3070 0 0 {name=l296 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3040 0 0 {name=Cfbp C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3010 0 0 {name=l297 lab=fold_bias_p}
+C {lab_pin.sym} 1080 3070 0 0 {name=l298 lab=vss}
+T {fold source and sink gates, across both 14-finger devices} 1150 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3200 0 0 {name=Cfbn C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3170 0 0 {name=l299 lab=fold_bias_n}
+C {lab_pin.sym} 0 3230 0 0 {name=l300 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3200 0 0 {name=Cvcgp C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3170 0 0 {name=l301 lab=vcg_p}
+C {lab_pin.sym} 360 3230 0 0 {name=l302 lab=vss}
+T {common-gate and tail cascode gates, about 30 um} 430 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 720 3200 0 0 {name=Cvcgn C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3170 0 0 {name=l303 lab=vcg_n}
+C {lab_pin.sym} 720 3230 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3200 0 0 {name=Cvswn C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3170 0 0 {name=l305 lab=vsw_n}
+C {lab_pin.sym} 1080 3230 0 0 {name=l306 lab=vss}
+T {switch gates, about 20 um} 1150 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3360 0 0 {name=Cvswp C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3330 0 0 {name=l307 lab=vsw_p}
+C {lab_pin.sym} 0 3390 0 0 {name=l308 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3360 0 0 {name=Ccascn C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3330 0 0 {name=l309 lab=casc_n}
+C {lab_pin.sym} 360 3390 0 0 {name=l310 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 3360 0 0 {name=Ccascp C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3330 0 0 {name=l311 lab=casc_p}
+C {lab_pin.sym} 720 3390 0 0 {name=l312 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3360 0 0 {name=Cw_tail_n_source C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3330 0 0 {name=l313 lab=tail_n_source}
+C {lab_pin.sym} 1080 3390 0 0 {name=l314 lab=vss}
+T {local nets between stacked devices, about 10 um} 1150 3320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3520 0 0 {name=Cw_tail_p_source C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3490 0 0 {name=l315 lab=tail_p_source}
+C {lab_pin.sym} 0 3550 0 0 {name=l316 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3520 0 0 {name=Cw_wilson_pz C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3490 0 0 {name=l317 lab=wilson_pz}
+C {lab_pin.sym} 360 3550 0 0 {name=l318 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 3520 0 0 {name=Cw_wilson_p C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3490 0 0 {name=l319 lab=wilson_p}
+C {lab_pin.sym} 720 3550 0 0 {name=l320 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3520 0 0 {name=Cw_wilson_pg C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3490 0 0 {name=l321 lab=wilson_pg}
+C {lab_pin.sym} 1080 3550 0 0 {name=l322 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 3680 0 0 {name=Cw_wilson_pg_half C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3650 0 0 {name=l323 lab=wilson_pg_half}
+C {lab_pin.sym} 0 3710 0 0 {name=l324 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3680 0 0 {name=Cw_wilson_pz_half C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3650 0 0 {name=l325 lab=wilson_pz_half}
+C {lab_pin.sym} 360 3710 0 0 {name=l326 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 3680 0 0 {name=Cw_wilson_nz C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3650 0 0 {name=l327 lab=wilson_nz}
+C {lab_pin.sym} 720 3710 0 0 {name=l328 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3680 0 0 {name=Cw_wilson_n C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3650 0 0 {name=l329 lab=wilson_n}
+C {lab_pin.sym} 1080 3710 0 0 {name=l330 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 3840 0 0 {name=Cw_wilson_ng C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3810 0 0 {name=l331 lab=wilson_ng}
+C {lab_pin.sym} 0 3870 0 0 {name=l332 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3840 0 0 {name=Cw_wilson_ng_half C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3810 0 0 {name=l333 lab=wilson_ng_half}
+C {lab_pin.sym} 360 3870 0 0 {name=l334 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 3840 0 0 {name=Cw_wilson_nz_half C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3810 0 0 {name=l335 lab=wilson_nz_half}
+C {lab_pin.sym} 720 3870 0 0 {name=l336 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3840 0 0 {name=Cw_fold_ref_p C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3810 0 0 {name=l337 lab=fold_ref_p}
+C {lab_pin.sym} 1080 3870 0 0 {name=l338 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 4000 0 0 {name=Cw_fold_ref_n C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3970 0 0 {name=l339 lab=fold_ref_n}
+C {lab_pin.sym} 0 4030 0 0 {name=l340 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 4000 0 0 {name=Cw_base_up C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3970 0 0 {name=l341 lab=base_up}
+C {lab_pin.sym} 360 4030 0 0 {name=l342 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 4000 0 0 {name=Cw_base_dn C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3970 0 0 {name=l343 lab=base_dn}
+C {lab_pin.sym} 720 4030 0 0 {name=l344 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 4000 0 0 {name=Cw_fold_add_mid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3970 0 0 {name=l345 lab=fold_add_mid}
+C {lab_pin.sym} 1080 4030 0 0 {name=l346 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 4160 0 0 {name=Cw_casc_n_mid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 4130 0 0 {name=l347 lab=casc_n_mid}
+C {lab_pin.sym} 0 4190 0 0 {name=l348 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 4160 0 0 {name=Cw_casc_p_mid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 4130 0 0 {name=l349 lab=casc_p_mid}
+C {lab_pin.sym} 360 4190 0 0 {name=l350 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 4160 0 0 {name=Cw_cgp_drop C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 4130 0 0 {name=l351 lab=cgp_drop}
+C {lab_pin.sym} 720 4190 0 0 {name=l352 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 4160 0 0 {name=Cw_cgn_drop C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 4130 0 0 {name=l353 lab=cgn_drop}
+C {lab_pin.sym} 1080 4190 0 0 {name=l354 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 4320 0 0 {name=Cw_swn_drop C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 4290 0 0 {name=l355 lab=swn_drop}
+C {lab_pin.sym} 0 4350 0 0 {name=l356 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 4320 0 0 {name=Cw_swp_drop C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 4290 0 0 {name=l357 lab=swp_drop}
+C {lab_pin.sym} 360 4350 0 0 {name=l358 lab=vss}

@@ -102,3 +102,30 @@ T {20 um route to the next stage} 1150 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=CWN C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 0 610 0 0 {name=l63 lab=ion}
 C {lab_pin.sym} 0 670 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 640 0 0 {name=CWIP C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 610 0 0 {name=l65 lab=iip}
+C {lab_pin.sym} 360 670 0 0 {name=l66 lab=vss}
+T {input node over the diode, pair gate and limiters, about 30 um} 430 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 720 640 0 0 {name=CWIN C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 610 0 0 {name=l67 lab=iin}
+C {lab_pin.sym} 720 670 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 640 0 0 {name=CWSP C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 610 0 0 {name=l69 lab=src_p}
+C {lab_pin.sym} 1080 670 0 0 {name=l70 lab=vss}
+T {crossed pair drain to its source and cascode, about 30 um} 1150 600 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=CWSN C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l71 lab=src_n}
+C {lab_pin.sym} 0 830 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 800 0 0 {name=CWT C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 770 0 0 {name=l73 lab=tail}
+C {lab_pin.sym} 360 830 0 0 {name=l74 lab=vss}
+T {short local nets, about 10 um} 430 760 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 720 800 0 0 {name=CWG C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 770 0 0 {name=l75 lab=cas_gate}
+C {lab_pin.sym} 720 830 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 800 0 0 {name=CWLP C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 770 0 0 {name=l77 lab=lim_p}
+C {lab_pin.sym} 1080 830 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=CWLN C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 930 0 0 {name=l79 lab=lim_n}
+C {lab_pin.sym} 0 990 0 0 {name=l80 lab=vss}

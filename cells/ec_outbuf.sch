@@ -52,3 +52,7 @@ T {WIRE LOAD} 790 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1080 160 0 0 {name=Cw_outb C=3f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 1080 130 0 0 {name=l27 lab=outb}
 C {lab_pin.sym} 1080 190 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 320 0 0 {name=Cw_out C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 290 0 0 {name=l29 lab=out}
+C {lab_pin.sym} 0 350 0 0 {name=l30 lab=vss}
+T {buffer to the pin, about 20 um} 70 280 0 0 0.15 0.15 {}

@@ -65,3 +65,10 @@ T {WIRE LOAD} 430 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 720 320 0 0 {name=Cw_inp C=5f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 720 290 0 0 {name=l33 lab=inp}
 C {lab_pin.sym} 720 350 0 0 {name=l34 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 320 0 0 {name=Cw_test_enb C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 290 0 0 {name=l35 lab=test_enb}
+C {lab_pin.sym} 1080 350 0 0 {name=l36 lab=vss}
+T {local nets, about 10 um} 1150 280 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=Cw_x C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 450 0 0 {name=l37 lab=x}
+C {lab_pin.sym} 0 510 0 0 {name=l38 lab=vss}
