@@ -279,24 +279,24 @@ C {lab_pin.sym} 740 1730 0 0 {name=l185 lab=fold_dn_n}
 C {lab_pin.sym} 700 1760 0 1 {name=l186 lab=fold_bias_n}
 C {lab_pin.sym} 740 1790 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 740 1760 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1760 0 0 {name=Mcgp_p w=9u l=0.15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1760 0 0 {name=Mcgp_p w=6u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1790 0 0 {name=l189 lab=iop}
 C {lab_pin.sym} 1060 1760 0 1 {name=l190 lab=vcg_p}
 C {lab_pin.sym} 1100 1730 0 0 {name=l191 lab=fold_up_p}
 C {lab_pin.sym} 1100 1760 0 0 {name=l192 lab=vdd}
-T {Minimum-length devices keep the fold and receiver nodes small. PMOS 9/0.15 at about 69 uA, 0.7 mS} 1150 1720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=Mcgp_n w=9u l=0.15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Minimum-length devices keep the fold and receiver nodes small. PMOS 6/0.15 at about 69 uA, two fingers for less drain on the receiver} 1150 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=Mcgp_n w=6u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l193 lab=ion}
 C {lab_pin.sym} -20 1920 0 1 {name=l194 lab=vcg_p}
 C {lab_pin.sym} 20 1890 0 0 {name=l195 lab=fold_up_n}
 C {lab_pin.sym} 20 1920 0 0 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1920 0 0 {name=Mcgn_p w=9u l=0.15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1920 0 0 {name=Mcgn_p w=6u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1890 0 0 {name=l197 lab=iop}
 C {lab_pin.sym} 340 1920 0 1 {name=l198 lab=vcg_n}
 C {lab_pin.sym} 380 1950 0 0 {name=l199 lab=fold_dn_p}
 C {lab_pin.sym} 380 1920 0 0 {name=l200 lab=vss}
-T {NMOS 9/0.15 at about 43 uA, 0.7 mS} 430 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=Mcgn_n w=9u l=0.15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS 6/0.15 at about 43 uA} 430 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=Mcgn_n w=6u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1890 0 0 {name=l201 lab=ion}
 C {lab_pin.sym} 700 1920 0 1 {name=l202 lab=vcg_n}
 C {lab_pin.sym} 740 1950 0 0 {name=l203 lab=fold_dn_n}
@@ -345,12 +345,12 @@ C {lab_pin.sym} 700 2240 0 1 {name=l234 lab=vcg_p}
 C {lab_pin.sym} 740 2210 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 740 2240 0 0 {name=l236 lab=vdd}
 T {2/2 triode drop, sets the upper fold nodes about 0.2 V below vdd at ss} 790 2200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2240 0 0 {name=Mcgprep w=1.35u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2240 0 0 {name=Mcgprep w=0.9u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2270 0 0 {name=l237 lab=vcg_p}
 C {lab_pin.sym} 1060 2240 0 1 {name=l238 lab=vcg_p}
 C {lab_pin.sym} 1100 2210 0 0 {name=l239 lab=cgp_drop}
 C {lab_pin.sym} 1100 2240 0 0 {name=l240 lab=vdd}
-T {1.35/0.15, density of the common-gate device at 10 uA} 1150 2200 0 0 0.15 0.15 {}
+T {0.9/0.15, density of the common-gate device at 10 uA} 1150 2200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mcgnbase w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l241 lab=vcg_n}
 C {lab_pin.sym} -20 2400 0 1 {name=l242 lab=vbp}
@@ -363,12 +363,12 @@ C {lab_pin.sym} 340 2400 0 1 {name=l246 lab=vcg_n}
 C {lab_pin.sym} 380 2430 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 380 2400 0 0 {name=l248 lab=vss}
 T {0.8/2 triode drop, sets the lower fold nodes near 0.15 V at ss. A 0.8/4 drop let the long sinks saturate at ss, but it squeezed the NMOS common-gate devices and widened the delay spread at ff from 1.30 to 1.52 ns.} 430 2360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=Mcgnrep w=2.1u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=Mcgnrep w=1.4u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2370 0 0 {name=l249 lab=vcg_n}
 C {lab_pin.sym} 700 2400 0 1 {name=l250 lab=vcg_n}
 C {lab_pin.sym} 740 2430 0 0 {name=l251 lab=cgn_drop}
 C {lab_pin.sym} 740 2400 0 0 {name=l252 lab=vss}
-T {2.1/0.15, density of the common-gate device at 10 uA} 790 2360 0 0 0.15 0.15 {}
+T {1.4/0.15, density of the common-gate device at 10 uA} 790 2360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2400 0 0 {name=Mswnbase w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2430 0 0 {name=l253 lab=vsw_n}
 C {lab_pin.sym} 1060 2400 0 1 {name=l254 lab=vbp}
