@@ -28,19 +28,21 @@ xcompare vdd 0 vbn vbp decide_p decide_n cmp ec_icomp
 
 * MARGIN
 * Vds - Vdsat (PSP's vdss) of every source and cascode, at balance and with the input 100 mV
-* to either side, which drives every stage into limiting. The tail devices and Wilson output
-* of the input pair that the reference level switches off (the N pair at 0.15 V, the P pair at
-* 0.95 V) are left out, because they carry no current there. The comparator's starved inverter
-* devices are switches and are not listed.
+* to either side, which drives every stage into limiting. The tail, tail cascode and Wilson
+* output of an input pair that the level has switched off are left out. A pair counts as off
+* when its two devices carry less than 5 uA, a quarter of its own two-unit tail. The comparator's
+* starved inverter devices are switches and are not listed.
 .option method=gear reltol=1e-4
 .control
 let worst = 10
-foreach level 0.15 0.55 0.95
+foreach level 0.15 0.35 0.55 0.75 0.95
   foreach step 0 0.1 -0.1
     alterparam vref=$level
     alterparam overdrive=$step
     reset
     op
+    let pair_n = @n.xinput.xmninp.nsg13_lv_nmos[ids] + @n.xinput.xmnref.nsg13_lv_nmos[ids]
+    let pair_p = @n.xinput.xmpinp.nsg13_lv_pmos[ids] + @n.xinput.xmpref.nsg13_lv_pmos[ids]
     foreach device xstage1.xmtail.nsg13_lv_nmos xstage1.xmsrcp.nsg13_lv_pmos
     + xstage1.xmsrcn.nsg13_lv_pmos xstage1.xmcasp.nsg13_lv_pmos xstage1.xmcasn.nsg13_lv_pmos
     + xstage2.xmtail.nsg13_lv_nmos xstage2.xmsrcp.nsg13_lv_pmos xstage2.xmsrcn.nsg13_lv_pmos
@@ -60,7 +62,7 @@ foreach level 0.15 0.55 0.95
         let worst = margin
       end
     end
-    if $level > 0.3
+    if pair_n > 5e-6
 
       foreach device xinput.xmtailn.nsg13_lv_nmos xinput.xmtailncasc.nsg13_lv_nmos
       + xinput.xmwilnb.nsg13_lv_nmos xinput.xmwilnc.nsg13_lv_nmos
@@ -71,7 +73,7 @@ foreach level 0.15 0.55 0.95
         end
       end
     end
-    if $level < 0.8
+    if pair_p > 5e-6
 
       foreach device xinput.xmtailp.nsg13_lv_pmos xinput.xmtailpcasc.nsg13_lv_pmos
       + xinput.xmwilpb.nsg13_lv_pmos xinput.xmwilpc.nsg13_lv_pmos

@@ -233,18 +233,18 @@ C {lab_pin.sym} 700 1440 0 1 {name=l154 lab=casc_p}
 C {lab_pin.sym} 740 1410 0 0 {name=l155 lab=base_dn}
 C {lab_pin.sym} 740 1440 0 0 {name=l156 lab=vdd}
 T {same scheme on the PMOS side, 6/1 like the stacked diode} 790 1400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1440 0 0 {name=Mfbndiode w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1440 0 0 {name=Mfbndiode w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1410 0 0 {name=l157 lab=fold_ref_n}
 C {lab_pin.sym} 1060 1440 0 1 {name=l158 lab=fold_bias_n}
 C {lab_pin.sym} 1100 1470 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1100 1440 0 0 {name=l160 lab=vss}
-T {2/2 diode, 1:5.3 to the fold sinks, same L} 1150 1400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mfbncasc w=2.3u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4/2 diode, 1:5.3 to the fold sinks, same L} 1150 1400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mfbncasc w=4.6u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l161 lab=fold_bias_n}
 C {lab_pin.sym} -20 1600 0 1 {name=l162 lab=vcg_n}
 C {lab_pin.sym} 20 1630 0 0 {name=l163 lab=fold_ref_n}
 C {lab_pin.sym} 20 1600 0 0 {name=l164 lab=vss}
-T {cascode on vcg_n for the same reason, 2.3/0.15} 70 1560 0 0 0.15 0.15 {}
+T {cascode on vcg_n for the same reason, 4.6/0.15} 70 1560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1600 0 0 {name=Mfbnadd w=5.9u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1630 0 0 {name=l165 lab=fold_bias_n}
 C {lab_pin.sym} 340 1600 0 1 {name=l166 lab=switch_n}
@@ -268,13 +268,13 @@ C {lab_pin.sym} 20 1790 0 0 {name=l177 lab=fold_up_n}
 C {lab_pin.sym} -20 1760 0 1 {name=l178 lab=fold_bias_p}
 C {lab_pin.sym} 20 1730 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 20 1760 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1760 0 0 {name=Mfolddn_p w=10.6u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1760 0 0 {name=Mfolddn_p w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1730 0 0 {name=l181 lab=fold_dn_p}
 C {lab_pin.sym} 340 1760 0 1 {name=l182 lab=fold_bias_n}
 C {lab_pin.sym} 380 1790 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 380 1760 0 0 {name=l184 lab=vss}
-T {10.6/2, about 53 uA at mid range. At 1 um these were a leading offset term beside the pair. L = 2 um keeps the drain capacitance on fold_dn. They run near the edge of saturation at ss, and the 2 % extra width makes up for it in the common mode.} 430 1720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=Mfolddn_n w=10.6u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {21.2/2, about 64 uA at mid range. At 1 um these were a leading offset term beside the pair, so L stays at 2 um. The width was doubled with the diode so that they keep 50 mV of saturation at ss and at 0.15 V, where a sink in triode loads fold_dn with its gate.} 430 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=Mfolddn_n w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1730 0 0 {name=l185 lab=fold_dn_n}
 C {lab_pin.sym} 700 1760 0 1 {name=l186 lab=fold_bias_n}
 C {lab_pin.sym} 740 1790 0 0 {name=l187 lab=vss}
@@ -357,12 +357,12 @@ C {lab_pin.sym} -20 2400 0 1 {name=l242 lab=vbp}
 C {lab_pin.sym} 20 2370 0 0 {name=l243 lab=vdd}
 C {lab_pin.sym} 20 2400 0 0 {name=l244 lab=vdd}
 T {unit on vbp} 70 2360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 2400 0 0 {name=Mcgndrop w=0.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2400 0 0 {name=Mcgndrop w=0.8u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2370 0 0 {name=l245 lab=cgn_drop}
 C {lab_pin.sym} 340 2400 0 1 {name=l246 lab=vcg_n}
 C {lab_pin.sym} 380 2430 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 380 2400 0 0 {name=l248 lab=vss}
-T {0.8/2 triode drop, sets the lower fold nodes near 0.15 V at ss. A 0.8/4 drop let the long sinks saturate at ss, but it squeezed the NMOS common-gate devices and widened the delay spread at ff from 1.30 to 1.52 ns.} 430 2360 0 0 0.15 0.15 {}
+T {0.8/3 triode drop, sets the lower fold nodes about 0.25 V above vss at ss so that the wider sinks saturate. A 0.8/4 drop squeezed the NMOS common-gate devices while the receiver sat lower.} 430 2360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=Mcgnrep w=1.4u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2370 0 0 {name=l249 lab=vcg_n}
 C {lab_pin.sym} 700 2400 0 1 {name=l250 lab=vcg_n}
@@ -533,3 +533,14 @@ C {lab_pin.sym} 0 4350 0 0 {name=l356 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 360 4320 0 0 {name=Cw_swp_drop C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 360 4290 0 0 {name=l357 lab=swp_drop}
 C {lab_pin.sym} 360 4350 0 0 {name=l358 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 4320 0 0 {name=Mfoldextra_p w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 4350 0 0 {name=l359 lab=fold_up_p}
+C {lab_pin.sym} 700 4320 0 1 {name=l360 lab=vbp}
+C {lab_pin.sym} 740 4290 0 0 {name=l361 lab=vdd}
+C {lab_pin.sym} 740 4320 0 0 {name=l362 lab=vdd}
+T {one unit beside each fold source, which raises the receiver common mode from 25 to 35 uA. The receiver diode then runs faster and higher, which leaves the lower common-gate devices room.} 790 4280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 4320 0 0 {name=Mfoldextra_n w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 4350 0 0 {name=l363 lab=fold_up_n}
+C {lab_pin.sym} 1060 4320 0 1 {name=l364 lab=vbp}
+C {lab_pin.sym} 1100 4290 0 0 {name=l365 lab=vdd}
+C {lab_pin.sym} 1100 4320 0 0 {name=l366 lab=vdd}
