@@ -27,12 +27,12 @@ C {lab_pin.sym} 700 0 0 1 {name=l10 lab=cmp_b}
 C {lab_pin.sym} 740 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vdd}
 T {50 fF edge near 0.25 ns} 790 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mout_n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=Mout_n w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=cmp_b}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
-T {50 fF edge near 0.25 ns} 1150 -40 0 0 0.15 0.15 {}
+T {1.5/0.13. At 1 um the falling edge into 50 fF came about 0.1 ns late at ss and cold, which added to the delay spread.} 1150 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=Moutb_p w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l17 lab=outb}
 C {lab_pin.sym} -20 160 0 1 {name=l18 lab=out}
