@@ -533,14 +533,3 @@ C {lab_pin.sym} 0 4350 0 0 {name=l356 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 360 4320 0 0 {name=Cw_swp_drop C=1f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 360 4290 0 0 {name=l357 lab=swp_drop}
 C {lab_pin.sym} 360 4350 0 0 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 4320 0 0 {name=Mfoldextra_p w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 4350 0 0 {name=l359 lab=fold_up_p}
-C {lab_pin.sym} 700 4320 0 1 {name=l360 lab=vbp}
-C {lab_pin.sym} 740 4290 0 0 {name=l361 lab=vdd}
-C {lab_pin.sym} 740 4320 0 0 {name=l362 lab=vdd}
-T {one unit beside each fold source, which raises the receiver common mode from 25 to 35 uA. The receiver diode then runs faster and higher, which leaves the lower common-gate devices room.} 790 4280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 4320 0 0 {name=Mfoldextra_n w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 4350 0 0 {name=l363 lab=fold_up_n}
-C {lab_pin.sym} 1060 4320 0 1 {name=l364 lab=vbp}
-C {lab_pin.sym} 1100 4290 0 0 {name=l365 lab=vdd}
-C {lab_pin.sym} 1100 4320 0 0 {name=l366 lab=vdd}
