@@ -12,24 +12,24 @@ C {iopin.sym} -200 160 0 0 {name=p5 lab=iip}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=iin}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=iop}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=ion}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MDP w=0.8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MDP w=0.6u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iip}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=iip}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {The first stage gains only about 1.2, so the mismatch of stages 2 and 3 still reaches the input strongly. 0.8/1 keeps the W/L and gm of the later stages at four times their area.} 70 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MDN w=0.8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {The first stage gains only about 1.5, so the mismatch of stages 2 and 3 still reaches the input. 0.6/0.75 keeps the W/L and gm of the later stages at twice their area, and the link node stays small.} 70 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MDN w=0.6u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=iin}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=iin}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MPP w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MPP w=4u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=src_n}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=iip}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {6/0.25, about the W/L of the later stages at 2.5 times their area for offset Drains fold into the cascode sources, crossed to keep the stage non-inverting. This leaves the pair headroom above a low receiver and keeps its drains off the output.} 790 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MPN w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4/0.25, 1 um2 for offset. Drains fold into the cascode sources, crossed to keep the stage non-inverting.} 790 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MPN w=4u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=src_p}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=iin}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=tail}

@@ -23,13 +23,13 @@ C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=iin}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=iin}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MPP w=8u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MPP w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=src_n}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=iip}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {8/0.25, 2 um2. Their gate is most of the receiver node, so the pair is half the first cut. Drains fold into the cascode sources, crossed to keep the stage non-inverting.} 790 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MPN w=8u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6/0.25, 1.5 um2. Their gate is most of the receiver node, the slowest node of the path, so the pair is kept small. Drains fold into the cascode sources, crossed to keep the stage non-inverting.} 790 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MPN w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=src_p}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=iin}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=tail}
