@@ -12,24 +12,24 @@ C {iopin.sym} -200 160 0 0 {name=p5 lab=iip}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=iin}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=iop}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=ion}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MDP w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MDP w=2u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iip}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=iip}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {1.5/0.5, W/L of 3. The receiver node of the input stage is the slowest node of the path, so the diode is kept small and short. Its 0.75 um2 costs offset that the smaller pair partly returns.} 70 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MDN w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2/0.75, W/L of 2.7. The receiver node of the input stage is the slowest node of the path, so the diode is small. At 0.75 um2 with the 2 um2 pair the offset sigma rose by a third over the 4 um2 cut, and a 1.5/0.5 diode with a 1.5 um2 pair raised it by two thirds.} 70 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MDN w=2u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=iin}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=iin}
 C {lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MPP w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MPP w=8u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l9 lab=src_n}
 C {lab_pin.sym} 700 0 0 1 {name=l10 lab=iip}
 C {lab_pin.sym} 740 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
-T {6/0.25, 1.5 um2. Their gate is most of the receiver node, the slowest node of the path, so the pair is kept small. Drains fold into the cascode sources, crossed to keep the stage non-inverting.} 790 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MPN w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8/0.25, 2 um2. Their gate is most of the receiver node, so the pair is half the first cut. Drains fold into the cascode sources, crossed to keep the stage non-inverting.} 790 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MPN w=8u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l13 lab=src_p}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 lab=iin}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 lab=tail}
