@@ -62,6 +62,88 @@ Circuits
      change below then moved it to 1.37 to 1.46 ns, and the cascode change of the crossings section to
      1.34 to 1.46 ns. The stretch row of 0.7 ns is still missed.
 
+- **Wire loads on every node.** Only the links between cells and the stage outputs carried estimated
+  wire loads, so the chain's internal nodes and the comparator's receivers were unloaded. Every internal
+  node of every cell now carries a ``cparasitic`` of about 0.1 fF per um of planned route (1 to 3 fF
+  inside a stage, 3 to 5 fF on the input stage's fold and tail nodes). With them the converged spread
+  at the fast corner rose from 1.64 to 1.74 ns, and to 1.88 ns at fast, 85 C and 1.14 V.
+
+Delay spread on the schematic with loads
+----------------------------------------
+
+The figures in this section come from a design-time deck of the whole circuit that is not kept in the
+project. It runs each crossing as its own 25 ns transient from the operating point, with the input
+settled 100 mV on the other side, at a maximum step of 0.02 ns, over refs 0.15 to 0.95 V in 0.1 V
+steps. Halving the step to 0.01 ns moved the spread by 0.004 ns at fast and 0.003 ns at slow. A path
+probe in the same deck reads the zero crossing of each link's differential voltage. At fast, 0.15 V, a
+3 mV step crossed the first stage's receiver node 1.1 ns later than a 100 mV step, and the first two
+links added 0.3 ns more. The receiver node's time constant was 0.39 ns, mostly the gate of the 4/1
+diodes and the 16/0.25 pair, and the lower fold nodes took 0.24 ns with their sinks in triode.
+
+#. Smaller receiver (1.5/0.5 diodes, 8/0.25 pair in ec_limamp_first, 6/0.15 common-gate devices in
+   ec_input): 1.48 ns at fast and 1.44 ns at slow, with loads.
+#. Lower fold nodes out of triode (21.2/2 sinks, 0.8/3 drop), an output buffer pull-down of 1.5 um
+   for rise against fall at slow, and smaller inputs in ec_limamp_early (0.6/0.75 diodes, 4/0.25 pair)
+   with a 6/0.25 first-stage pair: 1.29 ns at tt, 1.39 ns at slow, 1.35 ns at fast and 1.50 ns at
+   fast, 85 C, 1.14 V. A fold unit added to raise the receiver's common mode to 35 uA sped up the
+   receiver, but it raised the offset sigma at 0.95 V by half, so it was taken out again.
+#. The ofs deck, run by hand over seeds 1 to 30 with the kit's mismatch sections, put the offset sigma
+   of the second attempt at 5.48 mV at tt, 0.95 V, against 3.31 mV before. The same seeds give 4.25 mV
+   at tt, 0.15 V for the design before this work, as the last sign-off run did. The first stage went
+   back to 2/0.75 diodes and an 8/0.25 pair, which gives 1.33 ns at tt, 1.39 ns at slow, 1.42 ns at
+   fast and 1.56 ns at fast, 85 C, 1.14 V. Its offset sigma is 5.33 mV at tt, 5.43 mV at slow and
+   5.09 mV at fast at 0.15 V, 4.42 and 4.59 mV at tt and slow at 0.95 V, and 4.18 mV at slow, 0.55 V,
+   against 6 mV. The 1.2 ns schematic target, which keeps 0.3 ns for extraction, is missed at every
+   corner.
+
+The remaining spread is spread over many nodes. Each node ahead of the first limiting stage recovers
+from the pre-step about 2.5 time constants later at 3 mV than at 100 mV, and the normalised gain of a
+stage per unit of receiver time constant is fixed by the node capacitance and the current, so further
+sizing moves it by a few hundredths of a ns. At 1.14 V the chain's sources and cascodes run in triode.
+
+Input stage memory of the pre-step
+----------------------------------
+
+The row input_step_spread (inp_step bench, every corner) was 0.70 ns at tt before this work. The
+figures below come from the inp_step deck run by ``signoff sim`` on the schematic.
+
+#. Smaller receiver and common-gate devices as in the first delay attempt: 0.57 ns at tt, 0.50 ns at
+   slow and 0.65 ns at fast.
+#. Lower fold nodes out of triode and a 35 uA receiver common mode: 0.45 ns at tt, 0.42 ns at slow and
+   0.50 ns at fast. The extra fold units raised the offset sigma and were taken out, which gave 0.51 ns
+   at tt and 0.63 ns at fast.
+#. Halving the PMOS input pair (28.75/0.25) to cut the lower fold node: 0.43 ns at tt, 0.39 ns at slow
+   and 0.53 ns at fast, but the whole-circuit spread at slow rose from 1.39 to 1.44 ns around the pair
+   hand-over, so it was not kept.
+
+With the first stage of the last delay attempt the row stands at 0.55 ns at tt, 0.48 ns at slow and
+0.70 ns at fast, and stays in the pending list.
+
+Headroom of sources and cascodes
+--------------------------------
+
+The headroom bench reads PSP's ``vds`` and ``vdss`` of every current source and cascode of the input
+stage and the chain, at refs 0.15 to 0.95 V in 0.2 V steps, at balance and with the input 100 mV to
+either side. The figures below are its worst margins, run by ``signoff sim`` on the schematic.
+
+#. Wider fold sinks (21.2/2 with a 4/2 diode) and a larger drop for the lower fold nodes (0.8/3): the
+   sinks went from -108 to +14 mV at slow and to +40 mV at fast, 85 C, 1.14 V. With the smaller
+   first-stage devices the first stage's tail went from -50 mV to over 60 mV at tt, at slow and at
+   1.14 V, but it stands at -4 mV at fast, where the receiver sits lowest.
+#. Cascodes of every chain stage at 8/0.2: the chain's sources gained 40 mV at slow, the cascodes lost
+   30 mV, and the delay spread at fast, 85 C, 1.14 V over refs 0.15, 0.55 and 0.85 V rose from 1.55 to
+   1.61 ns. Not kept.
+#. A wider cascode gate diode (1.5/1 and 2/1) in every chain stage to move the split toward the
+   cascodes: the spread at fast, 85 C, 1.14 V over refs 0.15, 0.25 and 0.65 V rose from 1.50 to 1.59 and
+   1.81 ns. Not kept.
+
+The row stays pending at -213 mV (slow) to -291 mV (fast, 85 C, 1.14 V). The input pairs' tails and
+tail cascodes are the worst devices: wherever both pairs conduct in mid range, the tail and its cascode
+share about 0.15 V. The chain's source and cascode share vdd less the next receiver, which the limited
+side lifts to about 0.8 V, so stages 3 to 5 stand at -52 and -67 mV at slow and -42 and -112 mV at
+1.14 V. Both need a change of topology (uncascoded tails with their own compensation, or a lower
+receiver at the cost of stage gain) rather than sizing.
+
 Benches and measurements
 ------------------------
 
@@ -97,7 +179,10 @@ and its folded cascode share vdd less the next receiver's 0.68 V, which leaves 0
 cascode gate came from a 1/1.5 um diode 0.88 V below vdd, so the whole loss of supply came out of the
 cascodes, which fell into triode. A 1/1 um diode raises the gate by about 70 mV and splits the headroom
 evenly. That brought the crossing from 1.78 to 1.58 ns over five references, and every locked corner
-improved a little. The row still misses and stands in the pending list.
+improved a little. With the changes of the section on the delay spread with loads, the dly bench
+gives 1.38 ns at this crossing (1.17 ns at tt, 1.21 ns at slow and 1.28 ns at fast), so the row is
+met with the bench's 0.5 ns step. The converged design deck of that section gives 1.56 ns here, so
+the row will miss once the dly bench is converged.
 Slow and cold transistors on the lowest supply are the locked slow corner. For passives against
 transistors we ran the tloop deck that signoff wrote, by hand, with fast transistors and wcs passives
 (ratio 1.230) and slow transistors with bcs passives (ratio 1.220), against 1.221 at tt.

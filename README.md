@@ -91,7 +91,7 @@ The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables o
 |---|---|---|
 | ec_bias | cells/ec_bias.sch | bench current into unit-device gate voltages vbn and vbp, with a cascode branch and its start-up device |
 | ec_input | cells/ec_input.sch | N and P weak-inversion pairs, Wilson constant-gm compensation, folded summing with common-mode compensation |
-| ec_limamp_first | cells/ec_limamp_first.sch | first chain stage, 4 um2 input devices for offset |
+| ec_limamp_first | cells/ec_limamp_first.sch | first chain stage, small receiver diodes and pair for a fast receiver node |
 | ec_limamp_early | cells/ec_limamp_early.sch | second and third chain stages, larger input devices for offset |
 | ec_limamp | cells/ec_limamp.sch | limiting current amplifier: diode inputs, pair limited by its 30 uA tail, folded cascode outputs, diode-stack limiters between the inputs |
 | ec_chain | spice/ec_chain.spice | ec_limamp_first, two ec_limamp_early and three ec_limamp |
@@ -139,6 +139,7 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 | inp_step | step_variation_ns | input stage into the first chain stage, zero crossing of the differential current |
 | limamp_rest | limiter currents and input excursions | chain stages held by the input stage's pre-step |
 | bias_start | settle_us, vbp_drop_v | 1 us supply ramp, bias and supply current settling |
+| headroom | margin_mv | operating points of the bias, input stage, stage cells and comparator at balance and limited; worst Vds - Vdsat of every current source and cascode of the input stage and the chain |
 
 ### Analysis time
 
