@@ -273,7 +273,7 @@ C {lab_pin.sym} 380 1730 0 0 {name=l181 lab=fold_dn_p}
 C {lab_pin.sym} 340 1760 0 1 {name=l182 lab=fold_bias_n}
 C {lab_pin.sym} 380 1790 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 380 1760 0 0 {name=l184 lab=vss}
-T {21.2/2, about 64 uA at mid range. At 1 um these were a leading offset term beside the pair, so L stays at 2 um. The width was doubled with the diode so that they keep 50 mV of saturation at ss and at 0.15 V, where a sink in triode loads fold_dn with its gate.} 430 1720 0 0 0.15 0.15 {}
+T {21.2/2, about 48 uA at mid range. At 1 um these were a leading offset term beside the pair, so L stays at 2 um. The width was doubled with the diode so that they keep saturation at ss and at 0.15 V, where a sink in triode loads fold_dn with its gate.} 430 1720 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=Mfolddn_n w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1730 0 0 {name=l185 lab=fold_dn_n}
 C {lab_pin.sym} 700 1760 0 1 {name=l186 lab=fold_bias_n}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 380 2370 0 0 {name=l245 lab=cgn_drop}
 C {lab_pin.sym} 340 2400 0 1 {name=l246 lab=vcg_n}
 C {lab_pin.sym} 380 2430 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 380 2400 0 0 {name=l248 lab=vss}
-T {0.8/3 triode drop, sets the lower fold nodes about 0.25 V above vss at ss so that the wider sinks saturate. A 0.8/4 drop squeezed the NMOS common-gate devices while the receiver sat lower.} 430 2360 0 0 0.15 0.15 {}
+T {0.8/3 triode drop, sets the lower fold nodes about 0.2 V above vss at ss so that the wider sinks saturate. A 0.8/4 drop squeezed the NMOS common-gate devices.} 430 2360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=Mcgnrep w=1.4u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2370 0 0 {name=l249 lab=vcg_n}
 C {lab_pin.sym} 700 2400 0 1 {name=l250 lab=vcg_n}
