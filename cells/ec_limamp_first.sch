@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iip}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=iip}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {2/0.75, W/L of 2.7. The receiver node of the input stage is the slowest node of the path, so the diode is small. At 0.75 um2 with the 2 um2 pair the offset sigma rose by a third over the 4 um2 cut, and a 1.5/0.5 diode with a 1.5 um2 pair raised it by two thirds.} 70 -40 0 0 0.15 0.15 {}
+T {2/0.75, W/L of 2.7. The receiver node of the input stage is the slowest node of the path, so the diode is small. With 1.5 um2 here and a 2 um2 pair the offset sigma rose by a quarter to a third over the 4 um2 cut, and 0.75 um2 diodes with a 1.5 um2 pair raised it by two thirds.} 70 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MDN w=2u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 lab=iin}
 C {lab_pin.sym} 340 0 0 1 {name=l6 lab=iin}
