@@ -145,3 +145,18 @@ T {6/1 ng=3, three units} 1340 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1450 460 0 0 {name=Cw_cmp C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1450 490 0 0 {name=l26 lab=vss}
 T {wire 2f} 1460 470 0 0 0.2 0.2 {}
+T {WIRE LOADS} 560 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=Cw_iip C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 600 -30 0 0 {name=lw1 lab=iip}
+C {lab_pin.sym} 600 30 0 0 {name=lw2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=Cw_iin C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 700 -30 0 0 {name=lw3 lab=iin}
+C {lab_pin.sym} 700 30 0 0 {name=lw4 lab=vss}
+T {receiver to copy, 20 um} 590 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 820 0 0 0 {name=Cw_supply_p C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 820 -30 0 0 {name=lw5 lab=supply_p}
+C {lab_pin.sym} 820 30 0 0 {name=lw6 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 920 0 0 0 {name=Cw_supply_n C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 920 -30 0 0 {name=lw7 lab=supply_n}
+C {lab_pin.sym} 920 30 0 0 {name=lw8 lab=vss}
+T {starved supplies, 10 um} 810 40 0 0 0.15 0.15 {}

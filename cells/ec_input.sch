@@ -233,18 +233,18 @@ C {lab_pin.sym} 700 1440 0 1 {name=l154 lab=casc_p}
 C {lab_pin.sym} 740 1410 0 0 {name=l155 lab=base_dn}
 C {lab_pin.sym} 740 1440 0 0 {name=l156 lab=vdd}
 T {same scheme on the PMOS side, 6/1 like the stacked diode} 790 1400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1440 0 0 {name=Mfbndiode w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1440 0 0 {name=Mfbndiode w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1410 0 0 {name=l157 lab=fold_ref_n}
 C {lab_pin.sym} 1060 1440 0 1 {name=l158 lab=fold_bias_n}
 C {lab_pin.sym} 1100 1470 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 1100 1440 0 0 {name=l160 lab=vss}
-T {2/2 diode, 1:5.3 to the fold sinks, same L} 1150 1400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mfbncasc w=2.3u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4/2 diode, 1:5.3 to the fold sinks, same L} 1150 1400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mfbncasc w=4.6u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l161 lab=fold_bias_n}
 C {lab_pin.sym} -20 1600 0 1 {name=l162 lab=vcg_n}
 C {lab_pin.sym} 20 1630 0 0 {name=l163 lab=fold_ref_n}
 C {lab_pin.sym} 20 1600 0 0 {name=l164 lab=vss}
-T {cascode on vcg_n for the same reason, 2.3/0.15} 70 1560 0 0 0.15 0.15 {}
+T {cascode on vcg_n for the same reason, 4.6/0.15} 70 1560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1600 0 0 {name=Mfbnadd w=5.9u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 1630 0 0 {name=l165 lab=fold_bias_n}
 C {lab_pin.sym} 340 1600 0 1 {name=l166 lab=switch_n}
@@ -268,35 +268,35 @@ C {lab_pin.sym} 20 1790 0 0 {name=l177 lab=fold_up_n}
 C {lab_pin.sym} -20 1760 0 1 {name=l178 lab=fold_bias_p}
 C {lab_pin.sym} 20 1730 0 0 {name=l179 lab=vdd}
 C {lab_pin.sym} 20 1760 0 0 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1760 0 0 {name=Mfolddn_p w=10.6u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1760 0 0 {name=Mfolddn_p w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1730 0 0 {name=l181 lab=fold_dn_p}
 C {lab_pin.sym} 340 1760 0 1 {name=l182 lab=fold_bias_n}
 C {lab_pin.sym} 380 1790 0 0 {name=l183 lab=vss}
 C {lab_pin.sym} 380 1760 0 0 {name=l184 lab=vss}
-T {10.6/2, about 53 uA at mid range. At 1 um these were a leading offset term beside the pair. L = 2 um keeps the drain capacitance on fold_dn. They run near the edge of saturation at ss, and the 2 % extra width makes up for it in the common mode.} 430 1720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=Mfolddn_n w=10.6u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {21.2/2, about 48 uA at mid range. At 1 um these were a leading offset term beside the pair, so L stays at 2 um. The width was doubled with the diode so that they keep saturation at ss and at 0.15 V, where a sink in triode loads fold_dn with its gate.} 430 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=Mfolddn_n w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1730 0 0 {name=l185 lab=fold_dn_n}
 C {lab_pin.sym} 700 1760 0 1 {name=l186 lab=fold_bias_n}
 C {lab_pin.sym} 740 1790 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 740 1760 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1760 0 0 {name=Mcgp_p w=9u l=0.15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1760 0 0 {name=Mcgp_p w=6u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 1790 0 0 {name=l189 lab=iop}
 C {lab_pin.sym} 1060 1760 0 1 {name=l190 lab=vcg_p}
 C {lab_pin.sym} 1100 1730 0 0 {name=l191 lab=fold_up_p}
 C {lab_pin.sym} 1100 1760 0 0 {name=l192 lab=vdd}
-T {Minimum-length devices keep the fold and receiver nodes small. PMOS 9/0.15 at about 69 uA, 0.7 mS} 1150 1720 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=Mcgp_n w=9u l=0.15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Minimum-length devices keep the fold and receiver nodes small. PMOS 6/0.15 at about 69 uA, two fingers for less drain on the receiver} 1150 1720 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=Mcgp_n w=6u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 0 {name=l193 lab=ion}
 C {lab_pin.sym} -20 1920 0 1 {name=l194 lab=vcg_p}
 C {lab_pin.sym} 20 1890 0 0 {name=l195 lab=fold_up_n}
 C {lab_pin.sym} 20 1920 0 0 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1920 0 0 {name=Mcgn_p w=9u l=0.15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1920 0 0 {name=Mcgn_p w=6u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1890 0 0 {name=l197 lab=iop}
 C {lab_pin.sym} 340 1920 0 1 {name=l198 lab=vcg_n}
 C {lab_pin.sym} 380 1950 0 0 {name=l199 lab=fold_dn_p}
 C {lab_pin.sym} 380 1920 0 0 {name=l200 lab=vss}
-T {NMOS 9/0.15 at about 43 uA, 0.7 mS} 430 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=Mcgn_n w=9u l=0.15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS 6/0.15 at about 43 uA} 430 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1920 0 0 {name=Mcgn_n w=6u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1890 0 0 {name=l201 lab=ion}
 C {lab_pin.sym} 700 1920 0 1 {name=l202 lab=vcg_n}
 C {lab_pin.sym} 740 1950 0 0 {name=l203 lab=fold_dn_n}
@@ -345,30 +345,30 @@ C {lab_pin.sym} 700 2240 0 1 {name=l234 lab=vcg_p}
 C {lab_pin.sym} 740 2210 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 740 2240 0 0 {name=l236 lab=vdd}
 T {2/2 triode drop, sets the upper fold nodes about 0.2 V below vdd at ss} 790 2200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2240 0 0 {name=Mcgprep w=1.35u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2240 0 0 {name=Mcgprep w=0.9u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2270 0 0 {name=l237 lab=vcg_p}
 C {lab_pin.sym} 1060 2240 0 1 {name=l238 lab=vcg_p}
 C {lab_pin.sym} 1100 2210 0 0 {name=l239 lab=cgp_drop}
 C {lab_pin.sym} 1100 2240 0 0 {name=l240 lab=vdd}
-T {1.35/0.15, density of the common-gate device at 10 uA} 1150 2200 0 0 0.15 0.15 {}
+T {0.9/0.15, density of the common-gate device at 10 uA} 1150 2200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mcgnbase w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l241 lab=vcg_n}
 C {lab_pin.sym} -20 2400 0 1 {name=l242 lab=vbp}
 C {lab_pin.sym} 20 2370 0 0 {name=l243 lab=vdd}
 C {lab_pin.sym} 20 2400 0 0 {name=l244 lab=vdd}
 T {unit on vbp} 70 2360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 2400 0 0 {name=Mcgndrop w=0.8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2400 0 0 {name=Mcgndrop w=0.8u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2370 0 0 {name=l245 lab=cgn_drop}
 C {lab_pin.sym} 340 2400 0 1 {name=l246 lab=vcg_n}
 C {lab_pin.sym} 380 2430 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 380 2400 0 0 {name=l248 lab=vss}
-T {0.8/2 triode drop, sets the lower fold nodes near 0.15 V at ss. A 0.8/4 drop let the long sinks saturate at ss, but it squeezed the NMOS common-gate devices and widened the delay spread at ff from 1.30 to 1.52 ns.} 430 2360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=Mcgnrep w=2.1u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.8/3 triode drop, sets the lower fold nodes about 0.2 V above vss at ss so that the wider sinks saturate. A 0.8/4 drop squeezed the NMOS common-gate devices.} 430 2360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=Mcgnrep w=1.4u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2370 0 0 {name=l249 lab=vcg_n}
 C {lab_pin.sym} 700 2400 0 1 {name=l250 lab=vcg_n}
 C {lab_pin.sym} 740 2430 0 0 {name=l251 lab=cgn_drop}
 C {lab_pin.sym} 740 2400 0 0 {name=l252 lab=vss}
-T {2.1/0.15, density of the common-gate device at 10 uA} 790 2360 0 0 0.15 0.15 {}
+T {1.4/0.15, density of the common-gate device at 10 uA} 790 2360 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2400 0 0 {name=Mswnbase w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 2430 0 0 {name=l253 lab=vsw_n}
 C {lab_pin.sym} 1060 2400 0 1 {name=l254 lab=vbp}
@@ -436,3 +436,100 @@ C {lab_pin.sym} 360 3070 0 0 {name=l294 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 720 3040 0 0 {name=Ctailp C=3f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 720 3010 0 0 {name=l295 lab=tail_p}
 C {lab_pin.sym} 720 3070 0 0 {name=l296 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3040 0 0 {name=Cfbp C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3010 0 0 {name=l297 lab=fold_bias_p}
+C {lab_pin.sym} 1080 3070 0 0 {name=l298 lab=vss}
+T {fold source and sink gates, across both 14-finger devices} 1150 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3200 0 0 {name=Cfbn C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3170 0 0 {name=l299 lab=fold_bias_n}
+C {lab_pin.sym} 0 3230 0 0 {name=l300 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3200 0 0 {name=Cvcgp C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3170 0 0 {name=l301 lab=vcg_p}
+C {lab_pin.sym} 360 3230 0 0 {name=l302 lab=vss}
+T {common-gate and tail cascode gates, about 30 um} 430 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 720 3200 0 0 {name=Cvcgn C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3170 0 0 {name=l303 lab=vcg_n}
+C {lab_pin.sym} 720 3230 0 0 {name=l304 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3200 0 0 {name=Cvswn C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3170 0 0 {name=l305 lab=vsw_n}
+C {lab_pin.sym} 1080 3230 0 0 {name=l306 lab=vss}
+T {switch gates, about 20 um} 1150 3160 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3360 0 0 {name=Cvswp C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3330 0 0 {name=l307 lab=vsw_p}
+C {lab_pin.sym} 0 3390 0 0 {name=l308 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3360 0 0 {name=Ccascn C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3330 0 0 {name=l309 lab=casc_n}
+C {lab_pin.sym} 360 3390 0 0 {name=l310 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 3360 0 0 {name=Ccascp C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3330 0 0 {name=l311 lab=casc_p}
+C {lab_pin.sym} 720 3390 0 0 {name=l312 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3360 0 0 {name=Cw_tail_n_source C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3330 0 0 {name=l313 lab=tail_n_source}
+C {lab_pin.sym} 1080 3390 0 0 {name=l314 lab=vss}
+T {local nets between stacked devices, about 10 um} 1150 3320 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3520 0 0 {name=Cw_tail_p_source C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3490 0 0 {name=l315 lab=tail_p_source}
+C {lab_pin.sym} 0 3550 0 0 {name=l316 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3520 0 0 {name=Cw_wilson_pz C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3490 0 0 {name=l317 lab=wilson_pz}
+C {lab_pin.sym} 360 3550 0 0 {name=l318 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 3520 0 0 {name=Cw_wilson_p C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3490 0 0 {name=l319 lab=wilson_p}
+C {lab_pin.sym} 720 3550 0 0 {name=l320 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3520 0 0 {name=Cw_wilson_pg C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3490 0 0 {name=l321 lab=wilson_pg}
+C {lab_pin.sym} 1080 3550 0 0 {name=l322 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 3680 0 0 {name=Cw_wilson_pg_half C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3650 0 0 {name=l323 lab=wilson_pg_half}
+C {lab_pin.sym} 0 3710 0 0 {name=l324 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3680 0 0 {name=Cw_wilson_pz_half C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3650 0 0 {name=l325 lab=wilson_pz_half}
+C {lab_pin.sym} 360 3710 0 0 {name=l326 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 3680 0 0 {name=Cw_wilson_nz C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3650 0 0 {name=l327 lab=wilson_nz}
+C {lab_pin.sym} 720 3710 0 0 {name=l328 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3680 0 0 {name=Cw_wilson_n C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3650 0 0 {name=l329 lab=wilson_n}
+C {lab_pin.sym} 1080 3710 0 0 {name=l330 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 3840 0 0 {name=Cw_wilson_ng C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3810 0 0 {name=l331 lab=wilson_ng}
+C {lab_pin.sym} 0 3870 0 0 {name=l332 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 3840 0 0 {name=Cw_wilson_ng_half C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3810 0 0 {name=l333 lab=wilson_ng_half}
+C {lab_pin.sym} 360 3870 0 0 {name=l334 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 3840 0 0 {name=Cw_wilson_nz_half C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3810 0 0 {name=l335 lab=wilson_nz_half}
+C {lab_pin.sym} 720 3870 0 0 {name=l336 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 3840 0 0 {name=Cw_fold_ref_p C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3810 0 0 {name=l337 lab=fold_ref_p}
+C {lab_pin.sym} 1080 3870 0 0 {name=l338 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 4000 0 0 {name=Cw_fold_ref_n C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 3970 0 0 {name=l339 lab=fold_ref_n}
+C {lab_pin.sym} 0 4030 0 0 {name=l340 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 4000 0 0 {name=Cw_base_up C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 3970 0 0 {name=l341 lab=base_up}
+C {lab_pin.sym} 360 4030 0 0 {name=l342 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 4000 0 0 {name=Cw_base_dn C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 3970 0 0 {name=l343 lab=base_dn}
+C {lab_pin.sym} 720 4030 0 0 {name=l344 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 4000 0 0 {name=Cw_fold_add_mid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 3970 0 0 {name=l345 lab=fold_add_mid}
+C {lab_pin.sym} 1080 4030 0 0 {name=l346 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 4160 0 0 {name=Cw_casc_n_mid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 4130 0 0 {name=l347 lab=casc_n_mid}
+C {lab_pin.sym} 0 4190 0 0 {name=l348 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 4160 0 0 {name=Cw_casc_p_mid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 4130 0 0 {name=l349 lab=casc_p_mid}
+C {lab_pin.sym} 360 4190 0 0 {name=l350 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 4160 0 0 {name=Cw_cgp_drop C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 4130 0 0 {name=l351 lab=cgp_drop}
+C {lab_pin.sym} 720 4190 0 0 {name=l352 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 4160 0 0 {name=Cw_cgn_drop C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 4130 0 0 {name=l353 lab=cgn_drop}
+C {lab_pin.sym} 1080 4190 0 0 {name=l354 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 4320 0 0 {name=Cw_swn_drop C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 4290 0 0 {name=l355 lab=swn_drop}
+C {lab_pin.sym} 0 4350 0 0 {name=l356 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 4320 0 0 {name=Cw_swp_drop C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 4290 0 0 {name=l357 lab=swp_drop}
+C {lab_pin.sym} 360 4350 0 0 {name=l358 lab=vss}

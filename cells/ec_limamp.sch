@@ -21,8 +21,9 @@ evenly between the sources and the cascodes. With 1/1.5 the cascodes fell into t
 85 C, and the spread at 1.14 V with ff devices grew by 0.2 ns. A 3/1 diode starves the sources.
 The limiters are two 0.5/0.5 diodes in series each way between the inputs, off below about 0.7 V of
 input excursion.
-The wire loads stand for the 20 um route to the next stage while the cell is undrawn. LVS leaves them
-out (lvs_ignore=open).} 40 1000 0 0 0.2 0.2 {}
+The wire loads stand for the planned routes while the cell is undrawn: 20 um to the next stage and
+over the receiver, about 30 um over each fold node, 10 um for local nets. LVS leaves them out
+(lvs_ignore=open).} 40 1000 0 0 0.2 0.2 {}
 C {iopin.sym} 0 40 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 80 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 120 0 0 {name=p3 lab=vbn}
@@ -168,3 +169,31 @@ C {lab_pin.sym} 1300 590 0 1 {name=l33 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1360 660 0 0 {name=CWN C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1360 690 0 0 {name=l34 lab=vss}
 T {wire 2f each} 1280 700 0 0 0.2 0.2 {}
+T {WIRE LOADS} 360 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 400 110 0 0 {name=CWIP C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 400 80 0 0 {name=lw1 lab=iip}
+C {lab_pin.sym} 400 140 0 0 {name=lw2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 110 0 0 {name=CWIN C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 500 80 0 0 {name=lw3 lab=iin}
+C {lab_pin.sym} 500 140 0 0 {name=lw4 lab=vss}
+T {receiver, 20 um} 390 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 110 0 0 {name=CWSP C=3f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 80 0 0 {name=lw5 lab=src_p}
+C {lab_pin.sym} 620 140 0 0 {name=lw6 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 110 0 0 {name=CWSN C=3f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 720 80 0 0 {name=lw7 lab=src_n}
+C {lab_pin.sym} 720 140 0 0 {name=lw8 lab=vss}
+T {fold nodes, 30 um} 610 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 840 110 0 0 {name=CWT C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 840 80 0 0 {name=lw9 lab=tail}
+C {lab_pin.sym} 840 140 0 0 {name=lw10 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 110 0 0 {name=CWG C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 940 80 0 0 {name=lw11 lab=cas_gate}
+C {lab_pin.sym} 940 140 0 0 {name=lw12 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 110 0 0 {name=CWLP C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1040 80 0 0 {name=lw13 lab=lim_p}
+C {lab_pin.sym} 1040 140 0 0 {name=lw14 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1140 110 0 0 {name=CWLN C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 80 0 0 {name=lw15 lab=lim_n}
+C {lab_pin.sym} 1140 140 0 0 {name=lw16 lab=vss}
+T {local nets, 10 um} 830 150 0 0 0.15 0.15 {}

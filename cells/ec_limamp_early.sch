@@ -8,9 +8,9 @@ T {RECEIVERS AND LIMITERS} 160 200 0 0 0.3 0.3 {}
 T {PAIR} 500 560 0 0 0.3 0.3 {}
 T {SOURCES AND FOLDED CASCODES} 860 200 0 0 0.3 0.3 {}
 T {NOTES
-The first stage gains only about 1.2, so the mismatch of stages 2 and 3 still reaches the input
-strongly. Their input diodes are 0.8/1, which keeps the W/L and gm of the later stages at four times
-their area. The pair is 6/0.25, about the W/L of the later stages at 2.5 times their area. Its drains
+The first stage gains only about 1.5, so the mismatch of stages 2 and 3 still reaches the input.
+Their input diodes are 0.6/0.75, which keeps the W/L and gm of the later stages at twice their area
+and the link node small. The pair is 4/0.25, 1 um2 for offset. Its drains
 fold into the cascode sources, crossed to keep the stage non-inverting. This leaves the pair headroom
 above a low receiver and keeps its drains off the output.
 The 30 uA tail (three bias units) sets the output limit at 15 uA a side. Each source is four units,
@@ -21,8 +21,9 @@ evenly between the sources and the cascodes. With 1/1.5 the cascodes fell into t
 85 C, and the spread at 1.14 V with ff devices grew by 0.2 ns. A 3/1 diode starves the sources.
 The limiters are two 0.5/0.5 diodes in series each way between the inputs, off below about 0.7 V of
 input excursion.
-The wire loads stand for the 20 um route to the next stage while the cell is undrawn. LVS leaves them
-out (lvs_ignore=open).} 40 1000 0 0 0.2 0.2 {}
+The wire loads stand for the planned routes while the cell is undrawn: 20 um to the next stage and
+over the receiver, about 30 um over each fold node, 10 um for local nets. LVS leaves them out
+(lvs_ignore=open).} 40 1000 0 0 0.2 0.2 {}
 C {iopin.sym} 0 40 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 80 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 120 0 0 {name=p3 lab=vbn}
@@ -47,10 +48,10 @@ N 420 400 420 670 {lab=iip}
 N 420 400 460 400 {lab=iip}
 N 460 400 460 650 {lab=iip}
 N 460 650 500 650 {lab=iip}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 500 0 0 {name=MDP w=0.8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 500 0 0 {name=MDP w=0.6u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 530 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 260 500 0 0 {name=l2 lab=vss}
-T {0.8/1} 150 440 0 0 0.2 0.2 {}
+T {0.6/0.75} 150 440 0 0 0.2 0.2 {}
 N 0 900 180 900 {lab=iin}
 N 180 900 180 800 {lab=iin}
 N 180 800 220 800 {lab=iin}
@@ -61,10 +62,10 @@ N 360 900 420 900 {lab=iin}
 N 420 900 820 900 {lab=iin}
 N 820 900 820 650 {lab=iin}
 N 820 650 780 650 {lab=iin}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 2 1 {name=MDN w=0.8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 2 1 {name=MDN w=0.6u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 260 800 0 0 {name=l4 lab=vss}
-T {0.8/1} 150 850 0 0 0.2 0.2 {}
+T {0.6/0.75} 150 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 560 0 0 {name=MLIMP1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 560 0 0 {name=l5 lab=vss}
 N 360 590 360 640 {lab=lim_p}
@@ -90,12 +91,12 @@ N 380 770 380 700 {lab=lim_n}
 C {lab_pin.sym} 380 770 0 1 {name=l9 lab=lim_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 2 1 {name=MLIMN2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 700 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 650 0 0 {name=MPP w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 650 0 0 {name=MPP w=4u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 650 0 0 {name=l11 lab=vss}
-T {6/0.25 ng=2} 470 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 650 0 1 {name=MPN w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4/0.25 ng=2} 470 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 650 0 1 {name=MPN w=4u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 650 0 1 {name=l12 lab=vss}
-T {6/0.25 ng=2} 750 590 0 0 0.2 0.2 {}
+T {4/0.25 ng=2} 750 590 0 0 0.2 0.2 {}
 N 540 680 540 720 {lab=tail}
 N 540 720 640 720 {lab=tail}
 N 640 720 740 720 {lab=tail}
@@ -168,3 +169,31 @@ C {lab_pin.sym} 1300 590 0 1 {name=l33 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1360 660 0 0 {name=CWN C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1360 690 0 0 {name=l34 lab=vss}
 T {wire 2f each} 1280 700 0 0 0.2 0.2 {}
+T {WIRE LOADS} 360 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 400 110 0 0 {name=CWIP C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 400 80 0 0 {name=lw1 lab=iip}
+C {lab_pin.sym} 400 140 0 0 {name=lw2 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 110 0 0 {name=CWIN C=2f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 500 80 0 0 {name=lw3 lab=iin}
+C {lab_pin.sym} 500 140 0 0 {name=lw4 lab=vss}
+T {receiver, 20 um} 390 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 110 0 0 {name=CWSP C=3f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 80 0 0 {name=lw5 lab=src_p}
+C {lab_pin.sym} 620 140 0 0 {name=lw6 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 110 0 0 {name=CWSN C=3f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 720 80 0 0 {name=lw7 lab=src_n}
+C {lab_pin.sym} 720 140 0 0 {name=lw8 lab=vss}
+T {fold nodes, 30 um} 610 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 840 110 0 0 {name=CWT C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 840 80 0 0 {name=lw9 lab=tail}
+C {lab_pin.sym} 840 140 0 0 {name=lw10 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 110 0 0 {name=CWG C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 940 80 0 0 {name=lw11 lab=cas_gate}
+C {lab_pin.sym} 940 140 0 0 {name=lw12 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 110 0 0 {name=CWLP C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1040 80 0 0 {name=lw13 lab=lim_p}
+C {lab_pin.sym} 1040 140 0 0 {name=lw14 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1140 110 0 0 {name=CWLN C=1f model=cparasitic spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 80 0 0 {name=lw15 lab=lim_n}
+C {lab_pin.sym} 1140 140 0 0 {name=lw16 lab=vss}
+T {local nets, 10 um} 830 150 0 0 0.15 0.15 {}
