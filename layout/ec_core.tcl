@@ -13,7 +13,7 @@ set finger_gap 0.3      ;# active to active inside a group
 set group_gap 0.8
 set well_gap 2.6        ;# nwell to nwell on another net
 set margin 3.4          ;# cell edge to the first finger
-set link_gap 2.4        ;# between two chain stages
+set link_gap 0.0        ;# between two chain stages, whose rings sit 1.2 apart
 
 proc snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -57,6 +57,19 @@ proc drop {x from to} {
     set end [expr {$to > $from ? $to + 0.15 : $to - 0.15}]
     rect metal2 [expr {$x - $::stub / 2.0}] $from [expr {$x + $::stub / 2.0}] $end
     track_via via2 $x $to
+}
+
+# The same in metal4, for the upper row of a compact cell, so that its drops never meet the
+# metal2 drops of the row below in the channel they share.
+proc drop4 {x from to} {
+    set away [expr {$to > $from ? 1 : -1}]
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {$x - 0.15}] [expr {$from - 0.15 * $away}] [expr {$x + 0.15}] [expr {$from + 0.35 * $away}]
+    }
+    rect via2 [expr {$x - 0.1}] [expr {$from - 0.1}] [expr {$x + 0.1}] [expr {$from + 0.1}]
+    rect via3 [expr {$x - 0.1}] [expr {$from - 0.1}] [expr {$x + 0.1}] [expr {$from + 0.1}]
+    rect metal4 [expr {$x - 0.1}] [expr {$from - 0.15 * $away}] [expr {$x + 0.1}] [expr {$to + 0.15 * $away}]
+    track_via via3 $x $to
 }
 
 proc port_label {name x y} {
@@ -104,10 +117,13 @@ proc device_cell {type w l fingers side} {
 
 # UNITS
 # A group is {kind device ...}. cc interleaves two devices ABBA, row keeps the listed order,
-# both with a dummy at each end; plain has no dummies; island sits in a well of its own,
+# halves puts each device whole between dummies, all three with a dummy at each end; plain has
+# no dummies; island sits in a well of its own,
 # tied to the net named last. A unit of two or more fingers shares its inner diffusions and
-# puts the drain in the middle: {device type w l fingers outer inner gate}.
-proc group_units {group devices sizes} {
+# puts the drain in the middle: {device type w l fingers outer inner gate}. With mirror, every
+# second single-finger unit of a cc group is turned round, so that neighbours face each other
+# with the same net.
+proc group_units {group devices sizes {mirror 0}} {
     set kind [lindex $group 0]
     set names [lrange $group 1 end]
     if {$kind eq "island"} {
@@ -127,28 +143,39 @@ proc group_units {group devices sizes} {
                 lappend order [list $name 1]
             }
         }
+    } elseif {$kind eq "halves"} {
+        foreach name $names {
+            lappend order [list $name [lindex [dict get $sizes $name] 2]] {dummy 1}
+        }
+        set order [lrange $order 0 end-1]
     } else {
         foreach name $names {
             lappend order [list $name [lindex [dict get $sizes $name] 2]]
         }
     }
     set units {}
-    foreach entry $order {
+    foreach entry $order index [lsearch -all $order *] {
         lassign $entry name per
+        if {$name eq "dummy"} {
+            lappend units dummy
+            continue
+        }
         lassign [dict get $sizes $name] w l count
         lassign [dict get $devices $name] type drain gate source
         set finger [expr {$w / $count}]
-        if {$per == 1} {
+        if {$per == 1 && $mirror && $kind eq "cc" && $index % 2 == 1} {
+            lappend units [list $name $type $finger $l 1 $source $drain $gate]
+        } elseif {$per == 1} {
             lappend units [list $name $type $finger $l 1 $drain $source $gate]
         } else {
             lappend units [list $name $type $finger $l $per $source $drain $gate]
         }
     }
-    if {$kind eq "cc" || $kind eq "row"} {
+    if {$kind in {cc row halves}} {
         lassign [lindex $units 0] name type w l
         set rail [expr {$type eq "n" ? "vss" : "vdd"}]
         set dummy [list dummy $type $w $l 1 $rail $rail $rail]
-        set units [list $dummy {*}$units $dummy]
+        set units [list $dummy {*}[lmap unit $units {expr {$unit eq "dummy" ? $dummy : $unit}}] $dummy]
     }
     return $units
 }
@@ -157,7 +184,7 @@ proc finger_pitch {l} { return [expr {$l + 0.38}] }
 proc half_width {l fingers} { return [expr {$fingers * [finger_pitch $l] / 2.0 + 0.15}] }
 
 # Unit centres along a row from x0. Returns {units islands main_end end}.
-proc place_row {groups devices sizes x0} {
+proc place_row {groups devices sizes x0 {mirror 0}} {
     set cursor $x0
     set placed {}
     set islands {}
@@ -167,7 +194,7 @@ proc place_row {groups devices sizes x0} {
             set cursor [expr {$cursor - $::group_gap + $::well_gap + 3.2}]
             set start $cursor
         }
-        foreach unit [group_units $group $devices $sizes] {
+        foreach unit [group_units $group $devices $sizes $mirror] {
             set half [half_width [lindex $unit 3] [lindex $unit 4]]
             set centre [expr {$cursor + $half}]
             lappend placed [list $centre {*}$unit]
@@ -184,8 +211,10 @@ proc place_row {groups devices sizes x0} {
 }
 
 # FRAME
-# A cell is a stack of bands from the bottom: {channel NAME NETS}, {row TYPE SIDE GROUPS SD GATE}
-# (SIDE is where the gate contacts are), {well} and {endwell} around the PMOS rows.
+# A cell is a stack of bands from the bottom: {channel NAME NETS}, {row TYPE SIDE GROUPS SD GATE
+# ?right?} (SIDE is where the gate contacts are, right aligns the row's end with the longest
+# row), {well} and {endwell} around the PMOS rows, and {bar}, a substrate tap across the cell.
+# Nets whose tracks never overlap may share one, written a|b.
 # Each band gets its height here, so that cells drawn from one stack and one set of row widths
 # share the heights of their tracks, and the bias and supply tracks of chain stages line up.
 proc frame {stack widths} {
@@ -208,6 +237,11 @@ proc frame {stack widths} {
                     dict set frame row$index $y
                 }
                 set y [expr {$y + 0.37 + $wide + 0.3}]
+            }
+            bar {
+                set y [expr {$y + 0.55}]
+                dict set frame pbar $y
+                set y [expr {$y + 0.55}]
             }
             well {
                 set y [expr {$y + 0.3}]
@@ -253,8 +287,17 @@ proc channel_nets {stack channel} {
     error "no channel $channel"
 }
 
+proc track_index {stack channel net} {
+    set index 0
+    foreach slot [channel_nets $stack $channel] {
+        if {$net in [split $slot |]} { return $index }
+        incr index
+    }
+    return -1
+}
+
 proc track_y {frame stack channel net} {
-    set index [lsearch -exact [channel_nets $stack $channel] $net]
+    set index [track_index $stack $channel $net]
     if {$index < 0} { error "net $net has no track in channel $channel" }
     return [expr {[dict get $frame $channel] + $index * $::pitch}]
 }
@@ -286,32 +329,68 @@ proc ring_pin {x ring_y track_y} {
     drop $x $ring_y $track_y
 }
 
-proc clear_of {x others} {
+# Risers and metal4 drops are {x y1 y2}.
+proc clear_of {x y1 y2 others gap} {
     foreach other $others {
-        if {abs($other - $x) < 0.8} { return 0 }
+        lassign $other other_x other_y1 other_y2
+        if {abs($other_x - $x) < $gap && min($y1, $y2) < max($other_y1, $other_y2) + 0.5
+                && max($y1, $y2) > min($other_y1, $other_y2) - 0.5} {
+            return 0
+        }
     }
     return 1
+}
+
+proc option {options key default} {
+    return [expr {[dict exists $options $key] ? [dict get $options $key] : $default}]
 }
 
 # CELL
 # Draws one cell from its stack: device rows, metal2 drops to the channel tracks, metal4
 # risers between channels and the tap rings. Nets in global run across the whole cell at
 # the channel named; ends takes a net's track in a channel to the left (l) or right (r) edge.
-proc draw_cell {name devices sizes stack frame global ends} {
+# The options of a compact cell:
+#   ties     diode-connected devices join gate and drain in metal2 on the spot; per row type,
+#            the drop kept is the drain's (sd) or the gate's (gate)
+#   rails    per row type, the net whose strips run in metal1 to the tap on their side
+#   local    nets that only join neighbouring strips, with metal1 bridges and no track
+#   mirror   turn every second single-finger unit of a cc group round
+#   start    the left end of the NMOS rows, nearer the edge than the well may come
+proc draw_cell {name devices sizes stack frame global ends {options {}}} {
     global margin
-    set rows {}
-    set right 0
-    set p_end 0
-    set islands {}
+    set ties [option $options ties {}]
+    set rails [option $options rails {}]
+    set local [option $options local {}]
+    set compact [expr {[dict size $options] > 0}]
+    set start [option $options start $margin]
+
+    set placed {}
+    set widest 0
     foreach band $stack index [lsearch -all $stack *] {
         if {[lindex $band 0] ne "row"} { continue }
-        lassign $band kind type side groups sd gate_channel
-        set row [place_row $groups $devices $sizes $margin]
-        lappend rows [list $index $type $side $sd $gate_channel [lindex $row 0]]
-        set right [expr {max($right, [lindex $row 3] + $margin)}]
+        lassign $band kind type side groups sd gate_channel align
+        set x0 [expr {$type eq "p" ? $margin : $start}]
+        set row [place_row $groups $devices $sizes $x0 [option $options mirror 0]]
+        lappend placed [list $index $type $side $sd $gate_channel $align {*}$row]
+        set widest [expr {max($widest, [lindex $row 3])}]
+    }
+    set right [expr {$widest + $margin}]
+    set rows {}
+    set p_start $right
+    set p_end 0
+    set islands {}
+    foreach row $placed {
+        lassign $row index type side sd gate_channel align units row_islands main_end end
+        set shift [expr {$align eq "right" ? $widest - $end : 0}]
+        set units [lmap unit $units {lreplace $unit 0 0 [expr {[lindex $unit 0] + $shift}]}]
+        lappend rows [list $index $type $side $sd $gate_channel $units]
         if {$type eq "p"} {
-            set p_end [expr {max($p_end, [lindex $row 2])}]
-            lappend islands {*}[lindex $row 1]
+            set p_start [expr {min($p_start, $margin + $shift)}]
+            set p_end [expr {max($p_end, $main_end + $shift)}]
+            foreach island $row_islands {
+                lassign $island start stop net
+                lappend islands [list [expr {$start + $shift}] [expr {$stop + $shift}] $net]
+            }
         }
     }
 
@@ -327,42 +406,103 @@ proc draw_cell {name devices sizes stack frame global ends} {
     load $name
     box values 0 0 0 0
 
-    # DEVICES AND DROPS
+    # DEVICES
     set points [dict create]
+    set blocked {}
     foreach row $rows {
         lassign $row index type side sd gate_channel units
         set edge [dict get $frame row$index]
+        set toward [expr {$side eq "down" ? 1 : -1}]
+        set inside [expr {$edge - 0.1 * $toward}]
+        set via_y [expr {$edge + 0.2 * $toward}]
+        set beyond [expr {$edge + 0.35 * $toward}]
+        set rail_net [option $rails $type ""]
+        set rail_y [expr {$type eq "n" ? [option $frame pbar 0] : [option $frame ntap_bottom 0]}]
+        set keep [option $ties $type ""]
+        set strips {}
+        set gates {}
         foreach unit $units {
             lassign $unit centre device type w l fingers outer inner gate
-            if {$side eq "down"} {
-                set middle [expr {$edge - $w / 2.0}]
-                set origin [expr {$middle - 0.095}]
-                set gate_y [expr {$middle - $w / 2.0 - 0.22}]
-                set inside [expr {$edge - 0.1}]
-                set via_y [expr {$edge + 0.2}]
-                set beyond [expr {$edge + 0.35}]
-            } else {
-                set middle [expr {$edge + $w / 2.0}]
-                set origin [expr {$middle + 0.095}]
-                set gate_y [expr {$middle + $w / 2.0 + 0.22}]
-                set inside [expr {$edge + 0.1}]
-                set via_y [expr {$edge - 0.2}]
-                set beyond [expr {$edge - 0.35}]
-            }
+            set origin [expr {$edge - ($w / 2.0 + 0.095) * $toward}]
             box values [snap $centre]um [snap $origin]um [snap $centre]um [snap $origin]um
             getcell [device_cell $type $w $l $fingers $side] child 0 0
             set step [finger_pitch $l]
             set first [expr {$centre - $fingers * $step / 2.0}]
+            set nets {}
             for {set strip 0} {$strip <= $fingers} {incr strip} {
-                set x [expr {$first + $strip * $step}]
-                set net [expr {$strip % 2 == 0 ? $outer : $inner}]
-                rect metal1 [expr {$x - 0.13}] $inside [expr {$x + 0.13}] $beyond
-                rect via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
-                drop $x [expr {($via_y + $inside) / 2.0}] [track_y $frame $stack $sd $net]
-                dict lappend points $net [list $sd $x]
+                lappend nets [expr {$strip % 2 == 0 ? $outer : $inner}]
+                lappend strips [list [expr {$first + $strip * $step}] [lindex $nets end]]
+            }
+            set gate_y [expr {$edge - ($w + 0.22) * $toward}]
+            # The generator leaves 0.15 um between the gate contacts of short fingers (M1.b),
+            # so a compact cell joins them and drops once for the unit.
+            if {$compact && $fingers > 1} {
+                rect metal1 [expr {$first + 0.5 * $step - 0.1}] [expr {$gate_y - 0.105}] \
+                    [expr {$first + ($fingers - 0.5) * $step + 0.1}] [expr {$gate_y + 0.105}]
             }
             for {set finger 0} {$finger < $fingers} {incr finger} {
                 set x [expr {$first + ($finger + 0.5) * $step}]
+                # A tie needs room for its metal2 between the strips, hence the length.
+                set tie ""
+                if {$keep ne "" && $device ne "dummy" && $l >= 0.45} {
+                    foreach offset {-0.5 0.5} strip [list $finger [expr {$finger + 1}]] {
+                        if {$tie eq "" && [lindex $nets $strip] eq $gate} {
+                            set tie [expr {$x + $offset * $step}]
+                        }
+                    }
+                }
+                lappend gates [list $x $gate $gate_y $tie [expr {$compact && $finger > 0}]]
+            }
+        }
+
+        # Neighbouring strips of one net are bridged, and the first of them keeps the drop.
+        set merged {}
+        set tied {}
+        foreach entry $gates {
+            if {[lindex $entry 3] ne ""} { lappend tied [snap [lindex $entry 3]] }
+        }
+        set previous {}
+        foreach strip [lsort -real -index 0 $strips] {
+            lassign $strip x net
+            set joined 0
+            if {$compact && $previous ne "" && [lindex $previous 1] eq $net && $x - [lindex $previous 0] < 0.75} {
+                rect metal1 [expr {[lindex $previous 0] - 0.13}] $inside [expr {$x + 0.13}] $beyond
+                set joined 1
+            }
+            set previous $strip
+            set target [expr {[snap $x] in $tied}]
+            if {$net eq $rail_net} {
+                rect metal1 [expr {$x - 0.13}] $inside [expr {$x + 0.13}] $rail_y
+            } else {
+                rect metal1 [expr {$x - 0.13}] $inside [expr {$x + 0.13}] $beyond
+            }
+            set dropped [expr {!$joined && $net ne $rail_net && $net ni $local && !($target && $keep eq "gate")}]
+            if {$dropped || $target} {
+                rect via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
+            }
+            if {$dropped && $compact && $type eq "p"} {
+                set y [track_y $frame $stack $sd $net]
+                drop4 $x $via_y $y
+                lappend blocked [list $x $y $via_y]
+                dict lappend points $net [list $sd $x]
+            } elseif {$dropped} {
+                drop $x [expr {($via_y + $inside) / 2.0}] [track_y $frame $stack $sd $net]
+                dict lappend points $net [list $sd $x]
+            } elseif {$target} {
+                rect metal2 [expr {$x - 0.1}] [expr {$via_y - 0.15}] [expr {$x + 0.1}] [expr {$via_y + 0.15}]
+            }
+        }
+        foreach entry $gates {
+            lassign $entry x gate gate_y tie joined
+            if {$tie ne ""} {
+                rect metal2 [expr {$x - 0.1}] [expr {$gate_y - 0.15 * $toward}] [expr {$x + 0.1}] $via_y
+                rect metal2 [expr {min($x - 0.1, $tie - 0.15)}] [expr {$via_y - 0.15}] \
+                    [expr {max($x + 0.1, $tie + 0.15)}] [expr {$via_y + 0.15}]
+            }
+            if {$joined} {
+                # The joined gate's own via keeps the minimum metal2 area (M2.d).
+                rect metal2 [expr {$x - 0.1}] $gate_y [expr {$x + 0.1}] [expr {$gate_y - 0.8 * $toward}]
+            } elseif {$tie eq "" || $keep eq "gate"} {
                 drop $x $gate_y [track_y $frame $stack $gate_channel $gate]
                 dict lappend points $gate [list $gate_channel $x]
             }
@@ -370,9 +510,15 @@ proc draw_cell {name devices sizes stack frame global ends} {
     }
 
     # TAP RINGS AND SUPPLY PINS
-    set pin_x [expr {$margin - 0.6}]
+    set pin_x [expr {$start - 0.6}]
     set ptap_bottom [dict get $frame ptap_bottom]
     ring p 0.6 $ptap_bottom [expr {$right - 0.6}] [dict get $frame ptap_top]
+    if {[dict exists $frame pbar]} {
+        set y [dict get $frame pbar]
+        rect psd 0.6 [expr {$y - 0.2}] [expr {$right - 0.6}] [expr {$y + 0.2}]
+        rect psc 1.1 [expr {$y - 0.08}] [expr {$right - 1.1}] [expr {$y + 0.08}]
+        rect metal1 0.6 [expr {$y - 0.15}] [expr {$right - 0.6}] [expr {$y + 0.15}]
+    }
     set lowest [lindex [lsearch -inline -index 0 $stack channel] 1]
     ring_pin $pin_x $ptap_bottom [track_y $frame $stack $lowest vss]
     dict lappend points vss [list $lowest $pin_x]
@@ -380,11 +526,19 @@ proc draw_cell {name devices sizes stack frame global ends} {
     set ntap_bottom [dict get $frame ntap_bottom]
     set ntap_top [dict get $frame ntap_top]
     set ntap_right [expr {$p_end + 1.0}]
-    ring n [expr {$margin - 1.0}] $ntap_bottom $ntap_right $ntap_top
-    rect nwell [expr {$margin - 1.6}] [expr {$ntap_bottom - 0.6}] [expr {$ntap_right + 0.6}] [expr {$ntap_top + 0.6}]
-    set below [lindex [lsearch -index 0 -inline -all [lrange $stack 0 [lsearch -index 0 $stack well]] channel] end 1]
-    ring_pin $pin_x $ntap_bottom [track_y $frame $stack $below vdd]
-    dict lappend points vdd [list $below $pin_x]
+    ring n [expr {$p_start - 1.0}] $ntap_bottom $ntap_right $ntap_top
+    rect nwell [expr {$p_start - 1.6}] [expr {$ntap_bottom - 0.6}] [expr {$ntap_right + 0.6}] [expr {$ntap_top + 0.6}]
+    set well [lsearch -index 0 $stack well]
+    set below [lindex [lsearch -index 0 -inline -all [lrange $stack 0 $well] channel] end 1]
+    set above [lindex [lsearch -index 0 -inline [lrange $stack $well end] channel] 1]
+    set vdd_x [expr {$p_start - 0.6}]
+    if {[track_index $stack $below vdd] >= 0} {
+        ring_pin $vdd_x $ntap_bottom [track_y $frame $stack $below vdd]
+        dict lappend points vdd [list $below $vdd_x]
+    } else {
+        ring_pin $vdd_x $ntap_top [track_y $frame $stack $above vdd]
+        dict lappend points vdd [list $above $vdd_x]
+    }
 
     foreach island $islands {
         lassign $island start end net
@@ -399,21 +553,37 @@ proc draw_cell {name devices sizes stack frame global ends} {
 
     # RISERS
     # A net with drops in more than one channel gets a metal4 riser through all of them,
-    # and an edge net one at the edge's end of its tracks.
-    set risers {}
+    # and an edge net one at the edge's end of its tracks. A compact cell puts it where
+    # the net's spans in the channels meet, or in the middle of the gap between them.
+    set risers $blocked
+    set gap [expr {$compact ? 1.6 : 0.8}]
     dict for {net list} $points {
         set used [lsort -unique [lmap point $list {lindex $point 0}]]
         if {[llength $used] < 2} { continue }
         set xs [lmap point $list {lindex $point 1}]
         set x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-        if {[dict exists $ends $net]} {
+        if {$compact} {
+            set low -1e9
+            set high 1e9
+            foreach channel $used {
+                lassign [span $net $channel $list $global $ends $right] from to
+                set low [expr {max($low, $from)}]
+                set high [expr {min($high, $to)}]
+            }
+            set x [expr {round(($low + $high) * 50.0) / 100.0}]
+        } elseif {[dict exists $ends $net]} {
             set x [expr {[lindex [dict get $ends $net] 1] eq "l" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
         }
-        while {![clear_of $x $risers]} {
-            set x [expr {$x + 0.8}]
-        }
-        lappend risers $x
         set ys [lmap channel $used {track_y $frame $stack $channel $net}]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        # A riser on one of the net's own vias would stack via2 and via3, which Magic drops
+        # when the track is painted over them.
+        set own [lmap point $list {list [lindex $point 1] $y1 $y2}]
+        while {![clear_of $x $y1 $y2 $risers $gap] || ![clear_of $x $y1 $y2 $own 0.5]} {
+            set x [expr {$x + ([clear_of $x $y1 $y2 $own 0.5] ? $gap : 0.5)}]
+        }
+        lappend risers [list $x $y1 $y2]
         vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         foreach y $ys {
             track_via via3 $x $y
@@ -424,33 +594,48 @@ proc draw_cell {name devices sizes stack frame global ends} {
     }
 
     # TRACKS
+    # Nets that share a slot must stay apart along it.
+    set taken [dict create]
     dict for {net list} $points {
         foreach channel [lsort -unique [lmap point $list {lindex $point 0}]] {
-            set xs [lmap point $list {expr {[lindex $point 0] eq $channel ? [lindex $point 1] : [continue]}}]
-            set y [track_y $frame $stack $channel $net]
-            set low [tcl::mathfunc::min {*}$xs]
-            set high [tcl::mathfunc::max {*}$xs]
-            if {[dict exists $global $net] && [dict get $global $net] eq $channel} {
-                set low 0.15
-                set high [expr {$right - 0.15}]
-            }
-            if {[dict exists $ends $net] && [lindex [dict get $ends $net] 0] eq $channel} {
-                if {[lindex [dict get $ends $net] 1] eq "l"} {
-                    set low 0.15
-                } else {
-                    set high [expr {$right - 0.15}]
-                }
-            }
+            lassign [span $net $channel $list $global $ends $right] low high
             # A track under the minimum metal3 area is lengthened.
             if {$high - $low < 0.6} {
                 set centre [expr {($low + $high) / 2.0}]
                 set low [expr {$centre - 0.3}]
                 set high [expr {$centre + 0.3}]
             }
-            hwire metal3 $low $high $y
+            set slot $channel/[track_index $stack $channel $net]
+            foreach other [option $taken $slot {}] {
+                if {$low < [lindex $other 1] + 0.8 && $high > [lindex $other 0] - 0.8} {
+                    error "$net meets [lindex $other 2] on its shared track in $channel"
+                }
+            }
+            dict lappend taken $slot [list $low $high $net]
+            hwire metal3 $low $high [track_y $frame $stack $channel $net]
         }
     }
     return $right
+}
+
+# Extent of a net's track in a channel: its drops, or the whole cell for a global net, with
+# an edge net taken to its edge.
+proc span {net channel list global ends right} {
+    set xs [lmap point $list {expr {[lindex $point 0] eq $channel ? [lindex $point 1] : [continue]}}]
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    if {[dict exists $global $net] && [dict get $global $net] eq $channel} {
+        set low 0.15
+        set high [expr {$right - 0.15}]
+    }
+    if {[dict exists $ends $net] && [lindex [dict get $ends $net] 0] eq $channel} {
+        if {[lindex [dict get $ends $net] 1] eq "l"} {
+            set low 0.15
+        } else {
+            set high [expr {$right - 0.15}]
+        }
+    }
+    return [list $low $high]
 }
 
 # CHAIN STAGE
@@ -471,24 +656,23 @@ set stage_devices {
     MCASN  {p ion cas_gate src_n}
     MCASD  {p cas_gate cas_gate vdd}
 }
-# The input devices sit in the lower NMOS row, below the pair, with their gate tracks. The
-# cascodes sit at the output end. The p and n signal tracks are kept apart by the quiet
-# tracks between them, and lie alike in every channel, so that both links are alike.
+# One NMOS row: input diodes and limiters at the input end, the pair under the PMOS sources,
+# tail and cascode bias under the cascodes. The PMOS row ends at the output end, so that a
+# stage's outputs and the next stage's inputs share one straight track in the link channel.
+# The limiters are ordered so that their inner nodes join neighbouring strips only.
 set stage_stack {
-    {channel nsd_low {lim_p iip vss iin lim_n}}
-    {row n up {{cc MDP MDN} {row MLIMP1 MLIMP2 MLIMN2 MLIMN1}} nsd_low ngate_low}
-    {channel ngate_low {lim_p iip vss iin lim_n}}
-    {channel ngate {iip vbn vss iin}}
-    {row n down {{cc MPP MPN} {plain MTAIL} {plain MCASB}} nsd ngate}
-    {channel nsd {cas_gate src_p tail vss src_n}}
-    {channel psd {cas_gate iop src_p vdd ion src_n}}
+    {channel ngate {vbn iin vss iip}}
+    {row n down {{cc MDP MDN} {plain MLIMN1 MLIMN2 MLIMP1 MLIMP2} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
+    {bar}
+    {channel link {tail iip|iop src_p iin|ion src_n cas_gate}}
     {well}
-    {row p up {{plain MCASD} {cc MSRCP MSRCN} {cc MCASP MCASN}} psd pgate}
+    {row p up {{plain MCASD} {cc MSRCP MSRCN} {halves MCASP MCASN}} link pgate right}
     {endwell}
     {channel pgate {vdd cas_gate vbp}}
 }
-set stage_global {vbn ngate vss ngate vdd psd vbp pgate}
-set stage_ends {iip {ngate l} iin {ngate l} iop {psd r} ion {psd r}}
+set stage_global {vbn ngate vss ngate vdd pgate vbp pgate}
+set stage_ends {iip {link l} iin {link l} iop {link r} ion {link r}}
+set stage_options {ties {n sd p gate} rails {n vss p vdd} local {lim_p lim_n} mirror 1 start 2.0}
 
 set stages {ec_limamp_first ec_limamp_early ec_limamp}
 foreach stage $stages {
@@ -497,7 +681,7 @@ foreach stage $stages {
 set stage_frame [frame $stage_stack [row_widths $stage_stack $stage_devices [lmap stage $stages {set sizes($stage)}]]]
 foreach stage $stages {
     set stage_width($stage) [draw_cell $stage $stage_devices $sizes($stage) $stage_stack \
-        $stage_frame $stage_global $stage_ends]
+        $stage_frame $stage_global $stage_ends $stage_options]
 }
 
 # CHAIN
@@ -505,25 +689,15 @@ cellname create ec_chain
 load ec_chain
 set x 0
 set order {ec_limamp_first ec_limamp_early ec_limamp_early ec_limamp ec_limamp ec_limamp}
-lassign [lmap {channel net} {ngate iip ngate iin psd iop psd ion} {
-    track_y $stage_frame $stage_stack $channel $net
-}] iip_y iin_y iop_y ion_y
+lassign [lmap net {iip iin iop ion} {track_y $stage_frame $stage_stack link $net}] iip_y iin_y iop_y ion_y
 foreach stage $order index {1 2 3 4 5 6} {
     box values [snap $x]um 0um [snap $x]um 0um
     getcell $stage child 0 0
     set right [expr {$x + $stage_width($stage)}]
     if {$index < 6} {
-        # Both links make the same metal3 and metal4 lengths: the n riser is further out,
-        # and its lower run is as much shorter.
         set next [expr {$right + $link_gap}]
-        set p_riser [expr {$right + 0.7}]
-        set n_riser [expr {$right + 1.7}]
-        foreach riser [list $p_riser $n_riser] from [list $iop_y $ion_y] to [list $iip_y $iin_y] {
-            hwire metal3 [expr {$right - 0.3}] $riser $from
-            track_via via3 $riser $from
-            vwire metal4 $riser $from $to
-            track_via via3 $riser $to
-            hwire metal3 $riser [expr {$next + 0.3}] $to
+        foreach y [list $iop_y $ion_y] {
+            hwire metal3 [expr {$right - 0.3}] [expr {$next + 0.3}] $y
         }
         set x $next
     } else {
