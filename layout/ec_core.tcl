@@ -214,7 +214,7 @@ proc place_row {groups devices sizes x0 {mirror 0}} {
 # A cell is a stack of bands from the bottom: {channel NAME NETS}, {row TYPE SIDE GROUPS SD GATE
 # ?right?} (SIDE is where the gate contacts are, right aligns the row's end with the longest
 # row), {well} and {endwell} around the PMOS rows, and {bar}, a substrate tap across the cell.
-# Nets whose tracks never overlap may share one, written a|b.
+# Nets whose tracks never overlap may share one, written a|b, and a track written - stays empty.
 # Each band gets its height here, so that cells drawn from one stack and one set of row widths
 # share the heights of their tracks, and the bias and supply tracks of chain stages line up.
 proc frame {stack widths} {
@@ -231,6 +231,7 @@ proc frame {stack widths} {
             row {
                 set y [expr {$y + 0.3}]
                 set wide [lindex $widths $index]
+                dict set frame wide$index $wide
                 if {[lindex $band 2] eq "down"} {
                     dict set frame row$index [expr {$y + 0.37 + $wide}]
                 } else {
@@ -299,7 +300,11 @@ proc track_index {stack channel net} {
 proc track_y {frame stack channel net} {
     set index [track_index $stack $channel $net]
     if {$index < 0} { error "net $net has no track in channel $channel" }
-    return [expr {[dict get $frame $channel] + $index * $::pitch}]
+    set y [expr {[dict get $frame $channel] + $index * $::pitch}]
+    if {[dict exists $frame lift $channel] && $net ni [dict get $frame lift $channel]} {
+        set y [expr {$y + [lindex [dict get $frame lift $channel] 0]}]
+    }
+    return $y
 }
 
 # TAP RINGS
@@ -391,6 +396,19 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
                 lassign $island start stop net
                 lappend islands [list [expr {$start + $shift}] [expr {$stop + $shift}] $net]
             }
+        }
+    }
+
+    # A compact cell whose fingers are shorter than the frame's lifts the local tracks of a
+    # gate channel by the difference, to keep their drops short. Such tracks must be listed
+    # above the global ones of their channel.
+    if {$compact} {
+        foreach row $rows {
+            lassign $row index type side sd gate_channel units
+            set wide [tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 3}]]
+            set toward [expr {$side eq "down" ? 1 : -1}]
+            set fixed [dict keys [dict filter $global value $gate_channel]]
+            dict set frame lift $gate_channel [list [expr {([dict get $frame wide$index] - $wide) * $toward}] {*}$fixed]
         }
     }
 
@@ -661,10 +679,10 @@ set stage_devices {
 # stage's outputs and the next stage's inputs share one straight track in the link channel.
 # The limiters are ordered so that their inner nodes join neighbouring strips only.
 set stage_stack {
-    {channel ngate {vbn iin vss iip}}
+    {channel ngate {vbn vss iin - iip}}
     {row n down {{cc MDP MDN} {plain MLIMN1 MLIMN2 MLIMP1 MLIMP2} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
     {bar}
-    {channel link {tail iip|iop src_p iin|ion src_n cas_gate}}
+    {channel link {tail iip|iop src_p cas_gate iin|ion src_n}}
     {well}
     {row p up {{plain MCASD} {cc MSRCP MSRCN} {halves MCASP MCASN}} link pgate right}
     {endwell}
