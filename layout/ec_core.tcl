@@ -439,6 +439,8 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
         set keep [option $ties $type ""]
         set strips {}
         set gates {}
+        set bars {}
+        set barred {}
         foreach unit $units {
             lassign $unit centre device type w l fingers outer inner gate
             set origin [expr {$edge - ($w / 2.0 + 0.095) * $toward}]
@@ -450,6 +452,15 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
             for {set strip 0} {$strip <= $fingers} {incr strip} {
                 lappend nets [expr {$strip % 2 == 0 ? $outer : $inner}]
                 lappend strips [list [expr {$first + $strip * $step}] [lindex $nets end]]
+            }
+            # The outer strips of a multi-finger unit in the metal4 row meet on a metal3 bar
+            # below their vias and drop once, to the left of the unit, so that no drop runs
+            # beside the inner one.
+            if {$compact && $type eq "p" && $fingers > 1 && $outer ne $rail_net} {
+                lappend bars [list $first [expr {$first + $fingers * $step}] $outer]
+                for {set strip 0} {$strip <= $fingers} {incr strip 2} {
+                    lappend barred [snap [expr {$first + $strip * $step}]]
+                }
             }
             set gate_y [expr {$edge - ($w + 0.22) * $toward}]
             # The generator leaves 0.15 um between the gate contacts of short fingers (M1.b),
@@ -498,7 +509,12 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
             if {$dropped || $target} {
                 rect via1 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
             }
-            if {$dropped && $compact && $type eq "p"} {
+            if {$dropped && [snap $x] in $barred} {
+                set bar_y [expr {$via_y + 0.75 * $toward}]
+                rect metal2 [expr {$x - 0.15}] [expr {$via_y - 0.15 * $toward}] [expr {$x + 0.15}] [expr {$via_y + 0.35 * $toward}]
+                rect via2 [expr {$x - 0.1}] [expr {$via_y - 0.1}] [expr {$x + 0.1}] [expr {$via_y + 0.1}]
+                rect metal3 [expr {$x - 0.15}] [expr {$via_y - 0.15 * $toward}] [expr {$x + 0.15}] $bar_y
+            } elseif {$dropped && $compact && $type eq "p"} {
                 set y [track_y $frame $stack $sd $net]
                 drop4 $x $via_y $y
                 lappend blocked [list $x $y $via_y]
@@ -509,6 +525,19 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
             } elseif {$target} {
                 rect metal2 [expr {$x - 0.1}] [expr {$via_y - 0.15}] [expr {$x + 0.1}] [expr {$via_y + 0.15}]
             }
+        }
+        foreach bar $bars {
+            lassign $bar bar_left bar_right net
+            set bar_y [expr {$via_y + 0.75 * $toward}]
+            set x [expr {$bar_left - 0.6}]
+            set y [track_y $frame $stack $sd $net]
+            if {![clear_of $x $bar_y $y $blocked 0.6]} { error "no room for the $net drop at $x" }
+            rect metal3 [expr {$x - 0.15}] [expr {$bar_y - 0.15}] [expr {$bar_right + 0.15}] [expr {$bar_y + 0.15}]
+            rect via3 [expr {$x - 0.1}] [expr {$bar_y - 0.1}] [expr {$x + 0.1}] [expr {$bar_y + 0.1}]
+            rect metal4 [expr {$x - 0.1}] [expr {$bar_y - 0.15 * $toward}] [expr {$x + 0.1}] [expr {$y + 0.15 * $toward}]
+            track_via via3 $x $y
+            lappend blocked [list $x $y $bar_y]
+            dict lappend points $net [list $sd $x]
         }
         foreach entry $gates {
             lassign $entry x gate gate_y tie joined
@@ -573,7 +602,7 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
     # A net with drops in more than one channel gets a metal4 riser through all of them,
     # and an edge net one at the edge's end of its tracks. A compact cell puts it where
     # the net's spans in the channels meet, or in the middle of the gap between them.
-    set risers $blocked
+    set risers {}
     set gap [expr {$compact ? 1.6 : 0.8}]
     dict for {net list} $points {
         set used [lsort -unique [lmap point $list {lindex $point 0}]]
@@ -598,8 +627,8 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
         # A riser on one of the net's own vias would stack via2 and via3, which Magic drops
         # when the track is painted over them.
         set own [lmap point $list {list [lindex $point 1] $y1 $y2}]
-        while {![clear_of $x $y1 $y2 $risers $gap] || ![clear_of $x $y1 $y2 $own 0.5]} {
-            set x [expr {$x + ([clear_of $x $y1 $y2 $own 0.5] ? $gap : 0.5)}]
+        while {![clear_of $x $y1 $y2 $risers $gap] || ![clear_of $x $y1 $y2 [concat $own $blocked] 0.6]} {
+            set x [expr {$x + 0.2}]
         }
         lappend risers [list $x $y1 $y2]
         vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
