@@ -118,8 +118,8 @@ proc device_cell {type w l fingers side} {
 # UNITS
 # A group is {kind device ...}. cc interleaves two devices ABBA, row keeps the listed order,
 # halves puts each device whole between dummies, all three with a dummy at each end; plain has
-# no dummies; island sits in a well of its own,
-# tied to the net named last. A unit of two or more fingers shares its inner diffusions and
+# no dummies; island sits in a well of its own, tied to the net named last.
+# A unit of two or more fingers shares its inner diffusions and
 # puts the drain in the middle: {device type w l fingers outer inner gate}. With mirror, every
 # second single-finger unit of a cc group is turned round, so that neighbours face each other
 # with the same net.
@@ -393,8 +393,8 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
             set p_start [expr {min($p_start, $margin + $shift)}]
             set p_end [expr {max($p_end, $main_end + $shift)}]
             foreach island $row_islands {
-                lassign $island start stop net
-                lappend islands [list [expr {$start + $shift}] [expr {$stop + $shift}] $net]
+                lassign $island island_start island_end net
+                lappend islands [list [expr {$island_start + $shift}] [expr {$island_end + $shift}] $net]
             }
         }
     }
@@ -485,7 +485,6 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
         }
 
         # Neighbouring strips of one net are bridged, and the first of them keeps the drop.
-        set merged {}
         set tied {}
         foreach entry $gates {
             if {[lindex $entry 3] ne ""} { lappend tied [snap [lindex $entry 3]] }
@@ -617,6 +616,8 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
                 set low [expr {max($low, $from)}]
                 set high [expr {min($high, $to)}]
             }
+            # On a 0.01 um grid: Magic wrote no via3 into the GDS for a riser centred between
+            # grid points.
             set x [expr {round(($low + $high) * 50.0) / 100.0}]
         } elseif {[dict exists $ends $net]} {
             set x [expr {[lindex [dict get $ends $net] 1] eq "l" ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
@@ -624,13 +625,19 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
         set ys [lmap channel $used {track_y $frame $stack $channel $net}]
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
-        # A riser on one of the net's own vias would stack via2 and via3, which Magic drops
-        # when the track is painted over them.
-        set own [lmap point $list {list [lindex $point 1] $y1 $y2}]
-        while {![clear_of $x $y1 $y2 $risers $gap] || ![clear_of $x $y1 $y2 [concat $own $blocked] 0.6]} {
-            set x [expr {$x + 0.2}]
+        if {$compact} {
+            # Clear of other risers, the metal4 drops and the net's own vias.
+            set own [lmap point $list {list [lindex $point 1] $y1 $y2}]
+            while {![clear_of $x $y1 $y2 $risers $gap] || ![clear_of $x $y1 $y2 [concat $own $blocked] 0.6]} {
+                set x [expr {$x + 0.2}]
+            }
+            lappend risers [list $x $y1 $y2]
+        } else {
+            while {![clear_of $x -1e9 1e9 $risers $gap]} {
+                set x [expr {$x + $gap}]
+            }
+            lappend risers [list $x -1e9 1e9]
         }
-        lappend risers [list $x $y1 $y2]
         vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
         foreach y $ys {
             track_via via3 $x $y
