@@ -126,3 +126,66 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
   the fold nodes to 11 to 13 fF, and the bench to 3.71 and 2.28 ns. A wider track pitch (1.0 against
   0.7 um) moved them by under 0.7 fF, so the rest is the metal's own load to the substrate and the
   diffusions of the separate matched fingers, not coupling between tracks.
+- **Long link and fold routes (second cut).** The second drawing still put 13 to 15 fF on each link
+  node and 11 to 13 fF on each fold node. Each link left the cascodes in one channel, climbed a metal4
+  riser at the cell edge and ran into three input-side tracks, and both fold nodes crossed two channels.
+  Read net by net, about half of a link's load went to vss and the substrate. A fold node carried 4 fF to
+  vdd, 2.9 fF to the tail and 1.9 fF to the output, mostly from drops running beside the strips of other
+  nets. The stage now has one NMOS row (input diodes and limiters at the input end, the pair under the
+  PMOS sources, tail and cascode bias under the cascodes) and a PMOS row aligned to the output end, with
+  one link channel between them. A stage's output track and the next stage's input track are one straight
+  metal3 track. The fixes in detail:
+
+  - The upper row drops to the link channel in metal4, so its drops never meet the metal2 drops of the
+    NMOS row.
+  - Diode-connected devices join gate and drain in metal2 over the device, so the input diodes and the
+    limiters need no gate track.
+  - The limiters are ordered so that their inner nodes join neighbouring strips in metal1 with no track.
+  - Every second single-finger unit of a cc group is turned round, so that neighbours share a net and one
+    drop.
+  - A substrate tap bar under the channel takes the NMOS sources, and the n-tap ring the PMOS sources.
+  - Each cascode sits whole between dummies. Its two source strips meet on a metal3 bar and drop once,
+    away from the output's drop. The cascodes are no longer interleaved, which we accept because a
+    cascode's mismatch moves its source node more than its current. No mismatch was simulated on the
+    layout.
+  - The limiters lost their end dummies, since they carry no matched current.
+  - Under the shorter rows of the later stages, the pair's gate tracks are lifted to the devices.
+
+  The table gives the wiring capacitance of each node, summed over every C element of the net in the
+  netlist of ``signoff extract signoff/ec_chain.toml`` (device capacitance is not included). The old
+  column was read at commit 6c36b39, the new one at commit 794626c. The p and n values are given as p/n.
+
+  ========================  ===============  ===============
+  Node                      6c36b39 (fF)     794626c (fF)
+  ========================  ===============  ===============
+  iip, iin (chain input)    13.00/11.94      8.08/8.43
+  link1, link2              15.17/14.07      7.38/7.83
+  link3                     14.72/13.56      6.73/7.11
+  link4, link5              14.72/13.56      6.67/7.25
+  iop, ion (chain output)   4.16/3.65        2.23/2.07
+  src, stage 1              13.09/11.23      8.72/8.56
+  src, stages 2 and 3       12.85/10.73      7.23/7.89
+  src, stages 4 to 6        12.76/10.85      7.15/7.67
+  ========================  ===============  ===============
+
+  ``signoff run signoff/ec_chain.toml`` at commit 794626c gives chain_step at tt on the extracted chain
+  3.03 ns (3 mV) and 1.84 ns (100 mV), a spread of 1.19 ns, against 3.71, 2.28 and 1.43 ns before and
+  1.01 ns on the schematic (run at f37099a). The area fell from 8781 to 5975 um2. Both links run on the
+  same layers with the same number of drops, but the n link's track lies three tracks higher, so its
+  input drops are longer and it carries 0.4 to 0.6 fF more than the p link. The rising and falling 3 mV
+  delays differ by 7 ps at tt. The nodes still carry
+  two to three times the 2 to 3 fF assumed, and the 4 fF aimed at is not reached. A link keeps about
+  3 fF to vss and the substrate along its 24 um or so of track and its riser to the pair's gates, and
+  1.1 fF each to its partner of the other side and to the fold node of the stage that drives it. A fold
+  node keeps 1.7 to 1.9 fF to vdd beside the 6 um source strips and 1.1 fF to the tail. The largest
+  parts left are the width of the input group, which sets the length of the link track, and the riser
+  down to the pair's gate tracks.
+- **Drops from both rows in one channel.** In the first try at a shared link channel both rows dropped
+  in metal2, and a drop from below to a high track met a drop from above to a low one at the same x. LVS
+  found the tail shorted to the stage output. The PMOS row now drops in metal4.
+- **Gate contacts of short double fingers.** The generator leaves 0.15 um between the gate contacts of
+  a two-finger 0.2 um device (M1.b, 0.18 um). The gate contacts of a unit are joined in metal1 and the
+  unit drops once. The other finger's via keeps a 0.8 um metal2 stub for the minimum area (M2.d).
+- **Riser via lost in the GDS.** A riser centred between two 5 nm grid points kept its via3 in Magic's
+  database but not in the GDS that Magic wrote, which left the pair's gates off the link in three stages
+  (LVS). Risers of a compact cell now sit on a 0.01 um grid.

@@ -713,7 +713,9 @@ set stage_devices {
 # One NMOS row: input diodes and limiters at the input end, the pair under the PMOS sources,
 # tail and cascode bias under the cascodes. The PMOS row ends at the output end, so that a
 # stage's outputs and the next stage's inputs share one straight track in the link channel.
-# The limiters are ordered so that their inner nodes join neighbouring strips only.
+# The limiters are ordered so that their inner nodes join neighbouring strips only. The pair's
+# gate tracks lie above the bias and supply tracks of their channel, so that they can be lifted
+# under the shorter rows of the later stages.
 set stage_stack {
     {channel ngate {vbn vss iin - iip}}
     {row n down {{cc MDP MDN} {plain MLIMN1 MLIMN2 MLIMP1 MLIMP2} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
@@ -760,7 +762,7 @@ foreach stage $order index {1 2 3 4 5 6} {
 }
 set chain_width $x
 
-# Supply and bias tracks run through the gaps between stages.
+# Supply and bias tracks run through the whole chain.
 foreach {net channel} $stage_global {
     set y [track_y $stage_frame $stage_stack $channel $net]
     hwire metal3 -1.0 [expr {$chain_width + 1.0}] $y

@@ -110,12 +110,15 @@ its size reason beside it. The Makefile netlists every cell with xschem.
 
 The chain and the current comparator are drawn by one Magic script, `layout/ec_core.tcl`, from the
 kit's sg13_lv_nmos and sg13_lv_pmos generators. It reads W, L and the finger count of every device from
-the netlisted schematics, so a resized cell is redrawn by `make layout`. Each chain stage has its input
-diodes and limiters in a lower NMOS row, the pair, tail and cascode bias in an upper one and the PMOS
-sources and cascodes in an n-well with its own tap ring, all inside the stage's substrate ring. Matched
-pairs are interleaved ABBA with a dummy at each end of the group. The six stages sit in one row along the
-signal, with bias and supply tracks running through. Both links between stages have the same metal3 and
-metal4 lengths.
+the netlisted schematics, so a resized cell is redrawn by `make layout`. Each chain stage has one NMOS
+row, with the input diodes and limiters at the input end, the pair under the PMOS sources and the tail
+and cascode bias under the cascodes. The PMOS sources and cascodes sit in an n-well with its own tap
+ring, aligned to the output end, and the whole stage sits inside its own substrate ring. Both rows drop
+into one link channel between them, the NMOS row in metal2 and the PMOS row in metal4, so a stage's
+output and the next stage's input share one straight metal3 track. The input pair, the PMOS sources and
+the input diodes are interleaved ABBA with a dummy at each end of the group, and each cascode sits whole
+between dummies. The six stages sit in one row along the signal, with bias and supply tracks running
+through. The p and n links run on the same layers with the same number of drops.
 
 ![Drawn chain](doc/ec_chain_layout.png)
 
@@ -127,26 +130,27 @@ configuration of kind analog with one row. LVS compares against netlists that xs
 while the whole circuit still simulates them.
 
 The figures below come from `signoff run` (signoff 1.6c) on `signoff/ec_chain.toml` and
-`signoff/ec_icomp.toml` at commit f37099a, on the extracted layout (capacitance only). Both runs gave
+`signoff/ec_icomp.toml` at commit 794626c, on the extracted layout (capacitance only). Both runs gave
 SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match (90 devices and 8 ports for the
 chain, 12 devices and 7 ports for the comparator), and the planted fault `layout_crossed_links` caught
-by LVS.
+by LVS. The chain covers 5975 um2 (215 by 28 um).
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| chain_delay_3mv | at most 10 | 3.708 | 3.603 | 3.970 | ns |
+| chain_delay_3mv | at most 10 | 3.031 | 2.973 | 3.222 | ns |
 | icomp_decide | at most 4 | 0.814 | 1.045 | 0.716 | ns |
 
 The limits are the chain's and the comparator's shares of the planned delay at 10 mV. Halving the time
-step moved chain_delay_3mv at fast by 0.0002 ns and icomp_decide at slow by 0.001 ns.
+step moved chain_delay_3mv at fast by 0.0001 ns (and the spread by 0.002 ns) on this layout, and
+icomp_decide at slow by 0.001 ns on the same comparator layout at commit f37099a.
 
-The extracted chain is slower than its schematic. At tt the chain_step bench gives 2.57 ns (3 mV) and
-1.56 ns (100 mV) on the schematic with its 2 fF wire loads, and 3.71 and 2.28 ns on the extracted
-layout, so the spread between the two steps grows from 1.01 to 1.43 ns. Magic finds 12 to 15 fF on each
-link node and each fold node (`src_p`, `src_n`) of a stage, against the 2 fF of the estimate. About half
-of it is to vss and the substrate, and the p and n sides of a node differ by up to 1.9 fF (the fold nodes),
-since src_p has a neighbouring track on both sides in both channels and src_n lies at a channel's
-edge.
+The extracted chain is still slower than its schematic. At tt the chain_step bench gives 2.57 ns (3 mV)
+and 1.56 ns (100 mV) on the schematic with its 2 fF wire loads (run at f37099a), and 3.03 and 1.84 ns
+on the extracted layout, so the spread between the two steps grows from 1.01 to 1.19 ns. Magic finds
+6.7 to 7.8 fF on each link node between stages (8.1 and 8.4 fF on the chain's inputs, with their
+port stubs) and 7.2 to 8.7 fF on each fold node (`src_p`, `src_n`) of a stage,
+against about 2 fF (a 20 um route) planned for a link node and 3 fF (30 um) for a fold node. The design
+notes give the figures node by node.
 
 ## Tools
 
