@@ -1,4 +1,4 @@
-* inp_step: input stage into one chain stage, zero crossing of the differential current
+* inp_step: input stage into the first chain stage, zero crossing of the differential current, schematics
 .include ../build/xschem/ec_bias.spice
 .include ../build/xschem/ec_input.spice
 .include ../build/xschem/ec_limamp_first.spice

@@ -1,4 +1,4 @@
-* limamp_rest: chain stages at rest under the largest steady input, limiter current
+* limamp_rest: chain stages at rest under the largest steady input, limiter current, stage schematics
 .include ../build/xschem/ec_bias.spice
 .include ../build/xschem/ec_limamp_first.spice
 .include ../build/xschem/ec_limamp_early.spice

@@ -103,8 +103,9 @@ The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables o
 The chain stages (ec_limamp_first, ec_limamp_early, ec_limamp) and ec_icomp are wired schematics with
 symbols: the signal runs from the input pins on the left to the output pins on the right, rails and bias
 are labels, each device has its size beside it and the reasons stand in a note block. The other leaf
-cells are still drafts from `tools/sch_draft.py`, which places each device with a label on every pin and
-its size reason beside it. The Makefile netlists every cell with xschem.
+cells (ec_input, ec_bias, ec_outbuf, ec_tloop) are still label-only sheets with no wires, one device
+with a label on every pin and its size reason beside it; they are edited as schematics and wait to be
+redrawn. The Makefile netlists every cell with xschem.
 
 ## Layout
 
