@@ -166,6 +166,12 @@ Benches and measurements
 - **Lost vectors between analyses.** Each ``dc`` opens its own plot, so a trip level measured in the first
   sweep was gone after the second. The decks keep such values as shell variables.
 
+- **Start-up bench blind to a dead bias loop.** The bias_start bench ramped the supply from zero, and
+  the ramp alone pulled vbp below the rail through the node capacitances, so the bias came up with its
+  start-up device removed (1.24 us and a 0.55 V vbp drop at tt). The bench now also holds a second
+  comparator on a settled supply with vbp at the rail and the cascode bias at ground, and releases it.
+  With the start-up device it settles in 0.25 to 0.30 us at every corner. Without it the bias stays dead
+  (3 mV of vbp drop at tt), which the planted fault ``bias_start_device`` uses.
 - **Delay bench time step.** The first dly bench ran one 1400 ns transient a reference with a 0.5 ns
   maximum step, which timed a slow 3 mV edge 0.10 to 0.15 ns early and read a spread of 1.46 ns at the
   fast corner. The bench now runs every crossing as a transient of its own, 25 ns long, from the
@@ -201,23 +207,62 @@ Benches and measurements
 Crossings of the ranges
 -----------------------
 
-We ran the shortest benches once outside the locked corners with ``signoff sim``. Fast transistors at
-85 C on the 1.14 V supply: func gave no error, inp_dc an overlap of 369 mV, limamp_rest 11 and 84 nA
-of limiter current, and tloop a ratio of 1.161. The dly bench gave a spread of 1.78 ns, which misses the
-1.5 ns row. This case is now the row ``delay_variation_fast_low_supply``.
+The first landing ran the shortest benches at fast transistors, 85 C and 1.14 V and found the delay
+spread over its limit there, so that crossing is the row ``delay_variation_fast_low_supply``. A path
+probe then put the extra spread in the chain: each stage's PMOS source and folded cascode share vdd less
+the next receiver, which leaves 0.46 V at 1.14 V. A 1/1 um cascode gate diode in place of 1/1.5 um
+splits that evenly, which brought the crossing from 1.78 to 1.58 ns with the coarse bench.
 
-A path probe put the extra spread in the chain, not the input stage. In each chain stage the PMOS source
-and its folded cascode share vdd less the next receiver's 0.68 V, which leaves 0.46 V at 1.14 V. The
-cascode gate came from a 1/1.5 um diode 0.88 V below vdd, so the whole loss of supply came out of the
-cascodes, which fell into triode. A 1/1 um diode raises the gate by about 70 mV and splits the headroom
-evenly. That brought the crossing from 1.78 to 1.58 ns over five references, and every locked corner
-improved a little. With the changes of the section on the delay spread with loads, the dly bench
-gives 1.38 ns at this crossing (1.17 ns at tt, 1.21 ns at slow and 1.28 ns at fast), so the row is
-met with the bench's 0.5 ns step. The converged design deck of that section gives 1.56 ns here, so
-the row will miss once the dly bench is converged.
-Slow and cold transistors on the lowest supply are the locked slow corner. For passives against
-transistors we ran the tloop deck that signoff wrote, by hand, with fast transistors and wcs passives
-(ratio 1.230) and slow transistors with bcs passives (ratio 1.220), against 1.221 at tt.
+After the changes of this round we ran each block's shortest bench once more with ``signoff sim`` at
+fast transistors, 85 C and 1.14 V (``--corner fast --at vdd=1.14``), and tloop with the passives of the
+other extreme (a scratch configuration with fast transistors on wcs passives and slow transistors on
+bcs passives). Slow and cold transistors on the lowest supply are the locked slow corner, which every
+sign-off run covers. The drawn blocks ran on their extracted layout, the others on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 30 30
+
+   * - Block
+     - Bench
+     - Fast, 85 C, 1.14 V
+     - Note
+   * - whole circuit
+     - func, chatter, tstart
+     - 0 errors, 0 extra edges, start in 12.5 ns
+     - met
+   * - whole circuit
+     - dly
+     - 1.56 ns on the schematic, 1.69 ns with the core extracted
+     - missed, row ``delay_variation_fast_low_supply`` on the pending list
+   * - ec_input
+     - inp_dc, inp_step
+     - overlap 370 mV; step spread 0.76 ns
+     - the step spread misses 0.45 ns as at the locked corners (pending)
+   * - ec_input, chain stages
+     - headroom
+     - -291 mV
+     - missed, row ``headroom_fast_low_supply`` on the pending list
+   * - chain stages
+     - limamp_rest
+     - 15 and 84 nA of limiter current
+     - met
+   * - ec_chain (extracted)
+     - chain_step
+     - 2.97 ns at 3 mV, 1.11 ns from 3 to 100 mV
+     - met
+   * - ec_icomp (extracted)
+     - icomp_decide
+     - 0.76 ns
+     - met
+   * - ec_bias
+     - bias_start
+     - 1.00 us from the ramp, 0.30 us from the dead state
+     - met
+   * - ec_tloop
+     - tloop
+     - ratio 1.200
+     - with ff on wcs passives 1.247 and ss on bcs passives 1.228, against 1.25 at tt
 
 Layout
 ------
@@ -306,3 +351,13 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
 - **Riser via lost in the GDS.** A riser centred between two 5 nm grid points kept its via3 in Magic's
   database but not in the GDS that Magic wrote, which left the pair's gates off the link in three stages
   (LVS). Risers of a compact cell now sit on a 0.01 um grid.
+- **Whole circuit on the extracted core.** With the stage sizes of the delay section, the chain and the
+  comparator extracted in place of their schematics (a scratch copy of the configuration with their
+  layout keys, ``signoff sim ... dly``, every corner of the rows), the dly bench gave 1.43 ns at tt,
+  1.50 ns at slow, 1.53 ns at fast and 1.69 ns at fast, 85 C, 1.14 V, against 1.32, 1.39, 1.42 and
+  1.56 ns on the schematic with loads. Every delay grew by about 0.4 ns, and the spread by 0.11 to
+  0.13 ns: the links and fold nodes carry about 3 and 5 fF more than the schematic's loads, at about
+  0.04 ns a fF on every node. At fast the longest 3 mV delays (4.35 ns) fall at refs 0.15 to 0.35 V,
+  where only the PMOS pair conducts, and the shortest 100 mV delays (2.83 ns) at 0.85 V. The row
+  delay_variation is missed at slow and fast on the extracted core, so the whole circuit keeps the
+  schematics of the chain and the comparator. This is the first recorded attempt on the extracted core.

@@ -106,3 +106,100 @@ A second reading of the plan raised three more cases.
        counts every pass of the Wilson output currents and of the comparator's follower node through
        their own settled mean as an extra edge.
      - Bench ``chatter`` (row ``stability``): 0 extra edges at every corner..
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed by reading its netlists, benches and logs and by simulation on the
+schematic. The last column names the run that covers each finding; figures from the sign-off run are
+those of the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The dly bench's 0.5 ns maximum step read a 3 mV delay 0.10 to 0.15 ns early, so the spread at the
+       fast corner was 1.46 ns reported against about 1.64 ns converged.
+     - high
+     - Every crossing is its own 25 ns transient from the operating point at a 20 ps maximum step. A
+       failed operating point or a node that moves before the step voids the figure. inp_step and tloop
+       run at 20 ps as well.
+     - The dly bench at fast with ``--at max_step=10p`` moved variation_ns by 0.004 ns (design notes,
+       benches section). Rows ``delay_variation`` and ``delay_10mv`` in every sign-off run.
+   * - L2
+     - The 100 mV pre-step displaces the input stage's tails and fold nodes and the first stage's
+       receiver node, and the 3 mV step pays for the recovery (input_step_spread 0.70 ns at tt).
+     - high
+     - Smaller first-stage receiver diodes and pair, two-finger common-gate devices, lower fold nodes out
+       of triode. Faster receivers that met the row cost offset margin and were not kept.
+     - Row ``input_step_spread`` at every corner: still missed after three recorded attempts, on the
+       pending list with its figures.
+   * - L3
+     - Sources and cascodes of the chain and the input stage in triode at slow and at fast, 85 C,
+       1.14 V.
+     - high
+     - An operating-point bench reads Vds - Vdsat of every source and cascode at balance and limited.
+       The fold sinks and the first stage's tail were brought into saturation. The input pairs' tails in
+       mid range and the chain's source and cascode stack need a change of topology.
+     - Rows ``headroom`` and ``headroom_fast_low_supply``: missed after three recorded attempts, on the
+       pending list.
+   * - L4
+     - Only the links between cells carried wire loads; every fF on every chain node costs about
+       0.04 ns of spread at fast.
+     - high
+     - A ``cparasitic`` on every internal node of every cell, sized from the planned route. The core is
+       drawn and extracted.
+     - Row ``delay_variation`` on the schematic with the loads, met at every corner. On the extracted
+       core it missed at slow and fast (design notes), so the core is not yet keyed into the whole
+       circuit and the layout rows stand on the pending list.
+   * - L5
+     - The offset row ran at the typical corner only.
+     - medium
+     - The locked row runs 30 fixed-seed samples at tt, slow and fast. The ofs bench finds the trip
+       point with a coarse sweep and then sweeps 8 mV at 0.1 mV up and down.
+     - Row ``offset_sigma`` at every corner.
+   * - L6
+     - The leaf sheets were label-only drafts from a drafting script.
+     - medium
+     - ec_limamp_first, ec_limamp_early, ec_limamp and ec_icomp are wired sheets with symbols, and the
+       drafting script is gone. ec_input, ec_bias, ec_outbuf and ec_tloop are still label-only sheets.
+     - LVS of the drawn chain and comparator against these sheets (``signoff/ec_chain.toml``,
+       ``signoff/ec_icomp.toml``).
+
+Review of the next plans
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A converged delay bench as one long transient a reference costs about 25 minutes of wall time.
+     - high
+     - 90 short transients a corner in one ngspice process. The long and the short form agree to
+       0.0001 ns at fast (design notes).
+     - The analysis time of each bench, printed by ``make test`` and kept in the README.
+   * - P2
+     - A met row must not move to the pending list.
+     - high
+     - The converged bench lands with a design that meets delay_variation at every corner on the
+       schematic with loads. The layout keys wait for an extracted core that meets it.
+     - CI on this landing: ``delay_variation`` met; ``ec_chain_layout`` and ``ec_icomp_layout``
+       pending with the extracted figures.
+   * - P3
+     - A flat extracted chain hides its stages, so a bench that probes a stage device fails.
+     - high
+     - headroom, limamp_rest and inp_step instantiate the stage schematics and say so in their title
+       lines. The chain's link nets keep their names in the extracted netlist.
+     - Benches ``headroom``, ``limamp_rest`` and ``inp_step`` at every corner.
