@@ -13,6 +13,9 @@ xdut vdd 0 inp ref ibias test_en out echo_comp
 cload out 0 50f
 vinp inp_source 0 dc {vref}
 
+* A mismatch draw once let the operating point settle on vbn near -3e16 V, where the bias
+* resistor leaves its model's range and carries no current, so the bias line starts from its own level.
+.nodeset v(xdut.vbn)=0.45
 .option method=gear reltol=1e-4
 .control
 save v(out)

@@ -179,17 +179,17 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 | Bench | Figures | What it runs |
 |---|---|---|
 | func | errors | steps of 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V; missed, wrong and extra decisions |
-| dly | variation_ns, delay_10mv_ns, rise_spread_ns, fall_spread_ns | 3, 5, 10, 30 and 100 mV both ways at refs 0.15 to 0.95 V in 0.1 V steps, one transient per reference |
+| dly | variation_ns, delay_10mv_ns, rise_spread_ns, fall_spread_ns | 3, 5, 10, 30 and 100 mV both ways at refs 0.15 to 0.95 V in 0.1 V steps, each crossing a 25 ns transient of its own from the operating point with the input 100 mV on the other side, 20 ps maximum step |
 | pwr | power_mw | supply current with the bench current, times 1.2 V, 10 MHz steps at 0.55 V |
-| ofs | offset_mv | DC sweeps up and down around the reference, one mismatch sample a run |
+| ofs | offset_mv | a coarse DC sweep to find the trip point, then sweeps up and down over 8 mV around it in 0.1 mV steps, one mismatch sample a run |
 | nse | noise_uv | `.noise` at the trip point, 0.5 to 10 MHz, referred to inp |
 | inp_dc | overlap_mv, gm/I and V_GS of each input device | input stage and bias alone, common mode swept from 0 to vdd |
 | chatter | extra_edges, noisy_extra_edges | 2 us at the trip point, two periods of a 3 mV sine at 0.5 MHz, then inp and ref stepped together through the pair hand-over and back while the Wilson currents and the comparator's follower node are watched for ringing; then the same with a seeded random input of the `.noise` rms |
 | tstart | start_ns | test_en raised and inp released, time to the third out edge |
-| tloop | ratio, gate resistances | 10 mV delays at 0.55 V, then ten test-mode periods |
-| inp_step | step_variation_ns | input stage into the first chain stage, zero crossing of the differential current |
-| limamp_rest | limiter currents and input excursions | chain stages held by the input stage's pre-step |
-| bias_start | settle_us, vbp_drop_v | 1 us supply ramp, bias and supply current settling |
+| tloop | ratio, gate resistances | 10 mV delays at 0.55 V, then ten test-mode periods, 20 ps maximum step |
+| inp_step | step_variation_ns | input stage into the first chain stage's schematic, zero crossing of the differential current, short transients as in dly |
+| limamp_rest | limiter currents and input excursions | stage schematics held by the input stage's pre-step |
+| bias_start | settle_us, vbp_drop_v | 1 us supply ramp, and a second comparator released from the dead bias state; bias and supply current settling |
 | chain_step | delay_3mv_ns, spread_ns | ec_chain alone, fed 25 uA +- 17.7 uA by bench sources and stepped by 0.9 and 17.7 uA both ways, into ec_icomp; to the zero crossing of its output currents |
 | icomp_decide | decide_ns | ec_icomp behind one ec_limamp held limited and switched both ways; from the crossing of its input currents to cmp at half the supply |
 | headroom | margin_mv | operating points of the bias, input stage, stage cells and comparator at balance and limited; worst Vds - Vdsat of every current source and cascode of the input stage and the chain |
