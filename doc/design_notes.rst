@@ -172,6 +172,12 @@ Benches and measurements
   comparator on a settled supply with vbp at the rail and the cascode bias at ground, and releases it.
   With the start-up device it settles in 0.25 to 0.30 us at every corner. Without it the bias stays dead
   (3 mV of vbp drop at tt), which the planted fault ``bias_start_device`` uses.
+- **Stray operating point of a mismatch sample.** In the first sign-off run with offset at every corner,
+  sample 22 at tt, 0.55 V gave no offset: the coarse sweep never tripped. Its operating point had vbn
+  near -3e16 V and vbp at 0.19 V, with the bias resistor of ec_bias far outside its model's range and
+  carrying no current, so the whole comparator sat dead and ngspice raised no error. ofs and nse now
+  give vbn a nodeset of 0.45 V, and the sample gives 4.95 mV. The dly and inp_step benches would show
+  such a state as an output that never answers, and their figures fail.
 - **Delay bench time step.** The first dly bench ran one 1400 ns transient a reference with a 0.5 ns
   maximum step, which timed a slow 3 mV edge 0.10 to 0.15 ns early and read a spread of 1.46 ns at the
   fast corner. The bench now runs every crossing as a transient of its own, 25 ns long, from the
