@@ -101,6 +101,32 @@ from the pre-step about 2.5 time constants later at 3 mV than at 100 mV, and the
 stage per unit of receiver time constant is fixed by the node capacitance and the current, so further
 sizing moves it by a few hundredths of a ns. At 1.14 V the chain's sources and cascodes run in triode.
 
+**First attempt on the extracted core.** With the chain and the comparator extracted from
+``layout/ec_core.tcl`` at commit 81f7acd, the dly bench gave 1.43 ns at tt, 1.50 ns at slow, 1.53 ns at
+fast and 1.69 ns at fast, 85 C, 1.14 V. The link and fold nodes carry two to three times the wire loads
+of the schematic. We ran each change with ``signoff sim`` on the whole circuit with the extracted core,
+first on a reduced copy of the dly deck (refs 0.15, 0.25, 0.55 and 0.85 V, 3, 10 and 100 mV both ways,
+the same step), then on the dly bench itself.
+
+- A fourth tail unit and a fifth source unit in the first three stages (40 uA tails and 30 uA of common
+  mode at the next receiver, 1.5 times the largest signal). Every delay at fast grew by 0.05 to 0.06 ns
+  and the reduced spread went from 1.530 to 1.541 ns. The likely causes are the pair in stronger
+  inversion, which limits later, and the longer PMOS row, which lengthens the links. Not kept.
+- The pair of stages 1 to 3 as two-finger units with the drain in the middle (ng = 4), which halves its
+  drain diffusion on the fold nodes. The wiring to the tail and the links grew by 0.5 fF, and the reduced
+  spread at fast rose to 1.557 ns. Not kept.
+- The two link tracks moved to the edges of the link channel, with the tail, the fold nodes and the
+  cascode gate between them. The coupling between the p and n links fell from 1.10 to 0.92 fF and the
+  chain's area from 5975 to 5713 um2. Kept. The dly bench gives 1.425 ns at tt, 1.497 ns at slow,
+  1.526 ns at fast and 1.684 ns at fast, 85 C, 1.14 V.
+
+The row is met at slow by 3 ps and missed at fast. The rest of the coupling between p and n lies in the
+rows: a second spacer between the pair's gate tracks took 0.04 fF off it and added as much to the
+risers. Each link keeps about 3.2 fF to vss and the substrate. Cutting that needs a new floorplan with
+shorter links, not a change of track order. A clamp on the first receiver was not tried. A MOS device
+between iip and iin turns on by one e-fold for about 35 mV, so one that takes the pre-step's current at
+50 mV would already load the receiver at rest and cost gain and offset margin.
+
 Input stage memory of the pre-step
 ----------------------------------
 

@@ -715,12 +715,13 @@ set stage_devices {
 # stage's outputs and the next stage's inputs share one straight track in the link channel.
 # The limiters are ordered so that their inner nodes join neighbouring strips only. The pair's
 # gate tracks lie above the bias and supply tracks of their channel, so that they can be lifted
-# under the shorter rows of the later stages.
+# under the shorter rows of the later stages. The p and n links take the two edge tracks of the
+# link channel, which cuts their coupling to each other.
 set stage_stack {
     {channel ngate {vbn vss iin - iip}}
     {row n down {{cc MDP MDN} {plain MLIMN1 MLIMN2 MLIMP1 MLIMP2} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
     {bar}
-    {channel link {tail iip|iop src_p cas_gate iin|ion src_n}}
+    {channel link {iip|iop tail src_p cas_gate src_n iin|ion}}
     {well}
     {row p up {{plain MCASD} {cc MSRCP MSRCN} {halves MCASP MCASN}} link pgate right}
     {endwell}
