@@ -392,4 +392,5 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
   0.04 ns a fF on every node. At fast the longest 3 mV delays (4.35 ns) fall at refs 0.15 to 0.35 V,
   where only the PMOS pair conducts, and the shortest 100 mV delays (2.83 ns) at 0.85 V. The row
   delay_variation is missed at slow and fast on the extracted core, so the whole circuit keeps the
-  schematics of the chain and the comparator. This is the first recorded attempt on the extracted core.
+  schematics of the chain and the comparator. The first attempt to close that gap is recorded in the section on the delay spread, and left
+  1.425, 1.497, 1.526 and 1.684 ns.
