@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
 finding below names the case that failed, its severity, the fix that the plan took, and the test or run
 that covers it. Figures are from the sign-off run named in the README's table of results, on the
-schematic with estimated wire loads, unless a line says otherwise.
+schematic with estimated wire loads on every node, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +22,12 @@ schematic with estimated wire loads, unless a line says otherwise.
      - Pair drains fold through common-gate devices straight into the first chain stage's input diodes.
        The pairs run at L = 0.25 um with the weak-inversion W/L, and the common-gate devices carry 69 and
        43 uA.
-     - Bench ``inp_step`` (row ``input_step_spread``, at most 0.45 ns at tt): 0.70 ns at tt, which misses the row and stands in the pending list. The whole-circuit row ``delay_variation`` is met, 1.34 to 1.46 ns over the corners.. Bench ``dly``.
+     - Bench ``inp_step`` (row ``input_step_spread``, at most 0.45 ns, every corner): 0.51 to 0.73 ns, which misses the row and stands in the pending list. Bench ``dly`` (row ``delay_variation``): 1.32 to 1.42 ns over the corners, met on the schematic.
    * - R2
      - Input pairs outside weak inversion leave a dead zone at the slow corner.
      - high
      - Both pairs at an inversion coefficient below 0.3 (gm/I of about 33 per volt at the slow corner).
-     - Bench ``inp_dc`` (row ``overlap``): 90 mV at the slow corner. The input devices show gm/I of 32.8 (NMOS) and 32.6 (PMOS) per volt there, at V_GS of 0.39 V and V_SG of 0.42 V..
+     - Bench ``inp_dc`` (row ``overlap``): 91 mV at the slow corner.
    * - R3
      - A rail-referred diode stack cannot set the limit, and the first stage's input diode cuts off under
        the pre-step.
@@ -35,25 +35,25 @@ schematic with estimated wire loads, unless a line says otherwise.
      - 25 uA common mode into every receiver against a signal of at most 17.7 uA. Each stage limits by
        its 30 uA tail. The diode stacks sit between the two input nodes.
      - Bench ``limamp_rest`` (rows ``first_stage_limiter_rest`` and ``gain_stage_limiter_rest``, at most
-       250 nA at every corner): 11 nA (first stage) and 84 nA (gain stage alone) at the fast corner, the worst. The first stage's input nodes sit 145 to 190 mV apart under the pre-step..
+       250 nA at every corner): 15 nA (first stage) and 84 nA (gain stage alone) at the fast corner, the worst.
    * - R4
      - The variation budget was set at 27 C, and the fast corner at 85 C grows it.
      - high
      - Budget split at 27 C. The dly bench runs at every corner on the schematic.
-     - Row ``delay_variation`` at the fast corner: 1.46 ns, the worst corner of the row..
+     - Row ``delay_variation`` at the fast corner: 1.42 ns on the schematic, the worst corner of the row.
    * - R5
      - The first chain stage was missing from the offset budget.
      - medium
      - First-stage input devices of 4 um2 and fold sources of at least 8 um2. The second and third chain
        stages got larger input devices too, and the fold sources and sinks run at twice their first
        length (47 and 21 um2), because a sensitivity run showed those terms leading.
-     - Row ``offset_sigma`` (30 fixed-seed samples at each reference): 2.91 to 4.25 mV over the three references, the worst at 0.15 V..
+     - Row ``offset_sigma`` (30 fixed-seed samples at each reference and corner): 3.29 to 4.41 mV, the worst at tt, 0.15 V.
    * - R6
      - Silent devices hide noise chatter on the slowest crossing.
      - medium, partly accepted
      - The stability row stays noiseless. The chatter bench also prints the extra edges of a run with a
        seeded random input of the ``.noise`` rms, for information.
-     - Bench ``chatter`` (``noisy_extra_edges``): 0 extra edges without noise, 16 to 19 with the random input, at every corner..
+     - Bench ``chatter`` (row ``stability``): 0 extra edges without noise at every corner, and ``noisy_extra_edges`` printed beside it.
    * - R7
      - Short loop gates sit below threshold at the slow corner.
      - medium
@@ -105,7 +105,7 @@ A second reading of the plan raised three more cases.
      - The chatter bench now also steps inp and ref together through the pair hand-over and back, and
        counts every pass of the Wilson output currents and of the comparator's follower node through
        their own settled mean as an extra edge.
-     - Bench ``chatter`` (row ``stability``): 0 extra edges at every corner..
+     - Bench ``chatter`` (row ``stability``): 0 extra edges at every corner.
 
 Review of the first landing
 ---------------------------

@@ -29,50 +29,68 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 
 ## Results
 
-The figures below come from `make test` (signoff 1.6c) on a clean clone of commit d37da54 on
-2026-12-23. Every cell ran as its schematic with estimated wire loads, since no layout is drawn yet.
-Where names the worst corner, and every row ran at every corner it names. The table was written by
-`tools/results_table.py` from that run's `report.json` and `spec/table.md`. The verdict of that run was
-SIGNOFF OPEN: every failed row is in `signoff/pending`, and the model, the sequencer and its flow are not
-built yet. The row delay_variation_fast_low_supply is the project's own: it holds the delay spread at the
-crossing of fast transistors, 85 C and 1.14 V, which the locked corners leave out, and it is missed.
+The figures below come from `make test` (signoff 1.6c), run by `.ci/run` on a clean clone of commit
+3bf783d on 2026-12-23 with an empty HOME. It exited 0 after 9.5 minutes of wall time on 8 cores. The
+whole circuit ran with every cell as its schematic, with estimated wire loads on every internal node.
+The chain and the comparator are drawn and signed off on their own (see Layout), but the whole circuit
+with their extracted netlists still misses delay_variation at the fast corner, so it keeps their
+schematics for now. Where names the worst corner, and every row ran at every corner it names. The table
+was written by `tools/results_table.py` from that run's `report.json` and `spec/table.md`.
+
+The verdict for the whole circuit was SIGNOFF OPEN: every failed row is in `signoff/pending`, and the
+model, the sequencer and its flow are not built yet. The rows below the locked ones are the project's
+own. input_step_spread and headroom come from the design review's findings, and
+delay_variation_fast_low_supply and headroom_fast_low_supply hold the crossing of fast transistors,
+85 C and 1.14 V, which the locked corners leave out. All four are missed. The planted fault
+`bias_start_device` (the bias cell's start-up device left out) was caught by bias_running.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | function_tt | at most 0 | 0 | edges | tt | met on the schematic |
 | function | at most 0 | 0 | edges | tt | met on the schematic |
-| delay_variation | at most 1.5 | 1.4581 | ns | fast | met on the schematic |
-| delay_10mv | at most 30 | 3.6981 | ns | slow | met on the schematic |
-| power | at most 1.2 | 1.052 | mW | tt | met on the schematic |
-| offset_sigma | at most 6 | 4.2498 | mV | tt vref=0.15, sigma of 30 samples | met on the schematic |
-| noise | at most 300 | 94.602 | uV | fast vref=0.15 | met on the schematic |
-| overlap | at least 1 | 90.1 | mV | slow | met on the schematic |
+| delay_variation | at most 1.5 | 1.42 | ns | fast | met on the schematic |
+| delay_10mv | at most 30 | 3.6033 | ns | slow | met on the schematic |
+| power | at most 1.2 | 1.0497 | mW | tt | met on the schematic |
+| offset_sigma | at most 6 | 4.4088 | mV | tt vref=0.15, sigma of 30 samples | met on the schematic |
+| noise | at most 300 | 93.89 | uV | fast vref=0.15 | met on the schematic |
+| overlap | at least 1 | 90.966 | mV | slow | met on the schematic |
 | stability | at most 0 | 0 | edges | tt | met on the schematic |
-| startup | at most 500 | 13.12 | ns | slow | met on the schematic |
+| startup | at most 500 | 13.155 | ns | slow | met on the schematic |
 | model_agreement | at most 0.5 | - | ns | - | not measured |
 | seq_bench | at most 0 | - | checks | - | not measured |
 | seq_reset | at most 0 | - | outputs | - | not measured |
 | seq_setup_slack | at least 0 | - | ns | - | not measured |
 | seq_hold_slack | at least 0 | - | ns | - | not measured |
 | seq_violations | at most 0 | - | violations | - | not measured |
-| input_step_spread | at most 0.45 | 0.69808 | ns | tt | missed on the schematic |
-| first_stage_limiter_rest | at most 250 | 11.046 | nA | fast | met on the schematic |
+| input_step_spread | at most 0.45 | 0.73142 | ns | fast | missed on the schematic |
+| first_stage_limiter_rest | at most 250 | 14.769 | nA | fast | met on the schematic |
+| headroom | at least 50 | -281.04 | mV | fast | missed on the schematic |
 | gain_stage_limiter_rest | at most 250 | 84.053 | nA | fast | met on the schematic |
-| bias_startup | at most 2 | 0.99748 | us | fast | met on the schematic |
+| bias_startup | at most 2 | 0.99691 | us | fast | met on the schematic |
 | bias_running | at least 0.3 | 0.47732 | V | fast | met on the schematic |
-| delay_variation_fast_low_supply | at most 1.5 | 1.5805 | ns | fast vdd=1.14 | missed on the schematic |
-| delay spread, stretch limit | at most 0.7 | 1.4581 | ns | fast | missed on the schematic (stretch) |
-| input-referred noise, stretch limit | at most 250 | 94.602 | uV | fast vref=0.15 | met on the schematic (stretch) |
-| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2221 |  | tt | measured on the schematic (stretch) |
-| the same ratio at the slow corner | no limit | 1.2653 |  | slow | measured on the schematic (stretch) |
-| the same ratio at the fast corner | no limit | 1.1683 |  | fast | measured on the schematic (stretch) |
+| delay_variation_fast_low_supply | at most 1.5 | 1.5613 | ns | fast vdd=1.14 | missed on the schematic |
+| headroom_fast_low_supply | at least 50 | -291.38 | mV | fast vdd=1.14 | missed on the schematic |
+| delay spread, stretch limit | at most 0.7 | 1.42 | ns | fast | missed on the schematic (stretch) |
+| input-referred noise, stretch limit | at most 250 | 93.89 | uV | fast vref=0.15 | met on the schematic (stretch) |
+| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2418 |  | tt | measured on the schematic (stretch) |
+| the same ratio at the slow corner | no limit | 1.2708 |  | slow | measured on the schematic (stretch) |
+| the same ratio at the fast corner | no limit | 1.1916 |  | fast | measured on the schematic (stretch) |
 
-The specification holds delay_variation and delay_10mv on the extracted core. They are met here on the
-schematic only, because the layout of ec_chain and ec_icomp is not drawn yet. The tracking goals came to 3.54% (ratio_shift_slow_pct) and 4.41% (ratio_shift_fast_pct), against 10%.
+The tracking goals came to 2.33% (ratio_shift_slow_pct) and 4.05% (ratio_shift_fast_pct), against 10%.
+The delay rows are measured by 90 short transients a corner at a 20 ps step, which halving moves by
+under 0.005 ns.
+
+The specification holds delay_variation and delay_10mv on the extracted core, and they are met here on
+the schematic only. With the chain and the comparator extracted in place of their schematics, the same
+dly bench (`signoff sim` on a copy of the configuration with their layout keys, at commit edf1f36) gave
+1.425 ns at tt, 1.497 ns at slow, 1.526 ns at fast and 1.684 ns at fast, 1.14 V. The drawn links and
+fold nodes carry about twice the wire load that the schematic estimates, and the design notes record the
+attempts so far.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
-The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables of the same run.
+The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables of the same run, on the
+schematic.
 
 ## Ports
 
@@ -130,28 +148,22 @@ configuration of kind analog with one row. LVS compares against netlists that xs
 `lvs_ignore` set, which leaves out the schematic wire loads (`cparasitic`, marked `lvs_ignore=open`),
 while the whole circuit still simulates them.
 
-The figures below come from `signoff run` (signoff 1.6c) on `signoff/ec_chain.toml` and
-`signoff/ec_icomp.toml` at commit 794626c, on the extracted layout (capacitance only). Both runs gave
-SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match (90 devices and 8 ports for the
-chain, 12 devices and 7 ports for the comparator), and the planted fault `layout_crossed_links` caught
-by LVS. The chain covers 5975 um2 (215 by 28 um).
+The figures below come from the same `make test` run of commit 3bf783d, on the extracted layout
+(capacitance only). Both configurations gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an
+LVS match (90 devices and 8 ports for the chain, 12 devices and 7 ports for the comparator), and the
+planted fault `layout_crossed_links` (the links between stages crossed) caught by LVS. The chain covers
+5713 um2 with 331 fF of wiring capacitance in all, and the comparator 891 um2 with 52 fF.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| chain_delay_3mv | at most 10 | 3.031 | 2.973 | 3.222 | ns |
-| icomp_decide | at most 4 | 0.814 | 1.045 | 0.716 | ns |
+| chain_delay_3mv | at most 10 | 2.591 | 2.608 | 2.690 | ns |
+| icomp_decide | at most 4 | 0.816 | 1.048 | 0.715 | ns |
 
 The limits are the chain's and the comparator's shares of the planned delay at 10 mV. Halving the time
-step moved chain_delay_3mv at fast by 0.0001 ns (and the spread by 0.002 ns) on this layout, and
-icomp_decide at slow by 0.001 ns on the same comparator layout at commit f37099a.
-
-The extracted chain is still slower than its schematic. At tt the chain_step bench gives 2.57 ns (3 mV)
-and 1.56 ns (100 mV) on the schematic with its 2 fF wire loads (run at f37099a), and 3.03 and 1.84 ns
-on the extracted layout, so the spread between the two steps grows from 1.01 to 1.19 ns. Magic finds
-6.7 to 7.8 fF on each link node between stages (8.1 and 8.4 fF on the chain's inputs, with their
-port stubs) and 7.2 to 8.7 fF on each fold node (`src_p`, `src_n`) of a stage,
-against about 2 fF (a 20 um route) planned for a link node and 3 fF (30 um) for a fold node. The design
-notes give the figures node by node.
+step moved chain_delay_3mv at fast by 0.0001 ns, and icomp_decide at slow by 0.001 ns. In the same run
+chain_step gave a spread of 0.95 to 1.00 ns between its 3 mV and 100 mV steps. Magic finds about 7 fF
+on each link node between stages and 7 to 9 fF on each fold node (`src_p`, `src_n`), against the 4 and
+3 fF that the schematic's wire loads estimate. The design notes give the figures node by node.
 
 ## Tools
 
@@ -196,23 +208,24 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 
 ### Analysis time
 
-ngspice analysis time of each bench in the same run, summed over its runs, as `make test` prints it. The
-spec check took 225 s of wall time on 8 cores.
+ngspice analysis time of each bench in the same run, summed over its runs, as `make test` prints it.
+The whole `make test` took 9.5 minutes of wall time on 8 cores.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| bias_start | 3 | 29.0 |
-| chatter | 3 | 41.1 |
-| dly | 4 | 36.2 |
+| bias_start | 3 | 52.6 |
+| chatter | 3 | 34.5 |
+| dly | 4 | 907.0 |
 | func | 3 | 10.1 |
-| inp_dc | 1 | 1.4 |
-| inp_step | 1 | 8.6 |
-| limamp_rest | 3 | 0.9 |
-| nse | 9 | 3.3 |
-| ofs | 90 | 341.2 |
-| pwr | 1 | 10.3 |
-| tloop | 3 | 241.2 |
-| tstart | 3 | 137.0 |
+| headroom | 4 | 1.0 |
+| inp_dc | 1 | 1.2 |
+| inp_step | 3 | 60.6 |
+| limamp_rest | 3 | 0.8 |
+| nse | 9 | 2.7 |
+| ofs | 270 | 502.2 |
+| pwr | 1 | 9.8 |
+| tloop | 3 | 129.6 |
+| tstart | 3 | 116.1 |
 
 ## Documents
 
