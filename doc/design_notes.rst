@@ -127,6 +127,85 @@ shorter links, not a change of track order. A clamp on the first receiver was no
 between iip and iin turns on by one e-fold for about 35 mV, so one that takes the pre-step's current at
 50 mV would already load the receiver at rest and cost gain and offset margin.
 
+**Second attempt on the extracted core.** The first attempt left the worst pair at fast as the 3 mV
+crossings at refs 0.15 to 0.35 V, where only the PMOS pair conducts, against the 100 mV falling
+crossings at 0.75 to 0.85 V. The chain and the comparator layouts stayed as they were, and only
+ec_input changed. Each change ran with ``signoff sim`` on the whole circuit with the extracted core,
+first on a reduced dly deck (refs 0.15, 0.25, 0.55, 0.85 and 0.95 V, 3 and 100 mV both ways), where
+the starting point gives 1.526 ns at fast and 1.403 ns at slow.
+
+- A tenth more Wilson gain into tail_p at low refs (48 to 52.8 um output) made the 3 mV crossings there
+  0.01 ns slower at fast, and a fifth more made them 0.02 ns slower. The larger pre-step current costs
+  more recovery than the extra gm gains. A 40.8 um output (a ratio of 0.85) with XMfbnadd at 5 um
+  made them 0.01 ns faster.
+- A larger lower fold addition (XMfbnadd 7.1 um) slowed the low refs by 0.02 to 0.03 ns, and a smaller
+  one (4.7 and 3 um) sped them up by 0.01 to 0.02 ns, likely because the receiver keeps more common
+  mode.
+- The PMOS pair at 46/0.25 instead of 57.5/0.25 took 0.015 to 0.03 ns off every crossing at fast. At
+  slow it took 0.01 to 0.025 ns off the 100 mV crossings but nothing off the slowest 3 mV one, so the
+  reduced slow spread rose by 0.012 ns. At 36.8 um the same held, a little stronger.
+- A 0.8 % wider XMninp trims the systematic offset at fast, high refs (3 mV rise and fall at 0.85 V
+  came within 0.03 ns of each other), but at slow the offset there has the other sign and the same trim
+  moved rise and fall at 0.85 V from 0.11 to 0.31 ns apart. Not kept.
+
+The best set was the 46/0.25 PMOS pair, the 40.8/0.5 Wilson output and a 3/0.5 XMfbnadd. The dly bench
+with the extracted core gave 1.495 ns at fast, 1.510 ns at slow, 1.423 ns at tt and 1.658 ns at fast, 85 C,
+1.14 V (1.526, 1.497, 1.425 and 1.684 ns before). The worst corner fell from 1.526 to 1.510 ns, but slow
+missed by 10 ps, so the row was missed at both fast and slow, and the set was not kept. The slow worst pair is the 3 mV falling
+crossing at 0.45 V, in the pair hand-over, against the 100 mV rising crossing at 0.75 to 0.85 V. On the
+schematic, the ofs bench gives an offset sigma of 4.99 mV at tt, 4.93 mV at slow and 4.93 mV at fast
+(all at 0.15 V), against 4.41 mV at tt before, so the change costs about 0.6 mV of offset margin. On the
+schematic, the inp_dc overlap at slow is 85.6 mV (91 mV before), the supply power at tt 1.05 mW, and the
+chatter and func benches at fast find no extra or wrong edges. The headroom margin at slow is -216 mV
+(-213 mV before) and input_step_spread at fast 0.70 ns, as before. The other corners of these benches,
+nse and the remaining block benches were not run. The ec_input levers left move the fast and slow
+corners in opposite directions by a few hundredths of a ns.
+
+**Third attempt on the extracted core, layout.** This attempt aimed at shorter links and fold nodes in
+stages 1 to 3, starting from the layout of commit d110b81. We drew each change in ``layout/ec_core.tcl``,
+read its wiring capacitance net by net from ``signoff extract signoff/ec_chain.toml``, and ran it with
+``signoff sim`` on the whole circuit with the extracted core, on the reduced dly deck of the first
+attempt with 3, 10 and 100 mV at fast. That deck gives 1.526 ns on the base layout, the same as the dly
+bench. No change was kept.
+
+- **Links in metal5.** Each link track went to metal5, with stacked vias at its drops. On the top edge
+  track of the link channel the stacked via of an n-link drop met the metal4 drops of the PMOS row (LVS
+  found the short), so the n link moved down beside the tail track. A link lost only 0.1 fF to vss and
+  0.5 fF to the fold node of the next stage, the coupling between p and n rose from 0.92 to 1.64 fF, and
+  the reduced spread rose to 1.551 ns.
+- **Turned stage.** The PMOS row sits at the bottom with its gates down, both rows drop into one fold
+  channel between them, and the NMOS row above has its gates up into the link channel at the top edge.
+  The pair's gates, the input diodes and the limiters then reach the link tracks with no riser, and each
+  link climbs from the outputs of the stage before on a metal4 riser between the two rings. The limiters
+  are ordered so that every link strip is tied to a gate. The cell passed DRC and LVS with an area of
+  6290 um2 against 5713 um2, but no load fell by more than 0.6 fF (table below), and the coupling
+  between p and n rose. The reduced spread was 1.534 ns. The dly bench gave 1.534 ns at fast, 1.501 ns
+  at slow and 1.690 ns at fast, 85 C, 1.14 V, against 1.526, 1.497 and 1.684 ns on the base layout.
+- **Spacers.** A spacer between the tail and src_p tracks took 0.33 fF off src_p and the tail of stage 1
+  and added 0.1 to 0.16 fF to src_n and the n link. A spacer beside the n link and spacers between the
+  pair's gate tracks moved the links by less than 0.1 fF. The spacer by the tail, the spacers between
+  the gate tracks and twice the gap between the pair's risers together cut the coupling between p and n
+  from 0.92 to 0.77 fF and gave 1.525 ns on the reduced deck.
+
+The figures are in fF, p/n, summed over the C elements of each net in the extracted chain.
+
+==================  ==================  ==================  ==================
+Node                base (d110b81)      links in metal5     turned stage
+==================  ==================  ==================  ==================
+link1               6.69/7.65           6.81/7.18           6.73/7.04
+link1, p to n       0.92                1.64                1.18
+src, stage 1        7.57/8.66           7.19/8.27           7.64/8.67
+src, stage 2        7.11/7.81           6.72/7.42           7.18/7.78
+==================  ==================  ==================  ==================
+
+The load sits at the devices, not along the route. Stage 1 extracted without the pair's gate drops,
+gate tracks and risers had 2.3 and 2.8 fF less on iip and iin, 1.3 fF of it to vss and 0.6 fF between
+p and n. The turned stage has no riser or gate track at its inputs, yet they keep 4.8 and 5.3 fF,
+against 5.2 and 6.9 fF before, and moving its link tracks away from the gate contacts added load. We
+read this as the load of the gate contacts, ties and drops over the devices, which a floorplan does not
+shorten. The 1.46 ns goal needs about 1.6 fF off every node of stages 1 to 3, so it is not reached by
+the layout alone.
+
 Input stage memory of the pre-step
 ----------------------------------
 
@@ -392,5 +471,5 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
   0.04 ns a fF on every node. At fast the longest 3 mV delays (4.35 ns) fall at refs 0.15 to 0.35 V,
   where only the PMOS pair conducts, and the shortest 100 mV delays (2.83 ns) at 0.85 V. The row
   delay_variation is missed at slow and fast on the extracted core, so the whole circuit keeps the
-  schematics of the chain and the comparator. The first attempt to close that gap is recorded in the section on the delay spread, and left
-  1.425, 1.497, 1.526 and 1.684 ns.
+  schematics of the chain and the comparator. Three recorded attempts to close that gap (link order, input stage, floorplan) are in the section
+  on the delay spread. The best kept state gives 1.425, 1.497, 1.526 and 1.684 ns.

@@ -84,8 +84,9 @@ The specification holds delay_variation and delay_10mv on the extracted core, an
 the schematic only. With the chain and the comparator extracted in place of their schematics, the same
 dly bench (`signoff sim` on a copy of the configuration with their layout keys, at commit edf1f36) gave
 1.425 ns at tt, 1.497 ns at slow, 1.526 ns at fast and 1.684 ns at fast, 1.14 V. The drawn links and
-fold nodes carry about twice the wire load that the schematic estimates, and the design notes record the
-attempts so far.
+fold nodes carry about twice the wire load that the schematic estimates. Three recorded attempts (the
+link track order, the input stage's transconductance against reference, a turned stage floorplan) did
+not bring the fast corner under 1.5 ns, and the design notes give their figures.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
