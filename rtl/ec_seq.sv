@@ -1,0 +1,142 @@
+// Test-mode sequencer: counts the comparator's loop oscillation over a window of clk cycles.
+module ec_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       osc,
+  input  logic [1:0] win_len,   // 16, 32, 64 or 128 clk cycles
+  input  logic [9:0] win_lo,
+  input  logic [9:0] win_hi,
+  output logic       test_en,
+  output logic       done,
+  output logic       pass,
+  output logic       fail
+);
+
+  localparam int SETTLE_CYCLES = 8;
+  localparam int DRAIN_TIMEOUT = 64;
+  localparam logic [9:0] COUNT_FULL = 10'h3ff;
+
+  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DRAIN, FINISH} state_t;
+
+  state_t      state;
+  logic        start_q;
+  logic [7:0]  timer;
+  logic        count_en;        // clk domain, the counter's enable
+  logic        count_clear;     // clk domain, holds the osc-domain counter at zero
+  logic        ack_seen;
+  logic [1:0]  ack_sync;
+  logic        count_ok;
+
+  // OSC DOMAIN
+  logic       osc_clear_n;
+  logic       osc_rst_n;
+  logic [1:0] osc_rst_sync;
+  logic [1:0] enable_sync;
+  logic [9:0] count;
+
+  // The clear is asserted at once and released on osc, so the counter leaves reset cleanly
+  // even though osc has no fixed phase to clk.
+  assign osc_clear_n = rst_n && !count_clear;
+
+  always_ff @(posedge osc or negedge osc_clear_n) begin
+    if (!osc_clear_n) osc_rst_sync <= 2'b00;
+    else              osc_rst_sync <= {osc_rst_sync[0], 1'b1};
+  end
+  assign osc_rst_n = osc_rst_sync[1];
+
+  always_ff @(posedge osc or negedge osc_rst_n) begin
+    if (!osc_rst_n) begin
+      enable_sync <= 2'b00;
+      count       <= '0;
+    end else begin
+      enable_sync <= {enable_sync[0], count_en};
+      if (enable_sync[1] && count != COUNT_FULL) count <= count + 10'd1;
+    end
+  end
+
+  // CLK DOMAIN
+  // The count is read only once the osc-side enable has come back low through two clk flops,
+  // because until then the counter may still take its last edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) ack_sync <= 2'b00;
+    else        ack_sync <= {ack_sync[0], enable_sync[1]};
+  end
+
+  assign count_ok = count != 10'd0 && count != COUNT_FULL && count >= win_lo && count <= win_hi;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= IDLE;
+      start_q     <= 1'b0;
+      timer       <= '0;
+      count_en    <= 1'b0;
+      count_clear <= 1'b1;
+      ack_seen    <= 1'b0;
+      test_en     <= 1'b0;
+      done        <= 1'b0;
+      pass        <= 1'b0;
+      fail        <= 1'b0;
+    end else begin
+      start_q <= start;
+
+      case (state)
+        IDLE, FINISH: begin
+          if (start && !start_q) begin
+            state       <= SETTLE;
+            timer       <= '0;
+            count_clear <= 1'b0;
+            ack_seen    <= 1'b0;
+            test_en     <= 1'b1;
+            done        <= 1'b0;
+            pass        <= 1'b0;
+            fail        <= 1'b0;
+          end
+        end
+
+        SETTLE: begin
+          timer <= timer + 8'd1;
+          if (timer == 8'(SETTLE_CYCLES - 1)) begin
+            state    <= COUNT;
+            timer    <= '0;
+            count_en <= 1'b1;
+          end
+        end
+
+        COUNT: begin
+          timer <= timer + 8'd1;
+          if (ack_sync[1]) ack_seen <= 1'b1;
+          if (timer == (8'd16 << win_len) - 8'd1) begin
+            state    <= DRAIN;
+            timer    <= '0;
+            count_en <= 1'b0;
+          end
+        end
+
+        DRAIN: begin
+          timer <= timer + 8'd1;
+          if (ack_sync[1]) ack_seen <= 1'b1;
+
+          // A loop that never answered the enable is dead, and fails.
+          if (ack_seen && !ack_sync[1]) begin
+            state       <= FINISH;
+            count_clear <= 1'b1;
+            test_en     <= 1'b0;
+            done        <= 1'b1;
+            pass        <= count_ok;
+            fail        <= !count_ok;
+          end else if (timer == 8'(DRAIN_TIMEOUT - 1)) begin
+            state       <= FINISH;
+            count_clear <= 1'b1;
+            test_en     <= 1'b0;
+            done        <= 1'b1;
+            fail        <= 1'b1;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
