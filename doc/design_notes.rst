@@ -249,6 +249,13 @@ side lifts to about 0.8 V, so stages 3 to 5 stand at -52 and -67 mV at slow and 
 1.14 V. Both need a change of topology (uncascoded tails with their own compensation, or a lower
 receiver at the cost of stage gain) rather than sizing.
 
+We checked that these margins are not an artefact of the bench. At tt, ref 0.55 V, an operating point
+printed the raw PSP quantities: the PMOS tail reads vds 0.275 V, vdss 0.198 V and ids 19.2 uA, all
+positive, so PSP gives PMOS magnitudes and the margin's sign is right, and the pair currents that
+decide whether a tail is listed are positive too. The tail cascode at that point reads vds 25 mV
+against vdss 190 mV, a device in triode. The worst margin that the bench printed (-240.7 mV at tt) is
+the least of the 650 margins in its log, so its comparison picks the worst as intended.
+
 Benches and measurements
 ------------------------
 
