@@ -4,82 +4,119 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=ibias}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=vbn}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=vbp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mdioden w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {The bench current runs into one unit diode, so the pin sits one V_GS above vss and no mirror error lies between the bench and the unit devices. unit NMOS 2/1 diode} 70 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 360 0 0 0 {name=Rlink body=vss w=0.5u l=20u m=1 b=0 model=rsil spiceprefix=X}
-C {lab_pin.sym} 360 -30 0 0 {name=l5 lab=ibias}
-C {lab_pin.sym} 360 30 0 0 {name=l6 lab=vbn}
-T {rsil link and cmim cap keep pin noise and routing off vbn, no DC current} 430 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=Clink w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l7 lab=vbn}
-C {lab_pin.sym} 720 30 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=Mcascbase w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 30 0 0 {name=l9 lab=casc_bias}
-C {lab_pin.sym} 1060 0 0 1 {name=l10 lab=vbp}
-C {lab_pin.sym} 1100 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 1100 0 0 0 {name=l12 lab=vdd}
-T {unit on vbp into two stacked unit diodes, casc_bias at two V_GS} 1150 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=Mstart w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 0 {name=l13 lab=casc_bias}
-C {lab_pin.sym} -20 160 0 1 {name=l14 lab=vss}
-C {lab_pin.sym} 20 130 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 20 160 0 0 {name=l16 lab=vdd}
-T {This branch and the PMOS line feed each other and could both rest at zero, so a 0.15/10 PMOS that is always on starts casc_bias. It adds well under 1 uA.} 70 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 160 0 0 {name=Mcascstack w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 130 0 0 {name=l17 lab=casc_bias}
-C {lab_pin.sym} 340 160 0 1 {name=l18 lab=casc_bias}
-C {lab_pin.sym} 380 190 0 0 {name=l19 lab=casc_mid}
-C {lab_pin.sym} 380 160 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 160 0 0 {name=Mcascdiode w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 130 0 0 {name=l21 lab=casc_mid}
-C {lab_pin.sym} 700 160 0 1 {name=l22 lab=casc_mid}
-C {lab_pin.sym} 740 190 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 740 160 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=Mcopyp w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 130 0 0 {name=l25 lab=copy_p}
-C {lab_pin.sym} 1060 160 0 1 {name=l26 lab=vbn}
-C {lab_pin.sym} 1100 190 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 1100 160 0 0 {name=l28 lab=vss}
-T {unit NMOS 2/1 copies 10 uA into the PMOS diode} 1150 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=Mcascp w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 0 {name=l29 lab=vbp}
-C {lab_pin.sym} -20 320 0 1 {name=l30 lab=casc_bias}
-C {lab_pin.sym} 20 350 0 0 {name=l31 lab=copy_p}
-C {lab_pin.sym} 20 320 0 0 {name=l32 lab=vss}
-T {2/1 cascode, so the copy sits at the V_DS of the vbn diode on every supply} 70 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 320 0 0 {name=Mdiodep w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 350 0 0 {name=l33 lab=vbp}
-C {lab_pin.sym} 340 320 0 1 {name=l34 lab=vbp}
-C {lab_pin.sym} 380 290 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 380 320 0 0 {name=l36 lab=vdd}
-T {unit PMOS 6/1 diode sets vbp at 10 uA} 430 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 720 320 0 0 {name=Cvbn C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 720 290 0 0 {name=l37 lab=vbn}
-C {lab_pin.sym} 720 350 0 0 {name=l38 lab=vss}
-T {WIRE LOAD} 790 280 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 320 0 0 {name=Cvbp C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1080 290 0 0 {name=l39 lab=vbp}
-C {lab_pin.sym} 1080 350 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=Cibias C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l41 lab=ibias}
-C {lab_pin.sym} 0 510 0 0 {name=l42 lab=vss}
-T {pin to the diode, about 20 um} 70 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 480 0 0 {name=Ccascbias C=1f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 360 450 0 0 {name=l43 lab=casc_bias}
-C {lab_pin.sym} 360 510 0 0 {name=l44 lab=vss}
-T {local nets, about 10 um} 430 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 720 480 0 0 {name=Ccascmid C=1f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 720 450 0 0 {name=l45 lab=casc_mid}
-C {lab_pin.sym} 720 510 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 480 0 0 {name=Ccopyp C=1f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1080 450 0 0 {name=l47 lab=copy_p}
-C {lab_pin.sym} 1080 510 0 0 {name=l48 lab=vss}
+T {BENCH CURRENT} 140 140 0 0 0.3 0.3 {}
+T {PMOS LINE} 640 140 0 0 0.3 0.3 {}
+T {CASCODE BIAS} 940 140 0 0 0.3 0.3 {}
+T {WIRE LOADS} 140 780 0 0 0.3 0.3 {}
+T {NOTES
+The 10 uA bench current runs into one unit diode, so no mirror error lies between the bench and the
+unit devices of the other cells. Every block takes vbn and vbp as the gates of unit devices
+(NMOS 2/1, PMOS 6/1).
+Rlink and Clink keep pin noise and the tester's routing off vbn. Rlink carries no DC current.
+The copy's cascode holds copy_p at about the diode's V_DS on every supply, so vbp carries 10 uA.
+The cascode branch and the PMOS line feed each other and could both rest at zero. Mstart, a
+0.15/10 PMOS that is always on, starts casc_bias and adds well under 1 uA.
+The wire loads stand for the planned routes while the cell is undrawn.} 100 980 0 0 0.2 0.2 {}
+C {iopin.sym} 100 100 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 100 720 0 1 {name=p2 lab=vss}
+C {iopin.sym} 100 300 0 1 {name=p3 lab=ibias}
+C {iopin.sym} 600 720 0 0 {name=p4 lab=vbn}
+C {iopin.sym} 900 160 0 0 {name=p5 lab=vbp}
+N 100 300 220 300 {lab=ibias}
+N 220 300 220 440 {lab=ibias}
+N 220 440 220 470 {lab=ibias}
+N 180 500 180 440 {lab=ibias}
+N 180 440 220 440 {lab=ibias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=Mdioden w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 530 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} 220 500 0 0 {name=l2 lab=vss}
+T {unit 2/1 diode} 230 510 0 0 0.2 0.2 {}
+N 220 300 400 300 {lab=ibias}
+N 400 300 400 370 {lab=ibias}
+C {sg13g2_pr/rsil.sym} 400 400 0 0 {name=Rlink body=vss w=0.5u l=20u m=1 b=0 model=rsil spiceprefix=X}
+T {20/0.5 rsil} 410 390 0 0 0.2 0.2 {}
+N 400 430 400 560 {lab=vbn}
+N 400 560 500 560 {lab=vbn}
+N 500 560 600 560 {lab=vbn}
+N 600 560 680 560 {lab=vbn}
+N 500 560 500 570 {lab=vbn}
+N 600 560 600 720 {lab=vbn}
+N 680 560 680 600 {lab=vbn}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=Clink w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 500 630 0 0 {name=l3 lab=vss}
+T {10x10 cmim} 510 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=Mcopyp w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 630 0 0 {name=l4 lab=vss}
+C {lab_pin.sym} 720 600 0 0 {name=l5 lab=vss}
+T {unit 2/1, copies 10 uA} 730 610 0 0 0.2 0.2 {}
+N 720 480 720 570 {lab=copy_p}
+C {lab_pin.sym} 720 520 0 0 {name=l31 lab=copy_p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 450 0 0 {name=Mcascp w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 450 0 1 {name=l6 lab=casc_bias}
+C {lab_pin.sym} 720 450 0 0 {name=l7 lab=vss}
+T {2/1 cascode} 730 460 0 0 0.2 0.2 {}
+N 720 280 720 340 {lab=vbp}
+N 720 340 720 420 {lab=vbp}
+N 680 250 680 340 {lab=vbp}
+N 680 340 720 340 {lab=vbp}
+N 720 340 900 340 {lab=vbp}
+N 900 340 900 250 {lab=vbp}
+N 900 250 980 250 {lab=vbp}
+N 900 250 900 160 {lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 250 0 0 {name=Mdiodep w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 220 0 0 {name=l8 lab=vdd}
+C {lab_pin.sym} 720 250 0 0 {name=l9 lab=vdd}
+T {unit 6/1 diode} 730 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=Mcascbase w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 220 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 1020 250 0 0 {name=l11 lab=vdd}
+T {unit 6/1} 1030 260 0 0 0.2 0.2 {}
+N 1020 280 1020 360 {lab=casc_bias}
+N 1020 360 1020 400 {lab=casc_bias}
+N 1020 400 1020 420 {lab=casc_bias}
+N 980 450 980 400 {lab=casc_bias}
+N 980 400 1020 400 {lab=casc_bias}
+N 1020 360 1220 360 {lab=casc_bias}
+N 1220 280 1220 360 {lab=casc_bias}
+C {lab_pin.sym} 1100 360 0 0 {name=l12 lab=casc_bias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=Mcascstack w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 450 0 0 {name=l13 lab=vss}
+T {unit 2/1 diode} 1030 460 0 0 0.2 0.2 {}
+N 1020 480 1020 530 {lab=casc_mid}
+N 1020 530 1020 570 {lab=casc_mid}
+C {lab_pin.sym} 1020 550 0 0 {name=l32 lab=casc_mid}
+N 980 600 980 530 {lab=casc_mid}
+N 980 530 1020 530 {lab=casc_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=Mcascdiode w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 630 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 1020 600 0 0 {name=l15 lab=vss}
+T {unit 2/1 diode} 1030 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=Mstart w=0.15u l=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 250 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 1220 220 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 1220 250 0 0 {name=l18 lab=vdd}
+T {0.15/10 start-up, always on} 1230 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 860 0 0 {name=Cvbn C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 200 830 0 0 {name=l19 lab=vbn}
+C {lab_pin.sym} 200 890 0 0 {name=l20 lab=vss}
+T {to every block, 20f} 210 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 860 0 0 {name=Cvbp C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 400 830 0 0 {name=l21 lab=vbp}
+C {lab_pin.sym} 400 890 0 0 {name=l22 lab=vss}
+T {to every block, 20f} 410 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 860 0 0 {name=Cibias C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 600 830 0 0 {name=l23 lab=ibias}
+C {lab_pin.sym} 600 890 0 0 {name=l24 lab=vss}
+T {pin to diode, 2f} 610 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 860 0 0 {name=Ccascbias C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 800 830 0 0 {name=l25 lab=casc_bias}
+C {lab_pin.sym} 800 890 0 0 {name=l26 lab=vss}
+T {1f} 810 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 860 0 0 {name=Ccascmid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1000 830 0 0 {name=l27 lab=casc_mid}
+C {lab_pin.sym} 1000 890 0 0 {name=l28 lab=vss}
+T {1f} 1010 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 860 0 0 {name=Ccopyp C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1200 830 0 0 {name=l29 lab=copy_p}
+C {lab_pin.sym} 1200 890 0 0 {name=l30 lab=vss}
+T {1f} 1210 870 0 0 0.2 0.2 {}
