@@ -167,8 +167,9 @@ those of the README's table.
    * - L6
      - The leaf sheets were label-only drafts from a drafting script.
      - medium
-     - ec_limamp_first, ec_limamp_early, ec_limamp and ec_icomp are wired sheets with symbols, and the
-       drafting script is gone. ec_input, ec_bias, ec_outbuf and ec_tloop are still label-only sheets.
+     - Every leaf cell is a wired sheet with a symbol, and the drafting script is gone. The netlists of
+       ec_input, ec_bias, ec_outbuf and ec_tloop were compared device by device with those of the
+       label-only sheets before them and are the same.
      - LVS of the drawn chain and comparator against these sheets (``signoff/ec_chain.toml``,
        ``signoff/ec_icomp.toml``).
 

@@ -119,12 +119,10 @@ schematic.
 | ec_tloop | cells/ec_tloop.sch | production test loop, open in normal mode |
 | echo_comp | spice/echo_comp.spice | top level, with estimated wire loads between the cells |
 
-The chain stages (ec_limamp_first, ec_limamp_early, ec_limamp) and ec_icomp are wired schematics with
-symbols: the signal runs from the input pins on the left to the output pins on the right, rails and bias
-are labels, each device has its size beside it and the reasons stand in a note block. The other leaf
-cells (ec_input, ec_bias, ec_outbuf, ec_tloop) are still label-only sheets with no wires, one device
-with a label on every pin and its size reason beside it; they are edited as schematics and wait to be
-redrawn. The Makefile netlists every cell with xschem.
+Every leaf cell is a wired schematic with a symbol. The signal runs from the input pins on the left to
+the output pins on the right, rails and most bias lines are labels, each device has its size beside it
+and the reasons stand in note blocks. The wire loads that stand for the planned routes are `cparasitic`
+elements, which LVS leaves out in the drawn cells. The Makefile netlists every cell with xschem.
 
 ## Layout
 
