@@ -32,6 +32,12 @@ reset
 * The third stage input is still linear at the trip point, and the stages after it
 * add nothing that the gain ahead of them does not divide away.
 noise v(xdut.xchain.link2_p, xdut.xchain.link2_n) vinp dec 40 0.5meg 10meg
+
+* density for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata nse_density inoise_spectrum
 setplot noise2
 
 * A node name that the chain lacks gives zero noise without an error.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plot delay against overdrive from the dly tables of a sign-off run.
 
-    plot_delay.py build/signoff/echo_comp/spec/dly doc/delay_vs_overdrive.png
+    plot_delay.py build/signoff/echo_comp/spec/dly doc/delay_vs_overdrive.png [SOURCE]
 
 One panel a corner, one line a reference and direction. Needs matplotlib.
 """
@@ -31,7 +31,7 @@ def curves(folder):
     return found
 
 
-def main(folder, target):
+def main(folder, target, source="schematic"):
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.4), sharey=True)
     for axis, corner in zip(axes, CORNERS):
         for (level, direction), points in sorted(curves(Path(folder) / corner).items()):
@@ -43,10 +43,10 @@ def main(folder, target):
         axis.set_xlabel("overdrive (mV)")
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("delay (ns)")
-    figure.suptitle("Delay against overdrive, refs 0.15 to 0.95 V, rising solid, falling dashed (schematic)", fontsize=9)
+    figure.suptitle(f"Delay against overdrive, refs 0.15 to 0.95 V, rising solid, falling dashed ({source})", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])
