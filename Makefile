@@ -69,3 +69,13 @@ plots:
 
 clean:
 	rm -rf build
+
+# SEQUENCER FLOW
+# The sequencer through the stock OpenROAD flow in $(FLOW_HOME), then its slack and violations.
+FLOW_WORK ?= build/flow
+FLOW_RESULTS := ihp-sg13g2/ec_seq/base
+
+.PHONY: flow
+flow:
+	flow/run.sh $(FLOW_WORK)
+	python3 flow/figures.py $(FLOW_WORK)/reports/$(FLOW_RESULTS) $(FLOW_WORK)/logs/$(FLOW_RESULTS)
