@@ -5,8 +5,9 @@ current_design ec_seq
 set clk_period 25.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# osc is the comparator's own test-mode oscillation. Its fastest half-period is 3.85 ns
-# (tloop bench, fast corner, schematic), a period of 7.7 ns, so 5 ns leaves a third in hand.
+# osc is the comparator's own test-mode oscillation. Its fastest half-period is 3.85 ns, from the
+# tloop bench at the fast corner on the schematic (commit c7a2faa), a period of 7.7 ns. The extracted
+# core and the tt and slow corners are slower, so 5 ns leaves a third in hand.
 set osc_period 5.0
 create_clock -name osc -period $osc_period [get_ports osc]
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+CLOCKS = ("clk", "osc")
 
 # The kit deck's chip-level density rules, which it runs only with densityRules set. The global
 # densities and the 800 um windows belong to the chip that holds the block and its fill, so
@@ -52,32 +53,31 @@ def count(value, where):
 
 def corner_slack(path):
     slack = {}
-    osc_endpoints = None
     for line_number, line in enumerate(Path(path).read_text().splitlines(), 1):
         where = f"{path}:{line_number}"
         words = line.split()
         if not words:
             continue
-        if words[0] == "osc_endpoints" and len(words) == 2:
-            osc_endpoints = count(number(words[1], where), where)
-        elif words[0] in CHECKS and len(words) == 3 and words[1] in CORNERS:
-            key = (words[0], words[1])
-            if key in slack:
-                raise FlowError(f"{where}: {words[0]} at {words[1]} given twice")
-            slack[key] = number(words[2], where)
-        else:
+        if len(words) == 3:
+            words.insert(2, None)
+        if len(words) != 4 or words[0] not in CHECKS or words[1] not in CORNERS or words[2] not in (None,) + CLOCKS:
             raise FlowError(f"{where}: unread line {line!r}")
 
-    missing = [f"{check} at {corner}" for check in CHECKS for corner in CORNERS if (check, corner) not in slack]
-    if missing:
-        raise FlowError(f"{path}: no slack for {', '.join(missing)}")
-    if osc_endpoints is None:
-        raise FlowError(f"{path}: no osc_endpoints line")
-    if osc_endpoints == 0:
-        raise FlowError(f"{path}: no register is timed on osc, so the counter is untimed")
+        check, corner, clock, value = words
+        if (check, clock, corner) in slack:
+            raise FlowError(f"{where}: given twice")
+        if value == "none":
+            raise FlowError(f"{where}: no {check} path timed on {clock} at {corner}")
+        slack[(check, clock, corner)] = number(value, where)
 
-    worst = {check: min(slack[(check, corner)] for corner in CORNERS) for check in CHECKS}
-    return worst, osc_endpoints
+    worst = {}
+    for check in CHECKS:
+        for clock in (None,) + CLOCKS:
+            missing = [corner for corner in CORNERS if (check, clock, corner) not in slack]
+            if missing:
+                raise FlowError(f"{path}: no {check} slack of {clock or 'the design'} at {', '.join(missing)}")
+            worst[(check, clock)] = min(slack[(check, clock, corner)] for corner in CORNERS)
+    return worst
 
 
 # METRICS
@@ -127,22 +127,25 @@ def figures(reports, logs):
         if not path.is_file():
             raise FlowError(f"{path}: missing, so the flow did not finish")
 
-    worst, osc_endpoints = corner_slack(reports / "6_corner_slack.rpt")
+    worst = corner_slack(reports / "6_corner_slack.rpt")
     drv = metrics(logs / "6_report.json", DRV_KEYS)
     route = metrics(logs / "5_2_route.json", ROUTE_KEYS)
     rules, density = drc_items(reports / "6_drc.lyrdb")
 
-    return {
-        "setup_slack_ns": worst["setup"],
-        "hold_slack_ns": worst["hold"],
+    found = {
+        "setup_slack_ns": worst[("setup", None)],
+        "hold_slack_ns": worst[("hold", None)],
         "violations": sum(route.values()) + rules + sum(drv.values()),
         "route_drc": route["detailedroute__route__drc_errors"],
         "antenna_nets": route["detailedroute__antenna__violating__nets"],
         "drc_items": rules,
         "density_items": density,
         "max_slew_cap_fanout": sum(drv.values()),
-        "osc_endpoints": osc_endpoints,
     }
+    for check in CHECKS:
+        for clock in CLOCKS:
+            found[f"{clock}_{check}_slack_ns"] = worst[(check, clock)]
+    return found
 
 
 if __name__ == "__main__":

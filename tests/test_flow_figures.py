@@ -39,15 +39,22 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(found["hold_slack_ns"], 0.1028, places=4)
         self.assertEqual(found["violations"], 0)
         self.assertEqual(found["density_items"], 3)
-        self.assertEqual(found["osc_endpoints"], 24)
+        self.assertAlmostEqual(found["osc_setup_slack_ns"], 2.8599, places=4)
+        self.assertAlmostEqual(found["osc_hold_slack_ns"], 0.1725, places=4)
+        self.assertAlmostEqual(found["clk_setup_slack_ns"], 15.8026, places=4)
+        self.assertAlmostEqual(found["clk_hold_slack_ns"], 0.1028, places=4)
 
-    # Slow is listed first here and the worst setup is at slow, the worst hold at fast.
-    # The negative case lists fast first, with the worst setup at fast and the worst hold at slow.
+    # flow_routed lists slow first and flow_negative fast first, and in each some worst figure
+    # lies at either corner.
     def test_worst_in_both_orders_and_signs(self):
         code, found = run(CASES / "flow_negative")
         self.assertEqual(code, 0)
         self.assertAlmostEqual(found["setup_slack_ns"], -0.3120, places=4)
         self.assertAlmostEqual(found["hold_slack_ns"], -0.0415, places=4)
+        self.assertAlmostEqual(found["osc_setup_slack_ns"], -0.3120, places=4)
+        self.assertAlmostEqual(found["osc_hold_slack_ns"], 0.1500, places=4)
+        self.assertAlmostEqual(found["clk_setup_slack_ns"], 12.5000, places=4)
+        self.assertAlmostEqual(found["clk_hold_slack_ns"], -0.0415, places=4)
 
     def test_violations_add_up(self):
         code, found = run(CASES / "flow_violations")
@@ -82,6 +89,7 @@ class BrokenInputs(unittest.TestCase):
 
     def test_counter_untimed(self):
         self.assert_fails(routed_with("6_corner_slack.rpt", "slack_no_osc.rpt"))
+        self.assert_fails(routed_with("6_corner_slack.rpt", "slack_without_osc.rpt"))
 
     def test_garbled_metrics(self):
         self.assert_fails(routed_with("6_report.json", "report_truncated.json"))
