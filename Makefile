@@ -7,12 +7,14 @@ LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/echo_comp.toml
+COSIM := build/cosim/ec_seq_cosim.so
 
 .PHONY: all netlists lvs-netlists layout layout-plot sim unit test plots clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+# The func bench loads the sequencer wrapper through d_cosim, so it is built with the netlists.
+netlists: $(NETLISTS) $(COSIM)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and when many start
 # in one second, so the cells are netlisted one after another.
@@ -22,6 +24,15 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+# vlnggen names its library after a .v source only, so it writes a bare .so for these
+# files, and it exits 0 when Verilator fails: the library is checked and renamed here.
+$(COSIM): rtl/ec_seq_cosim.sv rtl/ec_seq.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -- vlnggen --top-module ec_seq_cosim ../../rtl/ec_seq_cosim.sv ../../rtl/ec_seq.sv \
+		< /dev/null > vlnggen.log 2>&1
+	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log; echo "vlnggen built no library (see build/cosim/vlnggen.log)"; exit 1; }
+	mv build/cosim/.so $@
 
 # The drawn cells' schematics for LVS, without the wire loads that stand in for their layout
 # (instances marked lvs_ignore).

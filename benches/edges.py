@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Edge and delay figures from the waveforms that the whole-circuit benches write.
 
-    edges.py func    DIR   errors       missed, wrong or extra output decisions
+    edges.py func    DIR   errors       missed, wrong or extra output decisions, and the
+                           sequencer test's wrong or missing verdicts
     edges.py dly     DIR   variation_ns, delay_10mv_ns and each direction's spread
     edges.py step    DIR   the same figures, prefixed step_, for the zero crossing of a
                            differential current (column difference, in A)
@@ -15,6 +16,11 @@ from its operating point. Every column must hold still up to settle_ns, the inpu
 crosses once after it, and DIR/run.log must show no transient operating point.
 Any missing or garbled table, or an edge that cannot be measured, stops with a
 non-zero exit and no figure.
+
+func also reads the sequencer runs, sequencer_*, with the columns time, clk, test_en,
+out, vdd, done, pass and fail of the sequencers a, b and c, and win_lo and win_hi.
+Sequencer a holds the window win_lo..win_hi and drives test_en, b holds the window just
+above it and c the one just below.
 """
 
 import glob
@@ -30,6 +36,11 @@ VOLTAGE_DRIFT = 1e-3   # V a node may move before a single step
 CURRENT_DRIFT = 20e-9  # A, the same for a current
 DEADLINE = 50e-9     # a decision must follow its crossing within this, inside the 60 ns hold
 EARLY = 20e-9        # a slow crossing may switch this early, since the trip level comes from a DC sweep
+WINDOW_OPEN = 8      # clk edges after test_en rises: the settling time, then a 16-clock window
+WINDOW_CLOSE = 24
+COUNT_FULL = 1023    # a saturated count, which fails like a count of 0
+FEWEST_EDGES = 3     # below this the loop did not oscillate
+SAME_TIME = 1e-9     # test_en falls with done
 
 
 class MeasureError(Exception):
@@ -144,14 +155,107 @@ def delays(inputs, outputs, end):
     return found
 
 
-def func(folder, settle):
+def decisions(folder, settle):
     total = 0
     for path, table in tables(folder, "func"):
         inputs = input_crossings(table, path)
         if not any(crossing[0] >= settle for crossing in inputs):
             raise MeasureError(f"{path}: no input crossing after {settle * 1e9:g} ns")
         total += decision_errors(inputs, output_edges(table, path), settle, table["time"][-1])
-    return {"errors": total}
+    return total
+
+
+def func(folder, settle):
+    return {"errors": decisions(folder, settle) + sequencer(folder)}
+
+
+# SEQUENCER
+
+def passes(count, window):
+    return 0 < count < COUNT_FULL and window[0] <= count <= window[1]
+
+
+def needed(count, window):
+    """+1 where the sequencer must pass, -1 where it must fail, 0 where either is right.
+
+    The sequencer's own count may differ from the bench's by one edge."""
+    verdicts = {passes(near, window) for near in (count - 1, count, count + 1)}
+    return 0 if len(verdicts) > 1 else 1 if verdicts.pop() else -1
+
+
+def window_pins(table, path):
+    """Windows of the sequencers a, b and c, from the pins of a."""
+    found = []
+    for name in ("win_lo", "win_hi"):
+        values = column(table, name, path)
+        value = round(values[0])
+        if any(abs(other - value) > 1e-6 for other in values) or not 0 <= value <= COUNT_FULL:
+            raise MeasureError(f"{path}: {name} is not one whole number from 0 to {COUNT_FULL}")
+        found.append(value)
+    low, high = found
+    return {"a": (low, high), "b": (high + 1, COUNT_FULL - 1), "c": (1, low - 1)}
+
+
+def rises(table, name, path):
+    time, vdd = column(table, "time"), column(table, "vdd", path)
+    edges = crossings(time, column(table, name, path), [value / 2 for value in vdd], OUTPUT_BAND * vdd[0])
+    return [stamp for stamp, sense in edges if sense > 0], [stamp for stamp, sense in edges if sense < 0]
+
+
+def level_at_end(table, name, path):
+    values, vdd = column(table, name, path), column(table, "vdd", path)
+    return values[-1] > vdd[-1] / 2
+
+
+def window_edges(table, path=""):
+    """Rising out edges between the clk edges that open and close the counter's window."""
+    enable, _ = rises(table, "test_en", path)
+    if not enable:
+        raise MeasureError(f"{path}: test_en never rises")
+    clocks = [stamp for stamp in rises(table, "clk", path)[0] if stamp > enable[0]]
+    if len(clocks) < WINDOW_CLOSE:
+        raise MeasureError(f"{path}: {len(clocks)} clk edges after test_en rises, {WINDOW_CLOSE} needed")
+    start, stop = clocks[WINDOW_OPEN - 1], clocks[WINDOW_CLOSE - 1]
+    return sum(1 for stamp in rises(table, "out", path)[0] if start < stamp < stop)
+
+
+def sequencer_errors(table, path=""):
+    """(errors, decided): wrong or missing verdicts of a run, and how many verdicts it decided.
+
+    test_en must rise once and fall with a's done, every sequencer must raise done with
+    exactly one of pass and fail, and that verdict must match the bench's own count
+    wherever one edge either way does not change it."""
+    windows = window_pins(table, path)
+    count = window_edges(table, path)
+    errors, decided = 0, 0
+    if count < FEWEST_EDGES:
+        errors += 1
+    elif not windows["a"][0] <= count <= windows["a"][1]:
+        raise MeasureError(f"{path}: {count} edges, outside the window {windows['a']} that the bench set")
+    enable_up, enable_down = rises(table, "test_en", path)
+    done_up, _ = rises(table, "done_a", path)
+    if len(enable_up) != 1 or len(enable_down) != 1 or not done_up or abs(done_up[0] - enable_down[0]) > SAME_TIME:
+        errors += 1
+    for name, window in windows.items():
+        done, good, bad = (level_at_end(table, f"{signal}_{name}", path) for signal in ("done", "pass", "fail"))
+        if not done or good == bad:
+            errors += 1
+            continue
+        verdict = needed(count, window)
+        decided += verdict != 0
+        errors += verdict > 0 and not good or verdict < 0 and not bad
+    return errors, decided
+
+
+def sequencer(folder):
+    errors, decided = 0, 0
+    for path, table in tables(folder, "sequencer"):
+        found = sequencer_errors(table, path)
+        errors += found[0]
+        decided += found[1]
+    if not decided:
+        raise MeasureError(f"{folder}: no sequencer window decides a verdict")
+    return errors
 
 
 def dly(folder, settle):

@@ -233,7 +233,7 @@ class Decisions(unittest.TestCase):
 
     def errors(self, delays, extra=()):
         write(self.folder, "func_a.dat", waveform(self.segments, delays, extra))
-        return edges.func(self.folder, 30e-9)["errors"]
+        return edges.decisions(self.folder, 30e-9)
 
     def test_no_crossing_fails(self):
         self.segments = [(60e-9, -0.1), (60e-9, -0.1)]
@@ -255,6 +255,119 @@ class Decisions(unittest.TestCase):
 
     def test_glitch_before_first_crossing(self):
         self.assertEqual(self.errors([None, 12e-9, None, 12e-9, None], [(40e-9, 1.2)]), 2)
+
+
+SEQUENCER_COLUMNS = ("time clk test_en out vdd done_a pass_a fail_a done_b pass_b fail_b "
+                     "done_c pass_c fail_c win_lo win_hi")
+SEQUENCER_STEP = 0.1e-9
+ENABLE = 35.3e-9     # test_en rises after the clk edge at 35 ns; the window is 235 to 635 ns
+FINISH = 710.3e-9
+
+
+def sequencer_rows(period, window, counts, done=(True, True, True), swapped=(), enable_end=FINISH):
+    """Rows of a sequencer run: a 40 MHz clk from 10 ns, out oscillating while test_en is high.
+
+    counts: the count that each of a, b and c reports, which sets its pass and fail at
+    FINISH from its window (b just above a's, c just below). swapped: sequencers whose
+    pass and fail are exchanged."""
+    low, high = window
+    windows = {"a": (low, high), "b": (high + 1, 1022), "c": (1, low - 1)}
+    rows, index = [], 0
+    while index * SEQUENCER_STEP <= 740e-9:
+        time = index * SEQUENCER_STEP
+        clk = VDD if time >= 10e-9 and (time - 10e-9) % 25e-9 < 12.5e-9 else 0.0
+        enabled = ENABLE <= time < enable_end
+        out = VDD if enabled and (time - ENABLE - 2e-9) % period < period / 2 and time > ENABLE + 2e-9 else 0.0
+        row = [time, clk, VDD if enabled else 0.0, out, VDD]
+        for position, name in enumerate("abc"):
+            finished = done[position] and time >= FINISH
+            good = edges.passes(counts[position], windows[name]) != (name in swapped)
+            row += [VDD if finished else 0.0, VDD if finished and good else 0.0, VDD if finished and not good else 0.0]
+        rows.append(tuple(row + [low, high]))
+        index += 1
+    return rows
+
+
+class Sequencer(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def run_errors(self, name="sequencer_around", period=10e-9, window=(39, 41), counts=(40, 40, 40), **options):
+        write(self.folder, name, sequencer_rows(period, window, counts, **options), SEQUENCER_COLUMNS)
+        return edges.sequencer(self.folder)
+
+    def test_known_count(self):
+        write(self.folder, "sequencer_a", sequencer_rows(10e-9, (1, 1022), (40, 40, 40)), SEQUENCER_COLUMNS)
+        self.assertEqual(edges.window_edges(edges.load(os.path.join(self.folder, "sequencer_a"))), 40)
+
+    def test_known_count_at_half_the_rate(self):
+        write(self.folder, "sequencer_a", sequencer_rows(20e-9, (1, 1022), (20, 20, 20)), SEQUENCER_COLUMNS)
+        self.assertEqual(edges.window_edges(edges.load(os.path.join(self.folder, "sequencer_a"))), 20)
+
+    def test_clean_runs(self):
+        self.assertEqual(self.run_errors("sequencer_wide", window=(1, 1022)), 0)
+        self.assertEqual(self.run_errors(), 0)
+
+    def test_one_edge_off_is_no_error(self):
+        self.assertEqual(self.run_errors(counts=(41, 41, 41)), 0)
+        self.assertEqual(self.run_errors(counts=(39, 39, 39)), 0)
+
+    def test_two_edges_off(self):
+        self.assertEqual(self.run_errors(counts=(42, 42, 42)), 2)
+        shutil.rmtree(self.folder)
+        self.setUp()
+        self.assertEqual(self.run_errors(counts=(38, 38, 38)), 2)
+
+    def test_swapped_verdicts(self):
+        self.assertEqual(self.run_errors(swapped=("a",)), 1)
+        shutil.rmtree(self.folder)
+        self.setUp()
+        self.assertEqual(self.run_errors(swapped=("b", "c")), 2)
+
+    def test_saturated_and_zero_counts_fail(self):
+        self.assertEqual(self.run_errors(window=(1, 1022), counts=(1023, 0, 0)), 1)
+
+    def test_no_done(self):
+        self.assertEqual(self.run_errors(done=(False, True, True)), 2)
+        shutil.rmtree(self.folder)
+        self.setUp()
+        self.assertEqual(self.run_errors(done=(True, False, True)), 1)
+
+    def test_test_en_left_high(self):
+        self.assertEqual(self.run_errors(enable_end=740e-9 + 1e-9), 1)
+
+    def test_window_away_from_the_count_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            self.run_errors(window=(50, 52), counts=(50, 50, 50))
+
+    def test_only_undecided_windows_fail(self):
+        with self.assertRaises(edges.MeasureError):
+            self.run_errors(window=(40, 40), counts=(40, 40, 40))
+
+    def test_no_table_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            edges.sequencer(self.folder)
+
+    def test_garbled_table_fails(self):
+        self.run_errors()
+        with open(os.path.join(self.folder, "sequencer_wide"), "w") as handle:
+            handle.write(SEQUENCER_COLUMNS + "\n" + "0 " * 16 + "\n" + "1e-9 " + "x " * 15 + "\n")
+        with self.assertRaises(edges.MeasureError):
+            edges.sequencer(self.folder)
+
+    def test_missing_column_fails(self):
+        rows = [row[:-1] for row in sequencer_rows(10e-9, (39, 41), (40, 40, 40))]
+        write(self.folder, "sequencer_around", rows, SEQUENCER_COLUMNS.rsplit(" ", 1)[0])
+        with self.assertRaises(edges.MeasureError):
+            edges.sequencer(self.folder)
+
+    def test_func_needs_the_sequencer(self):
+        segments = [(60e-9, -0.1), (60e-9, 3e-3), (60e-9, 0.1)]
+        write(self.folder, "func_a.dat", waveform(segments, [None, 12e-9, None]))
+        with self.assertRaises(edges.MeasureError):
+            edges.func(self.folder, 30e-9)
+        write(self.folder, "sequencer_around", sequencer_rows(10e-9, (39, 41), (42, 42, 42)), SEQUENCER_COLUMNS)
+        self.assertEqual(edges.func(self.folder, 30e-9)["errors"], 2)
 
 
 class Chatter(unittest.TestCase):
