@@ -31,9 +31,9 @@ set_input_delay -min 0.0 -clock clk $data_inputs
 set_output_delay -max [expr {0.25 * $clk_period}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
-# The reset is asynchronous and reaches the clk flops with no synchroniser, so the tester must
-# release it away from a clk edge. Its release is bound to one osc period so that every flop of
-# both domains sees it at nearly the same time, and it has no hold check.
+# The reset is asynchronous. Each domain releases it through a two-flop synchroniser, clk
+# through its own and osc through the counter's clear. The path is bound to one osc period and
+# has no hold check.
 set_input_delay 0.0 -clock clk [get_ports rst_n]
 set_max_delay $osc_period -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -27,6 +27,8 @@ module ec_seq (
   logic        ack_seen;
   logic [1:0]  ack_sync;
   logic        count_ok;
+  logic [1:0]  clk_rst_sync;
+  logic        clk_rst_n;
 
   // OSC DOMAIN
   logic       osc_clear_n;
@@ -56,17 +58,25 @@ module ec_seq (
   end
 
   // CLK DOMAIN
+  // The tester's reset is released on clk through two flops, so that no clk flop sees the
+  // release close to its edge.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) clk_rst_sync <= 2'b00;
+    else        clk_rst_sync <= {clk_rst_sync[0], 1'b1};
+  end
+  assign clk_rst_n = clk_rst_sync[1];
+
   // The count is read only once the osc-side enable has come back low through two clk flops,
   // because until then the counter may still take its last edge.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ack_sync <= 2'b00;
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) ack_sync <= 2'b00;
     else        ack_sync <= {ack_sync[0], enable_sync[1]};
   end
 
   assign count_ok = count != 10'd0 && count != COUNT_FULL && count >= win_lo && count <= win_hi;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) begin
       state       <= IDLE;
       start_q     <= 1'b0;
       timer       <= '0;
