@@ -166,14 +166,17 @@ on each link node between stages and 7 to 9 fF on each fold node (`src_p`, `src_
 
 ## Tools
 
-The project needs ngspice 45, xschem, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`, and the
-sign-off command `signoff`, which runs the benches at every corner and holds each figure to the
+The project needs ngspice 45 with its XSPICE code models, xschem, Magic, KLayout, Icarus Verilog,
+Verilator with g++, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and the
+IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the
 specification. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make netlists` | netlists every cell with xschem and builds the sequencer's d_cosim library `build/cosim/ec_seq_cosim.so` with Verilator (vlnggen) |
 | `make sim` | netlists the cells and runs the func bench at the typical corner |
+| `make flow` | takes `rtl/ec_seq.sv` through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, `flow/config.mk`, `flow/ec_seq.sdc`) into `build/flow/` and prints its slack and violations (`flow/figures.py`) |
 | `make plots` | draws the delay plot from the last sign-off run (needs matplotlib) |
 | `make layout` | draws ec_chain and ec_icomp with Magic into `build/layout/` from the sizes in the netlisted schematics |
 | `make layout-plot` | draws `doc/ec_chain_layout.png` and `doc/ec_icomp_layout.png` from that GDS with KLayout (`$PYTHON_EXE`) |
@@ -189,7 +192,7 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 
 | Bench | Figures | What it runs |
 |---|---|---|
-| func | errors | steps of 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V; missed, wrong and extra decisions |
+| func | errors | steps of 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V; missed, wrong and extra decisions. Then the sequencer (Verilator through d_cosim, 40 MHz bench clock, 16-clock window) runs the test mode at 0.55 V with the tester's switch open: first with a wide window, then with windows one edge either side of the count. A wrong verdict, a missing done, or a count more than one edge from the bench's own count of out edges in the window adds errors |
 | dly | variation_ns, delay_10mv_ns, rise_spread_ns, fall_spread_ns | 3, 5, 10, 30 and 100 mV both ways at refs 0.15 to 0.95 V in 0.1 V steps, each crossing a 25 ns transient of its own from the operating point with the input 100 mV on the other side, 20 ps maximum step |
 | pwr | power_mw | supply current with the bench current, times 1.2 V, 10 MHz steps at 0.55 V |
 | ofs | offset_mv | a coarse DC sweep to find the trip point, then sweeps up and down over 8 mV around it in 0.1 mV steps, one mismatch sample a run |
@@ -203,6 +206,8 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 | bias_start | settle_us, vbp_drop_v | 1 us supply ramp, and a second comparator released from the dead bias state; bias and supply current settling |
 | chain_step | delay_3mv_ns, spread_ns | ec_chain alone, fed 25 uA +- 17.7 uA by bench sources and stepped by 0.9 and 17.7 uA both ways, into ec_icomp; to the zero crossing of its output currents |
 | icomp_decide | decide_ns | ec_icomp behind one ec_limamp held limited and switched both ways; from the crossing of its input currents to cmp at half the supply |
+| seq | failures, unknown_outputs | no corners: the self-checking Icarus bench of `rtl/ec_seq.sv` (`tb/ec_seq_tb.sv`, exact windows at every window length, dead, stuck and runaway loops, half-periods of 13 and 31 ns, a slow loop whose last edge comes after the window, reset and start during a run) and a reset test that counts outputs still unknown after reset (`tb/ec_seq_reset_tb.sv`) |
+| flow | setup_slack_ns, hold_slack_ns, violations | no corners: `make flow`, worst slack of clk and osc over the slow and fast Liberty corners with a 5% derate, and routing DRC, antenna nets, KLayout DRC items and slew, cap and fanout violations of the routed sequencer |
 | headroom | margin_mv | operating points of the bias, input stage, stage cells and comparator at balance and limited; worst Vds - Vdsat of every current source and cascode of the input stage and the chain |
 
 ### Analysis time
