@@ -382,6 +382,34 @@ sign-off run covers. The drawn blocks ran on their extracted layout, the others 
      - ratio 1.200
      - with ff on wcs passives 1.247 and ss on bcs passives 1.228, against 1.25 at tt
 
+The dly bench on the whole circuit with the extracted core was also run at every locked corner on
+1.14 V (``signoff sim`` with ``--corner tt,slow,fast`` and the row's ``at``, commit 5d36fb4). Typical
+transistors at 27 C and 1.14 V, a point inside the specified ranges that no locked corner holds, gave
+1.534 ns, over the limit as well. Its cause is the one of the fast, 1.14 V crossing, where the chain's
+sources and cascodes lose headroom on the lowest supply, and the row ``delay_variation_fast_low_supply``
+holds the worse of the two.
+
+Test-mode sequencer and its flow
+--------------------------------
+
+- **Clock groups cut the count bus.** The first constraints of ``flow/ec_seq.sdc`` made clk and osc
+  asynchronous with ``set_clock_groups``. OpenSTA then left the count bus, which crosses from osc to
+  clk, with no timed path, although a ``set_max_delay`` named it: the groups take precedence. Every
+  crossing now keeps a ``set_max_delay -ignore_clock_latency`` of one period of its capturing clock and
+  loses only its hold check, and the flow's reader fails when a clock has no timed path.
+- **Reset released on clk without a synchroniser.** The first ``rtl/ec_seq.sv`` reset its clk flops
+  straight from rst_n, so a release near a clk edge could break their recovery time. The clk domain
+  now releases the reset through two flops of its own, as the osc domain already did through the
+  counter's clear.
+- **Density rules of the whole chip.** The kit's KLayout deck, run by the stock flow's ``make drc``,
+  reports 12 items on the routed sequencer, all of them global density and 800 um window density of
+  Activ, GatPoly and Metal1 to Metal5. They apply to the chip that holds the block and its fill, and
+  ``flow/figures.py`` prints them as ``density_items`` apart from ``violations``.
+- **Warnings of the bias resistor.** Every whole-circuit log holds two or three lines
+  ``n.xdut.xbias.xrlink.nr1: V(i2,c) voltage is greater than specified by vmax``. They come before
+  ngspice's gmin stepping of the first operating point, while the node voltages are still far from
+  their solution, and none comes from a transient step.
+
 Layout
 ------
 
