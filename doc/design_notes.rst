@@ -407,7 +407,7 @@ Test-mode sequencer and its flow
   ``flow/figures.py`` prints them as ``density_items`` apart from ``violations``.
 - **Warnings of the bias resistor.** Every whole-circuit log holds two or three lines
   ``n.xdut.xbias.xrlink.nr1: V(i2,c) voltage is greater than specified by vmax``. They come before
-  ngspice's gmin stepping of the first operating point, while the node voltages are still far from
+  ngspice's gmin stepping of a transient's operating point, while the node voltages are still far from
   their solution, and none comes from a transient step.
 
 Layout
