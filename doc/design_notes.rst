@@ -383,7 +383,8 @@ sign-off run covers. The drawn blocks ran on their extracted layout, the others 
      - with ff on wcs passives 1.247 and ss on bcs passives 1.228, against 1.25 at tt
 
 The dly bench on the whole circuit with the extracted core was also run at every locked corner on
-1.14 V (``signoff sim`` with ``--corner tt,slow,fast`` and the row's ``at``, commit 5d36fb4). Typical
+1.14 V (``signoff sim signoff/echo_comp_drawn.toml dly --corner tt,slow,fast``, which adds the row's
+``at`` to every corner, at commit 47a2ef2). Typical
 transistors at 27 C and 1.14 V, a point inside the specified ranges that no locked corner holds, gave
 1.534 ns, over the limit as well. Its cause is the one of the fast, 1.14 V crossing, where the chain's
 sources and cascodes lose headroom on the lowest supply, and the row ``delay_variation_fast_low_supply``
