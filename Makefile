@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/echo_comp.toml
 COSIM := build/cosim/ec_seq_cosim.so
 
-.PHONY: all netlists lvs-netlists layout layout-plot sim unit test plots clean
+.PHONY: all netlists lvs-netlists layout layout-plot sim unit test extracted-dly plots clean
 
 all: netlists
 
@@ -74,9 +74,18 @@ test: netlists unit layout
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$verdict
 
-# Needs matplotlib and the dly tables of a finished sign-off run.
+# The whole circuit with the drawn core extracted, for the datasheet's delay curves. The row's
+# 1.14 V crossing runs at every corner named here.
+DRAWN_CONFIG := signoff/echo_comp_drawn.toml
+extracted-dly: netlists layout
+	signoff sim $(DRAWN_CONFIG) dly --corner tt,slow,fast -j 4
+
+# Needs matplotlib, the tables of a finished sign-off run and those of extracted-dly.
 plots:
-	python3 tools/plot_delay.py build/signoff/echo_comp/spec/dly doc/delay_vs_overdrive.png
+	python3 tools/plot_delay.py build/signoff/echo_comp_drawn.sim.dly/spec/dly doc/delay_vs_overdrive.png "extracted core"
+	python3 tools/plot_datasheet.py reference build/signoff/echo_comp_drawn.sim.dly/spec/dly doc/delay_vs_reference.png "extracted core"
+	python3 tools/plot_datasheet.py offset build/signoff/echo_comp/spec doc/offset_histogram.png
+	python3 tools/plot_datasheet.py noise build/signoff/echo_comp/spec doc/noise_density.png
 
 clean:
 	rm -rf build

@@ -31,10 +31,11 @@ def delay_against_reference(folder, target, source):
                 by_overdrive.setdefault(key, []).append((level, delay))
         if not by_overdrive:
             raise SystemExit(f"{folder}/{corner}: no dly tables")
+        overdrives = sorted({key[0] for key in by_overdrive})
         for (overdrive, direction), points in sorted(by_overdrive.items()):
             points.sort()
             axis.plot([p[0] for p in points], [p[1] for p in points], "-" if direction > 0 else "--",
-                      color=plt.cm.plasma(min(overdrive, 100) / 120), linewidth=1,
+                      color=plt.cm.tab10(overdrives.index(overdrive)), linewidth=1,
                       label=f"{overdrive} mV" if direction > 0 else None)
         axis.set_title(corner)
         axis.set_xlabel("reference (V)")
