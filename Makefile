@@ -69,3 +69,12 @@ plots:
 
 clean:
 	rm -rf build
+
+# REAL-NUMBER MODEL
+# The model's own tests run with the unit tests. The echo record takes its parameters from a
+# finished model bench run at tt, by default the one of the last sign-off run, and needs matplotlib.
+ECHO_PARAMS ?= build/signoff/echo_comp/spec/model/tt/ec_model.params
+
+.PHONY: echo-record
+echo-record:
+	python3 model/echo_record.py $(ECHO_PARAMS) 12 doc/echo_record.png

@@ -212,6 +212,8 @@ module ec_model #(
   real history[STAGES + 1][HISTORY];  // drives ahead of their dead time, the input stage's first
   int newest = 0;
   logic decision;
+  int decisions = 0;    // count of decisions, which wakes the output
+  real decided_delay;   // ns from now to the output edge of the last decision
   logic outb_level;
 
   // DELAY LINES
@@ -253,7 +255,7 @@ module ec_model #(
   always @(out) outb_level <= #(loop_delay) !out;
 
   task automatic advance();
-    real earlier, later, drive_before, decided_before, crossing, delay;
+    real earlier, later, drive_before, decided_before, crossing;
     real target;
 
     target = reference + loop_divider * ((outb_level ? supply : 0.0) - reference);
@@ -286,20 +288,22 @@ module ec_model #(
     if ((stage_state[STAGES - 1] > compare_threshold) != decision) begin
       decision = !decision;
       crossing = (compare_threshold - decided_before) / (stage_state[STAGES - 1] - decided_before) * STEP_NS;
-      delay = crossing - STEP_NS + (decision ? compare_delay_rise + buffer_delay_rise
-                                             : compare_delay_fall + buffer_delay_fall);
-      out <= #(delay) decision;
+      decided_delay = crossing - STEP_NS + (decision ? compare_delay_rise + buffer_delay_rise
+                                                     : compare_delay_fall + buffer_delay_fall);
+      decisions++;
     end
   endtask
+
+  // COMPARATOR AND BUFFER DELAYS
+  // Each decision reaches out after its own delay, counted from the interpolated crossing.
+  always @(decisions) out <= #(decided_delay) decision;
 
   initial begin
     read_parameters();
     take_parameters();
     #0 settle();
-    forever begin
-      #(STEP_NS);
-      advance();
-    end
   end
+
+  always #(STEP_NS) advance();
 
 endmodule

@@ -42,6 +42,14 @@ class StageResponse(unittest.TestCase):
         self.assertAlmostEqual(found["fall"], crossing + 0.2 + 0.05, delta=0.03)
 
 
+class Verilator(unittest.TestCase):
+    def test_lint(self):
+        # Verilator reads the model too; reference is a C++ word, which it only warns about.
+        result = subprocess.run(["verilator", "--lint-only", "--timing", "-Wno-SYMRSVDWORD", "--top-module", "ec_model",
+                                 os.path.join(ROOT, "model", "ec_model.sv")], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+
 class ParameterFile(unittest.TestCase):
     def test_missing_file_fails(self):
         code, output = simulate(os.path.join(CASES, "no_such.params"))

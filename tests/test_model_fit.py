@@ -8,6 +8,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import bench  # noqa: E402
+import echo_record  # noqa: E402
 import fit  # noqa: E402
 
 
@@ -196,6 +197,34 @@ class ModelOutput(unittest.TestCase):
         self.assertAlmostEqual(bench.half_period("half_period_ns 3.77\n"), 3.77)
         with self.assertRaises(bench.BenchError):
             bench.half_period("half_period_ns x\n")
+
+
+# ECHO RECORD
+
+class EchoRecord(unittest.TestCase):
+    RECORD = ("edge 0.0 -1\nburst 0 10.0 0.55\nideal 250.0 1\nideal 750.0 -1\n"
+              "edge 253.5 1\nedge 752.8 -1\ndone\n")
+
+    def test_delays_of_each_sense(self):
+        bursts, ideal, outputs = echo_record.read_record(self.RECORD)
+        self.assertEqual(bursts, [(0, 10.0, 0.55, 0)])
+        delays = echo_record.crossing_delays(ideal, outputs)
+        self.assertAlmostEqual(delays[0], 3.5)
+        self.assertAlmostEqual(delays[1], 2.8)
+
+    def test_swapped_edge_fails(self):
+        _, ideal, _ = echo_record.read_record(self.RECORD)
+        with self.assertRaises(echo_record.RecordError):
+            echo_record.crossing_delays(ideal, [(253.5, -1), (752.8, 1)])
+
+    def test_garbled_record_fails(self):
+        with open(os.path.join(CASES, "echo_record_garbled.txt")) as handle:
+            with self.assertRaises(echo_record.RecordError):
+                echo_record.read_record(handle.read())
+
+    def test_unfinished_record_fails(self):
+        with self.assertRaises(echo_record.RecordError):
+            echo_record.read_record(self.RECORD.replace("done\n", ""))
 
 
 if __name__ == "__main__":

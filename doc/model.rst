@@ -1,0 +1,133 @@
+Real-number model
+=================
+
+``model/ec_model.sv`` is a real-number SystemVerilog model of the comparator for chip-level
+simulation and long echo records. It runs in Icarus (``iverilog -g2012``), and Verilator reads it
+with ``--timing``. The model integrates its own equations at a fixed step of 10 ps and takes every
+figure from a parameter file of ``name value`` lines, which the model bench writes at each corner
+from the block benches alone. No parameter comes from the whole-circuit delay.
+
+Ports
+-----
+
+========== ========= ===================================================================
+Port       Direction Function
+========== ========= ===================================================================
+inp        input     real, V
+reference  input     real, V
+test_en    input     high closes the test loop, and inp is then ignored
+out        output    high while the input is above the reference, after the model's delay
+========== ========= ===================================================================
+
+The parameter file is named by the plusarg ``+ec_model_params=FILE`` or else by the parameter
+``PARAMETERS``. A missing file, a missing parameter, a line that is not ``name value`` or a dead time
+longer than the delay line stops the simulation with ``$fatal`` and a non-zero exit.
+
+Equations
+---------
+
+- **Input stage.** The differential current is ``L tanh(gm (inp - ref - offset) / L)``, with the
+  limit ``L`` taken separately above and below the reference. ``gm``, both limits, the offset, the
+  time constant and the dead time are measured at refs 0.15 to 0.95 V in 0.1 V steps and
+  interpolated linearly between them. The current passes a dead time and one pole, and the pole's
+  state carries the recovery from the 100 mV pre-step.
+- **Receiver.** The first stage's input node is one more pole.
+- **Chain.** Stage k follows di_k/dt = (A_k clip(i_(k-1), L_k) - i_k) / tau_k behind a dead time of
+  its own. ``clip`` is a soft limiter, ``L_k tanh(i / L_k)``, because the stages' DC transfer
+  bends over rather than breaking. A hard clip fitted the same crossings 0.1 to 0.2 ns worse.
+- **Comparator and buffer.** out follows the last stage's current crossing the comparator's trip
+  current, after the comparator's and the buffer's delays of that direction.
+- **Test loop.** With test_en high, the input stage sees the loop node, which heads for
+  ``ref + divider (outb - ref)`` with the loop's time constant, and outb follows out after the loop
+  delay.
+
+Each pole is integrated exactly for an input that moves linearly over the step, and the
+comparator's crossing is interpolated within the step.
+
+Parameters and their benches
+----------------------------
+
+=================================== ============================================================
+Parameters                          Block bench (``benches/model_*.sp``)
+=================================== ============================================================
+input_offset, input_gm,             model_input: DC sweep of the input stage into the first
+input_limit_rise, input_limit_fall  stage at nine refs
+input_tau, input_lag                model_input: 3, 10 and 100 mV steps both ways from the
+                                    100 mV pre-step, zero crossing of the current into the receiver
+stage_gain, stage_limit_rise,       model_stage: DC sweep of each stage schematic into the stage
+stage_limit_fall                    that follows it in ec_chain
+compare_threshold                   model_stage: DC sweep of ec_icomp
+receiver_tau, stage_tau, stage_lag  model_chain: ec_chain driven at its ports from the pre-step,
+                                    read at its ports, at link1 to link5 and at its output currents
+compare_delay, buffer_delay         model_chain: ec_icomp and ec_outbuf behind the chain
+loop_divider, loop_tau, loop_delay  model_loop: ec_outbuf into ec_tloop, loaded by the input stage
+=================================== ============================================================
+
+``model/fit.py`` fits the time constants and dead times one node after the other, each against
+the crossings of the six chain steps or the six input steps of a reference, with the model's own
+waveform of the node before as its drive. The chain's nodes are read only at the link nodes, so
+the same bench serves the drawn chain once it is keyed. On the schematic at tt the fitted model
+misses the chain's crossings by 0.3 to 3 ps rms a node, the receiver's by 12 ps and the input
+stage's by 5 to 34 ps rms a reference.
+
+Model bench
+-----------
+
+The command bench ``model`` runs the block benches, the fit, the model and the whole circuit at
+the corner it is given, in about 140 s of CPU time. The whole circuit is stepped by 10 mV from
+the 100 mV pre-step at refs 0.15, 0.35, 0.55, 0.75 and 0.95 V both ways, as in dly. It prints:
+
+- ``delay_error_ns``, the worst absolute difference between model and circuit at those points
+  (row model_agreement),
+- ``grid_spread_ns``, the model's own delay spread over 12 overdrives from 3 to 100 mV, log
+  spaced, with 10 mV added, 33 refs from 0.15 to 0.95 V and both directions (row
+  model_grid_spread),
+- ``model_delay_10mv_ns`` and ``circuit_delay_10mv_ns``, the worst 10 mV delays, and
+  ``model_half_period_ns``, the model's test-mode half-period at 0.55 V.
+
+The figures below come from ``signoff sim signoff/echo_comp.toml model`` on the schematic, one
+corner a run, with the model of this commit at tt and slow. The fast run used the model before its
+output edge moved from the integrating process into an always block of its own, a change that left
+every tt figure as it was.
+
+======== ============== ============== ============== ============== ==============
+Corner   delay_error_ns grid_spread_ns model at 10 mV circuit 10 mV  half-period
+======== ============== ============== ============== ============== ==============
+tt       0.133          1.174          3.230          3.339          3.770
+slow     0.119          1.136          3.469          3.549          4.315
+fast     0.125          1.329          3.221          3.303          3.530
+======== ============== ============== ============== ============== ==============
+
+The model is 0.08 to 0.13 ns faster than the circuit at 10 mV. The block benches leave out the
+wire loads between the blocks of echo_comp, and the input stage's fit is at its worst at the
+low refs. The tloop bench gave a half-period of 4.013 ns at tt against the model's 3.770 ns, so
+the model's test-mode ratio (about 1.20) is 3% below the circuit's 1.24. The circuit's dly bench
+puts the spread at 1.33 to 1.42 ns over the corners, on a coarser grid, so the model reads about
+0.1 to 0.2 ns low.
+
+Halving the model's step from 10 to 5 ps moved no delay of the tt grid by more than 0.7 ps,
+which includes every 3 mV delay, and moved the spread by under 0.1 ps. A partial run of the grid
+at 2 ps with the first model cut agreed with the 10 ps step within 2.3 ps.
+
+Planted fault
+-------------
+
+The fault ``fault_circuit_model`` draws the first stage's receiver diodes 7.5 um long instead of
+0.75 um. The model bench refits every block from the faulted copy, so model_agreement still
+holds (0.423 ns at tt). The refitted model's grid spread rises to 4.44 ns at tt, and
+model_grid_spread fails. We ran the patched copy at tt only.
+
+A first stage whose tail is drawn for half its current moves neither figure: with it the model
+bench gave a grid spread of 1.171 ns and a delay error of 0.129 ns at tt, against 1.174 and
+0.133 ns on the clean circuit. Even a 3 mV step leaves that stage in its linear range, since its
+gain is only 1.25. The first cut's receiver sizes (4/1 diodes and a 16/0.25 pair) gave
+1.278 ns. Neither is used as the fault.
+
+Echo record
+-----------
+
+``make echo-record`` runs the model on 12 bursts of three 1 MHz cycles, each with an amplitude
+drawn log-uniformly from 3 to 100 mV and a reference drawn from 0.15 to 0.95 V, and prints the
+spread of the output edges against the ideal crossings of the sine. It draws
+``doc/echo_record.png`` and needs matplotlib. Its parameter file is ``ECHO_PARAMS``, by default the
+tt file of the last sign-off run (``build/signoff/echo_comp/spec/model/tt/ec_model.params``).
