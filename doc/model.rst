@@ -114,8 +114,11 @@ Planted fault
 
 The fault ``fault_circuit_model`` draws the first stage's receiver diodes 7.5 um long instead of
 0.75 um. The model bench refits every block from the faulted copy, so model_agreement still
-holds (0.423 ns at tt). The refitted model's grid spread rises to 4.44 ns at tt, and
-model_grid_spread fails. We ran the patched copy at tt only.
+holds (0.423 ns at tt and 0.346 ns at slow). The refitted model's grid spread rises to 4.44 ns
+at tt and 3.73 ns at slow, and model_grid_spread fails. At fast the fit of the faulted input stage
+misses its crossings by 0.172 ns rms, over the 0.1 ns that ``model/fit.py`` accepts, so the bench
+stops with no figure and the row fails without one. Each corner ran on a patched copy with
+``signoff sim``.
 
 A first stage whose tail is drawn for half its current moves neither figure: with it the model
 bench gave a grid spread of 1.171 ns and a delay error of 0.129 ns at tt, against 1.174 and
@@ -128,6 +131,16 @@ Echo record
 
 ``make echo-record`` runs the model on 12 bursts of three 1 MHz cycles, each with an amplitude
 drawn log-uniformly from 3 to 100 mV and a reference drawn from 0.15 to 0.95 V, and prints the
-spread of the output edges against the ideal crossings of the sine. It draws
+spread of the output edges against the ideal crossings of the sine. Each burst starts from rest at
+the bottom of its sine, and the reference moves between bursts. It draws
 ``doc/echo_record.png`` and needs matplotlib. Its parameter file is ``ECHO_PARAMS``, by default the
 tt file of the last sign-off run (``build/signoff/echo_comp/spec/model/tt/ec_model.params``).
+
+With the tt parameters of the model bench run above, the 72 crossings of the record came 1.26 to
+4.40 ns after their ideal crossings, a spread of 3.14 ns. The spread comes from the smallest bursts.
+A 4 mV sine at 1 MHz moves by only 25 uV a ns, and the comparator's trip current of 0.57 uA stands
+for about 40 uV at the input (a chain gain of about 35 and a gm of 0.4 mA/V), so rising edges come
+late and falling edges early by about 1.6 ns each. Bursts above 20 mV stay within 2.6 to 3.1 ns. The specification's step rows do not cover
+sine crossings, so this record is printed and bound by no row.
+
+.. image:: echo_record.png

@@ -63,6 +63,7 @@ def plot(path, bursts, ideal, delays):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=120)
     for index, (_, amplitude, reference, first) in enumerate(bursts):
@@ -71,6 +72,9 @@ def plot(path, bursts, ideal, delays):
             axes.scatter(amplitude, delay, s=14, c=[reference], cmap="viridis", vmin=0.15, vmax=0.95,
                          marker="^" if direction > 0 else "v")
     axes.set_xscale("log")
+    axes.set_xticks([3, 10, 30, 100])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("burst amplitude (mV)")
     axes.set_ylabel("delay from ideal crossing (ns)")
     axes.set_title("Model on an echo record, 1 MHz bursts", fontsize=10)
