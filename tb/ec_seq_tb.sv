@@ -59,7 +59,9 @@ module ec_seq_tb_oscillator (
 endmodule
 
 
-module ec_seq_tb;
+module ec_seq_tb #(
+  parameter bit MODEL_CASES = 1'b0  // the model costs a step every 10 ps, so its cases build apart
+);
 
   localparam realtime CLOCK_PERIOD = 25.0;  // 40 MHz
   localparam int RUN_LIMIT = 260;           // clk cycles, above settle, the longest window and the timeout
@@ -75,15 +77,23 @@ module ec_seq_tb;
   logic       test_en, done, pass, fail;
 
   // OSC SOURCE
-  // Cases with the real-number model select its out with from_model; until an ec_model
-  // instance drives model_out, every case runs on the bench oscillator.
+  // Cases with the real-number model select its out with from_model. The model's inp rests
+  // below ref, so that its out stays low until test_en closes its test loop.
   logic bench_osc;
   logic model_out;
   logic from_model = 1'b0;
+  real  model_inp = 0.45;
+  real  model_reference = 0.55;
 
   assign osc = from_model ? model_out : bench_osc;
 
   ec_seq_tb_oscillator source (.enable(test_en), .osc(bench_osc));
+
+  if (MODEL_CASES) begin : model
+    ec_model comparator (.inp(model_inp), .reference(model_reference), .test_en(test_en), .out(model_out));
+  end else begin : no_model
+    assign model_out = 1'b0;
+  end
 
   ec_seq dut (
     .clk, .rst_n, .start, .osc, .win_len, .win_lo, .win_hi,
@@ -208,6 +218,7 @@ module ec_seq_tb;
     rst_n = 1'b1;
     repeat (2) @(negedge clk);
 
+    if (!MODEL_CASES) begin
     // Every window length at 26 ns
     source.run(13.0, 0.3);
     exact_windows("13 ns, 16 clocks", LEN16);
@@ -294,8 +305,13 @@ module ec_seq_tb;
     check(pass === 1'b1 && fail === 1'b0, "pass after fail: passes");
 
     // MODEL CASES
-    // With the real-number model merged, its cases go here: set from_model, then call
-    // exact_windows as above.
+    // The comparator's real-number model at the typical corner closes its own test loop.
+    end else begin
+      from_model = 1'b1;
+      exact_windows("model at tt, 16 clocks", LEN16);
+      exact_windows("model at tt, 32 clocks", LEN32);
+      check(last_count > 30 && last_count < 150, $sformatf("model at tt: %0d edges in 32 clocks", last_count));
+    end
 
     $display("seq checks = %0d", checks);
     $display("seq.failures = %0d", failures);
