@@ -86,6 +86,7 @@ plots:
 	python3 tools/plot_datasheet.py reference build/signoff/echo_comp_drawn.sim.dly/spec/dly doc/delay_vs_reference.png "extracted core"
 	python3 tools/plot_datasheet.py offset build/signoff/echo_comp/spec doc/offset_histogram.png
 	python3 tools/plot_datasheet.py noise build/signoff/echo_comp/spec doc/noise_density.png
+	python3 tools/plot_datasheet.py model build/signoff/echo_comp/spec doc/model_against_transistors.png
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
     plot_datasheet.py reference DLY_FOLDER PNG SOURCE   delay against reference, one panel a corner
     plot_datasheet.py offset SPEC_FOLDER PNG            offset histogram, one panel a corner
     plot_datasheet.py noise SPEC_FOLDER PNG             input noise density at the trip point
+    plot_datasheet.py model SPEC_FOLDER PNG             the model's delay against the transistors' dly runs
 """
 
 import re
@@ -101,9 +102,50 @@ def noise_density(folder, target):
     figure.savefig(target, dpi=90)
 
 
+def model_grid(path):
+    """{(reference, direction): [(overdrive mV, delay ns)]} from the model bench's grid log."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0] != "delay":
+            continue
+        if len(words) != 5:
+            raise SystemExit(f"{path}: garbled line {line!r}")
+        level, overdrive, direction, delay = float(words[1]), float(words[2]), int(words[3]), float(words[4])
+        found.setdefault((round(level, 3), direction), []).append((overdrive, delay))
+    if not found:
+        raise SystemExit(f"{path}: no delays")
+    return found
+
+
+def model_against_transistors(folder, target):
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.4), sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        model = model_grid(Path(folder, "model", corner, "model", "grid.log"))
+        circuit = plot_delay.curves(Path(folder, "dly", corner))
+        for index, level in enumerate((0.15, 0.55, 0.95)):
+            colour = plt.cm.tab10(index)
+            for direction, style, marker in ((1, "-", "o"), (-1, "--", "s")):
+                points = sorted(model[(level, direction)])
+                axis.plot([p[0] for p in points], [p[1] for p in points], style, color=colour, linewidth=1,
+                          label=f"model, {level} V" if direction > 0 else None)
+                points = sorted(circuit[(level, direction)])
+                axis.plot([p[0] for p in points], [p[1] for p in points], marker, color=colour, markersize=3,
+                          fillstyle="none", label=f"transistors, {level} V" if direction > 0 else None)
+        axis.set_xscale("log")
+        axis.set_title(corner)
+        axis.set_xlabel("overdrive (mV)")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("delay (ns)")
+    axes[-1].legend(fontsize=6)
+    figure.suptitle("Model (lines) against the transistors (marks, schematic), rising solid and circles, falling dashed and squares", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 if __name__ == "__main__":
     commands = {"reference": (delay_against_reference, 3), "offset": (offset_histogram, 2),
-                "noise": (noise_density, 2)}
+                "noise": (noise_density, 2), "model": (model_against_transistors, 2)}
     if len(sys.argv) < 2 or sys.argv[1] not in commands or len(sys.argv) != 2 + commands[sys.argv[1]][1]:
         raise SystemExit(__doc__)
     function, _ = commands[sys.argv[1]]
