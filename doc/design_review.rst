@@ -63,8 +63,11 @@ schematic with estimated wire loads on every node, unless a line says otherwise.
    * - R8
      - The sequencer passes dead and runaway oscillators at extreme window pins.
      - low
-     - Not built yet. The rule stands in the sequencer's entry of the pending list.
-     - Pending.
+     - win_len selects 16, 32, 64 or 128 clocks, the 10-bit counter saturates, a count of 0 or 1023
+       fails whatever the pins say, and a loop that never answers the enable times out to fail.
+     - Bench ``seq`` (row ``seq_bench``): osc stuck low with win_lo = 0, stuck high, 500 MHz with
+       win_hi = 1023, half-periods of 13 and 31 ns, rst_n during counting, start held high and start
+       again during a test.
    * - R9
      - The test-mode run was costed at a tenth of its length.
      - medium
@@ -90,9 +93,11 @@ A second reading of the plan raised three more cases.
      - The sequencer can read the osc-domain count while its last increment is still settling, so a slow
        loop with a 100 ns period can read anything from 0 to 63.
      - high
-     - Not built yet. The rule (compare only after the synchronised enable has come back low through two
-       clk flops, and time out on a dead loop) stands in the sequencer's pending entry.
-     - Pending.
+     - The clk domain compares the count only after the osc-side enable has come back low through two
+       clk flops, and a loop that never answers times out to fail after 64 clocks.
+     - Bench ``seq``: a 100 ns loop whose edge falls 0.5 ns before the clk-side enable drops, so the
+       counter takes two edges after the window closes, must read exactly the count. The planted
+       fault ``fault_logic`` compares on the clk edge that drops the enable and fails row ``seq_bench``.
    * - S2
      - Five equal stages leave slow nodes ahead of limiting, so 3 mV misses the variation row.
      - high
@@ -202,5 +207,25 @@ Review of the next plans
      - A flat extracted chain hides its stages, so a bench that probes a stage device fails.
      - high
      - headroom, limamp_rest and inp_step instantiate the stage schematics and say so in their title
-       lines. The chain's link nets keep their names in the extracted netlist.
-     - Benches ``headroom``, ``limamp_rest`` and ``inp_step`` at every corner.
+       lines. The chain's link nets keep their names in the extracted netlist, and the model bench
+       reads the chain's time constants at those nets, driven at its ports.
+     - Benches ``headroom``, ``limamp_rest``, ``inp_step`` and ``model`` at every corner.
+   * - P4
+     - A circuit fault that the model refits cannot fail model_agreement, and a dropped limiter stack
+       moves nothing at 10 mV.
+     - medium
+     - The model's own delay spread over a fine grid (12 overdrives from 3 to 100 mV and 10 mV, 33
+       references, both directions) is the project row ``model_grid_spread`` at 1.5 ns. The planted
+       slip draws the first stage's receiver diodes 2/7.5 um in place of 2/0.75 um. The first stage's
+       tail at half its current was tried first and moved the spread by under 0.01 ns, because the
+       first stage's gain is only 1.25 and 3 mV keeps it linear.
+     - The fault ``fault_circuit_model`` in CI (row ``model_grid_spread``).
+   * - P5
+     - With no clock on osc the counter's paths are untimed, and the slack rows pass without them.
+     - medium
+     - ``flow/ec_seq.sdc`` defines clk at 25 ns and osc at 5 ns against the fastest loop period of
+       7.7 ns (tloop at the fast corner). Each crossing keeps a max delay of one period of its capturing
+       clock with no hold check, because clock groups would have cut the count bus. The flow's reader
+       fails when either clock has no timed path at either corner.
+     - Bench ``flow`` (rows ``seq_setup_slack``, ``seq_hold_slack``, ``seq_violations``), which prints
+       the slack of clk and osc apart.
