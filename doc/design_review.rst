@@ -216,9 +216,9 @@ Review of the next plans
      - medium
      - The model's own delay spread over a fine grid (12 overdrives from 3 to 100 mV and 10 mV, 33
        references, both directions) is the project row ``model_grid_spread`` at 1.5 ns. The planted
-       slip draws the first stage's receiver diodes 2/7.5 um in place of 2/0.75 um. The first stage's
-       tail at half its current was tried first and moved the spread by under 0.01 ns, because the
-       first stage's gain is only 1.25 and 3 mV keeps it linear.
+       slip draws the input stage's NMOS common-gate devices 1.5 um long in place of 0.15 um. The
+       first stage's tail at half its current was tried first and moved the spread by under 0.01 ns,
+       because the first stage's gain is only 1.25 and 3 mV keeps it linear.
      - The fault ``fault_circuit_model`` in CI (row ``model_grid_spread``).
    * - P5
      - With no clock on osc the counter's paths are untimed, and the slack rows pass without them.

@@ -112,13 +112,20 @@ at 2 ps with the first model cut agreed with the 10 ps step within 2.3 ps.
 Planted fault
 -------------
 
-The fault ``fault_circuit_model`` draws the first stage's receiver diodes 7.5 um long instead of
-0.75 um. The model bench refits every block from the faulted copy, so model_agreement still
-holds (0.423 ns at tt and 0.346 ns at slow). The refitted model's grid spread rises to 4.44 ns
-at tt and 3.73 ns at slow, and model_grid_spread fails. At fast the fit of the faulted input stage
-misses its crossings by 0.172 ns rms, over the 0.1 ns that ``model/fit.py`` accepts, so the bench
-stops with no figure and the row fails without one. Each corner ran on a patched copy with
-``signoff sim``.
+The fault ``fault_circuit_model`` draws the input stage's NMOS common-gate devices 1.5 um long
+instead of 0.15 um. The model bench refits every block from the faulted copy, so model_agreement
+still holds (0.152 ns at tt, 0.152 ns at slow and 0.133 ns at fast). The refitted model's grid spread
+rises to 1.580 ns at tt, 1.468 ns at slow and 2.160 ns at fast, so model_grid_spread fails at tt and
+fast. Each corner ran on a patched copy with ``signoff sim``.
+
+Two slips were tried before it and left out, because the fit of the faulted blocks stops and the
+bench gives no figure at some corner: the first stage's receiver diodes drawn 7.5 um long instead of
+0.75 um (spread 4.44 ns at tt and 3.73 ns at slow, but at fast the input stage's fit misses its
+crossings by 0.172 ns rms, over the 0.1 ns that ``model/fit.py`` accepts), and the same diodes drawn
+2.75 um long (0.101 and 0.132 ns rms at tt and fast). Diodes 20 um wide, or a first-stage pair
+0.8 um wide, leave the first stage unlimited over the stage bench's sweep, and the fit stops there
+too. The first landing's receiver diodes (4/1 um) gave 1.217 ns at tt and 1.408 ns at fast and are
+caught nowhere.
 
 A first stage whose tail is drawn for half its current moves neither figure: with it the model
 bench gave a grid spread of 1.171 ns and a delay error of 0.129 ns at tt, against 1.174 and
