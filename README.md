@@ -233,5 +233,7 @@ The whole `make test` took 9.5 minutes of wall time on 8 cores.
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet for the user of the IP, with its curves.
+- `doc/model.rst`: the real-number model, its equations, its bench and its planted fault.
 - `doc/design_review.rst`: the findings of the design reviews and what covers each.
 - `doc/design_notes.rst`: failures met on the way, with cause and fix.
