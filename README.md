@@ -118,6 +118,9 @@ schematic.
 | ec_outbuf | cells/ec_outbuf.sch | inverter chain for out and outb |
 | ec_tloop | cells/ec_tloop.sch | production test loop, open in normal mode |
 | echo_comp | spice/echo_comp.spice | top level, with estimated wire loads between the cells |
+| ec_seq | rtl/ec_seq.sv | test-mode sequencer: counts the loop's osc edges over a window of clk cycles and raises pass or fail against win_lo and win_hi |
+| ec_seq_cosim | rtl/ec_seq_cosim.sv | ec_seq with one input and one output vector, for d_cosim in the func bench |
+| ec_model | model/ec_model.sv | real-number model of the comparator, its test loop included, with parameters from the model bench |
 
 Every leaf cell is a wired schematic with a symbol. The signal runs from the input pins on the left to
 the output pins on the right, rails and most bias lines are labels, each device has its size beside it
