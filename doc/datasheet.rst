@@ -61,12 +61,12 @@ The signed-off corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passiv
 Characteristics
 ---------------
 
-Every figure below comes from ``make test`` run by ``.ci/run`` on a clean clone of commit 001031d
-with an empty HOME, unless the source column says otherwise. Worst is the worst figure over every
-corner that the row names, and Where is the corner that gave it. Source says whether the figure comes
-from the schematic with estimated wire loads on every internal node, from the whole circuit with the
-drawn core extracted (capacitance only), from the model, or from the routed sequencer. The table
-is written by ``tools/results_table.py --rst`` from that run's report.
+Every figure in the table comes from ``make test`` run by ``.ci/run`` on a clean clone of commit 5e25e01 on
+2026-12-23 with an empty HOME. Worst is the worst figure over
+every corner that the row names, and Where is the corner that gave it. Source says whether the figure
+comes from the schematic with estimated wire loads on every internal node, from the whole circuit with
+the drawn core extracted (capacitance only), from the model, or from the routed sequencer. The table is
+written by ``tools/results_table.py --rst`` from that run's report.
 
 .. list-table::
    :header-rows: 1
@@ -349,14 +349,17 @@ holds pass or fail. A start during a test is ignored.
 At 40 MHz a 16-clock window counts about 45 to 53 edges, depending on the corner (func bench). The
 sequencer is synthesised and routed by the stock OpenROAD flow for ihp-sg13g2 (``make flow``) with clk at
 25 ns and osc at 5 ns, against the fastest loop period of 7.7 ns, and is timed at the kit's slow and
-fast Liberty corners with a 5% derate.
+fast Liberty corners with a 5% derate. In the run above the worst setup slack was 2.79 ns (osc domain)
+and the worst hold slack 0.12 ns, with no routing, antenna, DRC, slew, capacitance or fanout violation.
 
 Model
 -----
 
 ``model/ec_model.sv`` is a real-number SystemVerilog model with ports inp, reference (real, V),
 test_en and out. Its parameters come from block benches at the same corner (``doc/model.rst``), and
-with test_en high it oscillates through its own test loop.
+with test_en high it oscillates through its own test loop. In the run above it agreed with the
+transistors at 10 mV within 0.119 to 0.133 ns over the corners, and its own delay spread over 12
+overdrives, 33 references and both directions was 1.136 to 1.329 ns.
 
 Not measured and open
 ---------------------
