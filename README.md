@@ -30,19 +30,22 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 ## Results
 
 The figures below come from `make test` (signoff 1.6c), run by `.ci/run` on a clean clone of commit
-3bf783d on 2026-12-23 with an empty HOME. It exited 0 after 9.5 minutes of wall time on 8 cores. The
-whole circuit ran with every cell as its schematic, with estimated wire loads on every internal node.
+5e25e01 on 2026-12-23 with an empty HOME. It exited 0 after about 18 minutes of wall time on 8 cores.
+The whole circuit ran with every cell as its schematic, with estimated wire loads on every internal node.
 The chain and the comparator are drawn and signed off on their own (see Layout), but the whole circuit
-with their extracted netlists still misses delay_variation at the fast corner, so it keeps their
-schematics for now. Where names the worst corner, and every row ran at every corner it names. The table
-was written by `tools/results_table.py` from that run's `report.json` and `spec/table.md`.
+with their extracted netlists misses delay_variation at the fast corner, so `signoff/echo_comp.toml`
+keeps their schematics. Where names the worst corner, and every row ran at every corner it names. The
+table was written by `tools/results_table.py` from that run's `report.json` and `spec/table.md`.
 
-The verdict for the whole circuit was SIGNOFF OPEN: every failed row is in `signoff/pending`, and the
-model, the sequencer and its flow are not built yet. The rows below the locked ones are the project's
-own. input_step_spread and headroom come from the design review's findings, and
-delay_variation_fast_low_supply and headroom_fast_low_supply hold the crossing of fast transistors,
-85 C and 1.14 V, which the locked corners leave out. All four are missed. The planted fault
-`bias_start_device` (the bias cell's start-up device left out) was caught by bias_running.
+The verdicts were SIGNOFF PASS for `ec_chain` and `ec_icomp` and SIGNOFF OPEN for `echo_comp`: every
+failed row is in `signoff/pending`. The rows below the locked ones are the project's own.
+input_step_spread and headroom come from the design review's findings, delay_variation_fast_low_supply
+and headroom_fast_low_supply hold the crossing of fast transistors, 85 C and 1.14 V, which the locked
+corners leave out, and model_grid_spread bounds the model's own delay spread. The four planted faults
+were caught: `layout_crossed_links` (links between stages crossed) by LVS of `ec_chain`,
+`bias_start_device` (the bias cell's start-up device left out) by bias_running, `fault_logic` (the
+sequencer compares before the count is stable) by seq_bench, and `fault_circuit_model` (the input
+stage's NMOS common-gate devices drawn 1.5 um long) by model_grid_spread.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -51,17 +54,17 @@ delay_variation_fast_low_supply and headroom_fast_low_supply hold the crossing o
 | delay_variation | at most 1.5 | 1.42 | ns | fast | met on the schematic |
 | delay_10mv | at most 30 | 3.6033 | ns | slow | met on the schematic |
 | power | at most 1.2 | 1.0497 | mW | tt | met on the schematic |
-| offset_sigma | at most 6 | 4.4088 | mV | tt vref=0.15, sigma of 30 samples | met on the schematic |
+| offset_sigma | at most 6 | 4.6706 | mV | slow vref=0.95, sigma of 30 samples | met on the schematic |
 | noise | at most 300 | 93.89 | uV | fast vref=0.15 | met on the schematic |
 | overlap | at least 1 | 90.966 | mV | slow | met on the schematic |
 | stability | at most 0 | 0 | edges | tt | met on the schematic |
 | startup | at most 500 | 13.155 | ns | slow | met on the schematic |
-| model_agreement | at most 0.5 | - | ns | - | not measured |
-| seq_bench | at most 0 | - | checks | - | not measured |
-| seq_reset | at most 0 | - | outputs | - | not measured |
-| seq_setup_slack | at least 0 | - | ns | - | not measured |
-| seq_hold_slack | at least 0 | - | ns | - | not measured |
-| seq_violations | at most 0 | - | violations | - | not measured |
+| model_agreement | at most 0.5 | 0.13344 | ns | tt | met on the schematic |
+| seq_bench | at most 0 | 0 | checks | tt | met |
+| seq_reset | at most 0 | 0 | outputs | tt | met |
+| seq_setup_slack | at least 0 | 2.7933 | ns | tt | met |
+| seq_hold_slack | at least 0 | 0.1201 | ns | tt | met |
+| seq_violations | at most 0 | 0 | violations | tt | met |
 | input_step_spread | at most 0.45 | 0.73142 | ns | fast | missed on the schematic |
 | first_stage_limiter_rest | at most 250 | 14.769 | nA | fast | met on the schematic |
 | headroom | at least 50 | -281.04 | mV | fast | missed on the schematic |
@@ -70,6 +73,7 @@ delay_variation_fast_low_supply and headroom_fast_low_supply hold the crossing o
 | bias_running | at least 0.3 | 0.47732 | V | fast | met on the schematic |
 | delay_variation_fast_low_supply | at most 1.5 | 1.5613 | ns | fast vdd=1.14 | missed on the schematic |
 | headroom_fast_low_supply | at least 50 | -291.38 | mV | fast vdd=1.14 | missed on the schematic |
+| model_grid_spread | at most 1.5 | 1.3288 | ns | fast | met on the schematic |
 | delay spread, stretch limit | at most 0.7 | 1.42 | ns | fast | missed on the schematic (stretch) |
 | input-referred noise, stretch limit | at most 250 | 93.89 | uV | fast vref=0.15 | met on the schematic (stretch) |
 | test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2418 |  | tt | measured on the schematic (stretch) |
@@ -78,20 +82,27 @@ delay_variation_fast_low_supply and headroom_fast_low_supply hold the crossing o
 
 The tracking goals came to 2.33% (ratio_shift_slow_pct) and 4.05% (ratio_shift_fast_pct), against 10%.
 The delay rows are measured by 90 short transients a corner at a 20 ps step, which halving moves by
-under 0.005 ns.
+under 0.005 ns. The model rows come from the real-number model, fitted at each corner to block benches
+of the schematic. The seq rows come from the RTL and the model in Icarus and from the routed sequencer.
+The flow's KLayout DRC also reported 12 items of the kit's chip-level density rules (global and
+800 um window densities), which the flow's reader prints apart and does not count as violations of
+the 140 um block.
 
 The specification holds delay_variation and delay_10mv on the extracted core, and they are met here on
 the schematic only. With the chain and the comparator extracted in place of their schematics, the same
-dly bench (`signoff sim` on a copy of the configuration with their layout keys, at commit edf1f36) gave
-1.425 ns at tt, 1.497 ns at slow, 1.526 ns at fast and 1.684 ns at fast, 1.14 V. The drawn links and
-fold nodes carry about twice the wire load that the schematic estimates. Three recorded attempts (the
-link track order, the input stage's transconductance against reference, a turned stage floorplan) did
-not bring the fast corner under 1.5 ns, and the design notes give their figures.
+dly bench (`make extracted-dly`, `signoff sim signoff/echo_comp_drawn.toml dly`, at commit 47a2ef2)
+gave 1.425 ns at tt, 1.497 ns at slow, 1.526 ns at fast and 1.684 ns at fast, 1.14 V, and delays at
+10 mV of 3.72 to 4.09 ns. The drawn links and fold nodes carry about twice the wire load that the
+schematic estimates. Three recorded attempts (the link track order, the input stage's transconductance
+against reference, a turned stage floorplan) did not bring the fast corner under 1.5 ns, and the
+design notes give their figures.
+
+`signoff run signoff/echo_comp.toml --release` on the same clone: @RELEASE@
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
-The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables of the same run, on the
-schematic.
+The plot was drawn by `make plots` (`tools/plot_delay.py`) from the tables of `make extracted-dly`, with
+the core extracted. The datasheet (`doc/datasheet.rst`) has the other curves.
 
 ## Ports
 
@@ -150,7 +161,7 @@ configuration of kind analog with one row. LVS compares against netlists that xs
 `lvs_ignore` set, which leaves out the schematic wire loads (`cparasitic`, marked `lvs_ignore=open`),
 while the whole circuit still simulates them.
 
-The figures below come from the same `make test` run of commit 3bf783d, on the extracted layout
+The figures below come from the same `make test` run of commit 5e25e01, on the extracted layout
 (capacitance only). Both configurations gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an
 LVS match (90 devices and 8 ports for the chain, 12 devices and 7 ports for the comparator), and the
 planted fault `layout_crossed_links` (the links between stages crossed) caught by LVS. The chain covers
@@ -215,24 +226,26 @@ inp_step and chatter into figures, and `tests/` holds its tests.
 
 ### Analysis time
 
-ngspice analysis time of each bench in the same run, summed over its runs, as `make test` prints it.
-The whole `make test` took 9.5 minutes of wall time on 8 cores.
+ngspice analysis time of each deck bench in the same run, summed over its runs, as `make test` prints
+it. The command benches are not in it. Run alone with `signoff sim` while they were built, the model
+bench took 2.2 minutes at tt, seq 56 s and flow about 65 s of wall time. The three planted faults of
+`echo_comp` took 272 s of wall time in this run, and the whole `make test` about 18 minutes on 8 cores.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| bias_start | 3 | 52.6 |
-| chatter | 3 | 34.5 |
-| dly | 4 | 907.0 |
-| func | 3 | 10.1 |
+| bias_start | 3 | 51.8 |
+| chatter | 3 | 32.5 |
+| dly | 4 | 987.7 |
+| func | 3 | 359.4 |
 | headroom | 4 | 1.0 |
 | inp_dc | 1 | 1.2 |
-| inp_step | 3 | 60.6 |
+| inp_step | 3 | 62.8 |
 | limamp_rest | 3 | 0.8 |
-| nse | 9 | 2.7 |
-| ofs | 270 | 502.2 |
-| pwr | 1 | 9.8 |
-| tloop | 3 | 129.6 |
-| tstart | 3 | 116.1 |
+| nse | 9 | 2.6 |
+| ofs | 270 | 547.3 |
+| pwr | 1 | 13.0 |
+| tloop | 3 | 137.0 |
+| tstart | 3 | 117.2 |
 
 ## Documents
 
