@@ -97,7 +97,10 @@ schematic estimates. Three recorded attempts (the link track order, the input st
 against reference, a turned stage floorplan) did not bring the fast corner under 1.5 ns, and the
 design notes give their figures.
 
-`signoff run signoff/echo_comp.toml --release` on the same clone: @RELEASE@
+`signoff run signoff/echo_comp.toml --release` on the same clone of 5e25e01 ended SIGNOFF FAIL (exit 1):
+no open item may stand at a release, and input_step_spread, headroom, delay_variation_fast_low_supply
+and headroom_fast_low_supply failed as in the table. Its lock, goals and the three planted faults
+passed. The design is not released.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
