@@ -49,7 +49,8 @@ class MeasureError(Exception):
 
 # TABLES
 
-def load(path):
+def columns(path):
+    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames) by name."""
     try:
         with open(path) as handle:
             rows = [line.split() for line in handle if line.strip()]
@@ -70,6 +71,11 @@ def load(path):
             raise MeasureError(f"{path}:{number}: not finite")
         for name, value in zip(names, values):
             table[name].append(value)
+    return table
+
+
+def load(path):
+    table = columns(path)
     time = table.get("time")
     if time is None or any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: no rising time column")

@@ -4,6 +4,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import edges  # noqa: E402
+
 STEP = 2e-12          # s, resampling step of the fitted responses, as in the model
 SETTLE = 3e-9         # s of pre-roll before each step
 STAGES = 6
@@ -21,27 +24,12 @@ class FitError(Exception):
 # TABLES
 
 def load(path):
-    """Columns of an ngspice wrdata table (wr_singlescale, wr_vecnames) by name."""
+    """Columns of an ngspice wrdata table by name, its first column rising."""
     try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise FitError(f"{path}: {error.strerror}") from None
-    if len(rows) < 3:
-        raise FitError(f"{path}: no data")
-    names = [name.lower() for name in rows[0]]
-    table = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(names):
-            raise FitError(f"{path}:{number}: {len(row)} columns, header has {len(names)}")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise FitError(f"{path}:{number}: not finite")
-        for name, value in zip(names, values):
-            table[name].append(value)
+        table = edges.columns(path)
+    except edges.MeasureError as error:
+        raise FitError(str(error)) from None
+    names = list(table)
     scale = table[names[0]]
     if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
         raise FitError(f"{path}: the first column does not rise")

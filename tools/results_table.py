@@ -54,8 +54,8 @@ def rst_table(folder):
     for name, (about, limit, worst, unit, where, least, greatest, status) in zip(names, binding):
         source = SOURCES.get(name, "schematic" if "schematic" in status else "-")
         verdict = status.replace(" on the schematic", "")
-        for cell in (name, limit, worst or "-", unit or "-", where or "-", source, verdict):
-            out.append(("   * - " if cell is name else "     - ") + cell)
+        cells = (name, limit, worst or "-", unit or "-", where or "-", source, verdict)
+        out.extend(("   * - " if index == 0 else "     - ") + cell for index, cell in enumerate(cells))
     return "\n".join(out)
 
 
