@@ -8,6 +8,10 @@
                            differential current (column difference, in A)
     edges.py chatter DIR   extra_edges, and the probes' ringing
     edges.py noisy   DIR   noisy_extra_edges, of the run with a random input
+    edges.py probe   DIR   NODE_spread_min_ns, NODE_spread_max_ns, NODE_ls_min and
+                           NODE_ls_max of each node along the signal
+    edges.py rest    DIR   delay_from_Nmv_ns at 10 mV after each rest distance N, and
+                           rest_spread_ns over all of them
 
 Each bench writes its runs as ngspice wrdata tables (wr_singlescale, wr_vecnames)
 named BENCH_* in DIR, with the columns time, inp, ref, out and vdd (chatter adds
@@ -20,7 +24,17 @@ non-zero exit and no figure.
 func also reads the sequencer runs, sequencer_*, with the columns time, clk, test_en,
 out, vdd, done, pass and fail of the sequencers a, b and c, and win_lo and win_hi.
 Sequencer a holds the window win_lo..win_hi and drives test_en, b holds the window just
-above it and c the one just below.
+above it and c the one just below. Both runs, sequencer_wide and sequencer_around, must
+be there.
+
+probe reads one-step tables probe_* that add the differential voltage of each node in
+PROBE_NODES. At each reference and direction it pairs the 3 mV step with the 100 mV
+step: a node's spread is how much later it crosses zero after the 3 mV step, counted
+from the input crossing, and its L/s is its level under the pre-step over its final
+level after the 3 mV step.
+
+rest reads one-step tables rest_* of a 10 mV step from several rest distances on the far
+side of the reference, each distance in both directions.
 """
 
 import glob
@@ -41,6 +55,12 @@ WINDOW_CLOSE = 24
 COUNT_FULL = 1023    # a saturated count, which fails like a count of 0
 FEWEST_EDGES = 3     # below this the loop did not oscillate
 SAME_TIME = 1e-9     # test_en falls with done
+SEQUENCER_RUNS = ("sequencer_around", "sequencer_wide")
+PROBE_NODES = ("receiver", "link1", "link2", "link3", "link4", "link5", "decide")
+PROBE_SMALL = 3.0    # mV
+PROBE_LARGE = 100.0
+PROBE_BAND = 0.25    # share of the smaller of a node's two levels
+REST_OVERDRIVE = 10.0  # mV
 
 
 class MeasureError(Exception):
@@ -255,7 +275,11 @@ def sequencer_errors(table, path=""):
 
 def sequencer(folder):
     errors, decided = 0, 0
-    for path, table in tables(folder, "sequencer"):
+    found = tables(folder, "sequencer")
+    names = sorted(os.path.basename(path) for path, _ in found)
+    if names != sorted(SEQUENCER_RUNS):
+        raise MeasureError(f"{folder}: sequencer runs {', '.join(names)}, expected {', '.join(SEQUENCER_RUNS)}")
+    for path, table in found:
         found = sequencer_errors(table, path)
         errors += found[0]
         decided += found[1]
@@ -354,6 +378,93 @@ def spread(folder, settle, bench, response_of):
     return figures
 
 
+# PATH PROBE
+
+def node_crossing(table, path, name, start):
+    """(time, L/s) of a differential node's zero crossing after start.
+
+    The node must rest on one side of zero and end on the other."""
+    time, values = column(table, "time"), column(table, name, path)
+    before, after = values[0], values[-1]
+    if before * after >= 0:
+        raise MeasureError(f"{path}: {name} does not cross zero")
+    band = PROBE_BAND * min(abs(before), abs(after))
+    sense = 1 if after > 0 else -1
+    found = [stamp for stamp, side in crossings(time, values, 0.0, band) if side == sense and stamp >= start]
+    if not found:
+        raise MeasureError(f"{path}: {name} crosses zero before the input")
+    return found[0], abs(before) / abs(after)
+
+
+def probe_run(table, path, settle):
+    """(reference, direction, step in mV, {node: (delay in ns, L/s)}) of one probe table."""
+    settled(table, path, settle)
+    inputs = input_crossings(table, path)
+    if len(inputs) != 1 or inputs[0][0] < settle:
+        raise MeasureError(f"{path}: {len(inputs)} input crossings, one after {settle * 1e9:g} ns expected")
+    start, direction = inputs[0]
+    overdrive = abs(difference_at(table, start + SETTLED)) * 1e3
+    step = next((size for size in (PROBE_SMALL, PROBE_LARGE) if abs(overdrive - size) < 0.1 * size + 0.5), None)
+    if step is None:
+        raise MeasureError(f"{path}: overdrive {overdrive:.2f} mV, neither {PROBE_SMALL:g} nor {PROBE_LARGE:g} mV")
+    nodes = {}
+    for name in PROBE_NODES:
+        stamp, ratio = node_crossing(table, path, name, start)
+        nodes[name] = ((stamp - start) * 1e9, ratio)
+    return round(column(table, "ref", path)[0], 3), direction, step, nodes
+
+
+def probe(folder, settle):
+    operating_point(folder)
+    runs = {}
+    for path, table in tables(folder, "probe"):
+        reference, direction, step, nodes = probe_run(table, path, settle)
+        if (reference, direction, step) in runs:
+            raise MeasureError(f"{path}: a second {step:g} mV step at {reference} V")
+        runs[(reference, direction, step)] = nodes
+    spreads = {name: [] for name in PROBE_NODES}
+    ratios = {name: [] for name in PROBE_NODES}
+    for reference, direction, step in runs:
+        if step != PROBE_SMALL:
+            continue
+        large = runs.get((reference, direction, PROBE_LARGE))
+        if large is None:
+            raise MeasureError(f"{folder}: no {PROBE_LARGE:g} mV step beside the {PROBE_SMALL:g} mV one at {reference} V")
+        for name in PROBE_NODES:
+            spreads[name].append(runs[(reference, direction, step)][name][0] - large[name][0])
+            ratios[name].append(runs[(reference, direction, step)][name][1])
+    if not spreads[PROBE_NODES[0]] or len(spreads[PROBE_NODES[0]]) * 2 != len(runs):
+        raise MeasureError(f"{folder}: probe steps do not pair up")
+    figures = {}
+    for name in PROBE_NODES:
+        figures[f"{name}_spread_min_ns"] = min(spreads[name])
+        figures[f"{name}_spread_max_ns"] = max(spreads[name])
+        figures[f"{name}_ls_min"] = min(ratios[name])
+        figures[f"{name}_ls_max"] = max(ratios[name])
+    return figures
+
+
+# REST LEVEL
+
+def rest(folder, settle):
+    operating_point(folder)
+    delays = {}
+    for path, table in tables(folder, "rest"):
+        direction, overdrive, delay = crossing_delay(table, path, settle, output_response)
+        if abs(overdrive - REST_OVERDRIVE) > 1:
+            raise MeasureError(f"{path}: overdrive {overdrive:.2f} mV, {REST_OVERDRIVE:g} mV expected")
+        distance = round(abs(difference_at(table, 0.0)) * 1e3, 1)
+        if (distance, direction) in delays:
+            raise MeasureError(f"{path}: a second step from {distance:g} mV")
+        delays[(distance, direction)] = delay
+    distances = sorted({distance for distance, _ in delays})
+    if len(distances) < 2 or len(delays) != 2 * len(distances):
+        raise MeasureError(f"{folder}: rest distances {distances} without both directions each")
+    figures = {f"delay_from_{distance:g}mv_ns": max(delays[(distance, 1)], delays[(distance, -1)]) for distance in distances}
+    figures["rest_spread_ns"] = max(delays.values()) - min(delays.values())
+    return figures
+
+
 def ringing(time, values, start, stop, band):
     """Passes through the mean of [start, stop] that leave a band about it: 0 for a settled node."""
     chosen = [index for index, stamp in enumerate(time) if start <= stamp <= stop]
@@ -390,8 +501,8 @@ def chatter(folder, settle, probes, bench="chatter"):
 
 
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in ("func", "dly", "step", "chatter", "noisy"):
-        raise MeasureError("usage: edges.py func|dly|step|chatter|noisy DIR [settle_ns] [probe:band:start_ns:stop_ns ...]")
+    if len(arguments) < 2 or arguments[0] not in ("func", "dly", "step", "chatter", "noisy", "probe", "rest"):
+        raise MeasureError("usage: edges.py func|dly|step|chatter|noisy|probe|rest DIR [settle_ns] [probe:band:start_ns:stop_ns ...]")
     settle = float(arguments[2]) * 1e-9 if len(arguments) > 2 else 0.0
     if arguments[0] == "chatter":
         probes = []
@@ -401,7 +512,7 @@ def main(arguments):
         return chatter(arguments[1], settle, probes)
     if arguments[0] == "noisy":
         return chatter(arguments[1], settle, [], "noisy")
-    return {"func": func, "dly": dly, "step": step}[arguments[0]](arguments[1], settle)
+    return {"func": func, "dly": dly, "step": step, "probe": probe, "rest": rest}[arguments[0]](arguments[1], settle)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ import fit  # noqa: E402
 
 DECKS = ["input", "stage", "chain", "loop", "whole"]
 WHOLE_OVERDRIVE = 10.0  # mV
+WHOLE_LEVELS = (0.15, 0.35, 0.55, 0.75, 0.95)  # V, the references of model_whole.sp
 SETTLE = 3e-9
 MODEL_SOURCES = ["model/ec_model.sv"]
 
@@ -93,8 +94,12 @@ def circuit_delays(folder):
         if abs(overdrive - WHOLE_OVERDRIVE) > 1:
             raise BenchError(f"{path}: overdrive {overdrive:.2f} mV")
         found[(round(level, 4), WHOLE_OVERDRIVE, direction)] = delay
-    if not found:
-        raise BenchError(f"{folder}: no whole_* table")
+    missing = [f"{level} V {'rising' if direction > 0 else 'falling'}" for level in WHOLE_LEVELS
+               for direction in (1, -1) if (round(level, 4), WHOLE_OVERDRIVE, direction) not in found]
+    if missing:
+        raise BenchError(f"{folder}: no whole-circuit table at {', '.join(missing)}")
+    if len(found) != 2 * len(WHOLE_LEVELS):
+        raise BenchError(f"{folder}: {len(found)} whole-circuit tables, {2 * len(WHOLE_LEVELS)} expected")
     return found
 
 
@@ -109,16 +114,28 @@ def run(command, folder, log):
         return handle.read()
 
 
+def chain_text(root, netlist):
+    """The decks' ec_chain.spice: empty where the netlist brings the chain, as a drawn cell does."""
+    with open(netlist) as handle:
+        drawn = any(line.split()[:2] == [".subckt", "ec_chain"] for line in map(str.lower, handle))
+    if drawn:
+        return "* ec_chain comes with the cells\n"
+    with open(os.path.join(root, "spice", "ec_chain.spice")) as handle:
+        return handle.read()
+
+
 def simulate(root, folder, header, netlist):
     """Each block deck in a folder of its own, one after another."""
     with open(os.path.join(root, "spice", "echo_comp.spice")) as handle:
         whole = "".join(line for line in handle if not line.lower().startswith(".include"))
+    chain = chain_text(root, netlist)
     for deck in DECKS:
         place = os.path.join(folder, deck)
         os.makedirs(place, exist_ok=True)
         shutil.copy(header, os.path.join(place, "header.spice"))
         shutil.copy(netlist, os.path.join(place, "cells.spice"))
-        shutil.copy(os.path.join(root, "spice", "ec_chain.spice"), place)
+        with open(os.path.join(place, "ec_chain.spice"), "w") as handle:
+            handle.write(chain)
         with open(os.path.join(place, "echo_comp.spice"), "w") as handle:
             handle.write(whole)
         shutil.copy(os.path.join(root, "benches", f"model_{deck}.sp"), os.path.join(place, "run.sp"))

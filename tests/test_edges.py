@@ -72,16 +72,16 @@ PRE_ROLL = 3e-9
 FINE = 0.01e-9
 
 
-def single_step(direction, overdrive, delay, respond=True, pre_roll=PRE_ROLL, drift=0.0):
-    """Rows of a one-step table: inp rests 100 mV on the far side, steps at pre_roll, out follows after delay.
+def single_step(direction, overdrive, delay, respond=True, pre_roll=PRE_ROLL, drift=0.0, distance=0.1):
+    """Rows of a one-step table: inp rests distance on the far side, steps at pre_roll, out follows after delay.
 
-    The input crossing falls 0.1 / (0.1 + overdrive) of a sample after pre_roll. drift is
-    added to out, scaled by the time, to spoil the rest."""
+    The input crossing falls distance / (distance + overdrive) of a sample after pre_roll.
+    drift is added to out, scaled by the time, to spoil the rest."""
     rows, index = [], 0
-    crossing = pre_roll + FINE * 0.1 / (0.1 + overdrive)
+    crossing = pre_roll + FINE * distance / (distance + overdrive)
     while index * FINE <= 25e-9:
         time = index * FINE
-        inp = REF + (direction * overdrive if time > pre_roll else -direction * 0.1)
+        inp = REF + (direction * overdrive if time > pre_roll else -direction * distance)
         high = (direction > 0) == (respond and time >= crossing + delay)
         rows.append((time, inp, REF, (VDD if high else 0.0) + drift * time / 25e-9, VDD))
         index += 1
@@ -226,6 +226,49 @@ class CurrentSteps(unittest.TestCase):
             edges.step(self.folder, PRE_ROLL)
 
 
+class RestLevel(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        clean_log(self.folder)
+
+    def write_rest(self, distance, rising, falling, overdrive=10e-3):
+        for direction, delay in ((1, rising), (-1, falling)):
+            write(self.folder, f"rest_{distance:g}_{direction}",
+                  single_step(direction, overdrive, delay, distance=distance))
+
+    def test_known_delays(self):
+        self.write_rest(0.005, 2.5e-9, 2.7e-9)
+        self.write_rest(0.1, 3.4e-9, 3.3e-9)
+        found = edges.rest(self.folder, PRE_ROLL)
+        self.assertAlmostEqual(found["delay_from_5mv_ns"], 2.7, delta=0.02)
+        self.assertAlmostEqual(found["delay_from_100mv_ns"], 3.4, delta=0.02)
+        self.assertAlmostEqual(found["rest_spread_ns"], 0.9, delta=0.02)
+
+    def test_worst_in_either_order(self):
+        for near, far in ((2.5e-9, 3.5e-9), (3.5e-9, 2.5e-9)):
+            shutil.rmtree(self.folder)
+            self.setUp()
+            self.write_rest(0.01, near, 3.0e-9)
+            self.write_rest(0.4, far, 3.0e-9)
+            self.assertAlmostEqual(edges.rest(self.folder, PRE_ROLL)["rest_spread_ns"], 1.0, delta=0.02)
+
+    def test_missing_direction_fails(self):
+        self.write_rest(0.01, 3e-9, 3e-9)
+        write(self.folder, "rest_0.1_1", single_step(1, 10e-3, 3e-9))
+        with self.assertRaises(edges.MeasureError):
+            edges.rest(self.folder, PRE_ROLL)
+
+    def test_wrong_overdrive_fails(self):
+        self.write_rest(0.01, 3e-9, 3e-9)
+        self.write_rest(0.1, 3e-9, 3e-9, overdrive=3e-3)
+        with self.assertRaises(edges.MeasureError):
+            edges.rest(self.folder, PRE_ROLL)
+
+    def test_no_table_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            edges.rest(self.folder, PRE_ROLL)
+
+
 class Decisions(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -293,6 +336,9 @@ class Sequencer(unittest.TestCase):
         self.folder = tempfile.mkdtemp()
 
     def run_errors(self, name="sequencer_around", period=10e-9, window=(39, 41), counts=(40, 40, 40), **options):
+        """Errors of a run under test, written beside a clean run of the other name."""
+        partner = "sequencer_wide" if name == "sequencer_around" else "sequencer_around"
+        write(self.folder, partner, sequencer_rows(10e-9, (1, 1022), (40, 40, 40)), SEQUENCER_COLUMNS)
         write(self.folder, name, sequencer_rows(period, window, counts, **options), SEQUENCER_COLUMNS)
         return edges.sequencer(self.folder)
 
@@ -341,10 +387,25 @@ class Sequencer(unittest.TestCase):
             self.run_errors(window=(50, 52), counts=(50, 50, 50))
 
     def test_only_undecided_windows_fail(self):
+        for name in ("sequencer_wide", "sequencer_around"):
+            write(self.folder, name, sequencer_rows(10e-9, (40, 40), (40, 40, 40)), SEQUENCER_COLUMNS)
         with self.assertRaises(edges.MeasureError):
-            self.run_errors(window=(40, 40), counts=(40, 40, 40))
+            edges.sequencer(self.folder)
 
     def test_no_table_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            edges.sequencer(self.folder)
+
+    def test_missing_run_fails(self):
+        for name in ("sequencer_wide", "sequencer_around"):
+            write(self.folder, name, sequencer_rows(10e-9, (1, 1022), (40, 40, 40)), SEQUENCER_COLUMNS)
+            with self.assertRaises(edges.MeasureError):
+                edges.sequencer(self.folder)
+            os.remove(os.path.join(self.folder, name))
+
+    def test_unknown_run_fails(self):
+        self.run_errors()
+        write(self.folder, "sequencer_third", sequencer_rows(10e-9, (1, 1022), (40, 40, 40)), SEQUENCER_COLUMNS)
         with self.assertRaises(edges.MeasureError):
             edges.sequencer(self.folder)
 
@@ -367,7 +428,97 @@ class Sequencer(unittest.TestCase):
         with self.assertRaises(edges.MeasureError):
             edges.func(self.folder, 30e-9)
         write(self.folder, "sequencer_around", sequencer_rows(10e-9, (39, 41), (42, 42, 42)), SEQUENCER_COLUMNS)
+        write(self.folder, "sequencer_wide", sequencer_rows(10e-9, (1, 1022), (40, 40, 40)), SEQUENCER_COLUMNS)
         self.assertEqual(edges.func(self.folder, 30e-9)["errors"], 2)
+
+
+PROBE_COLUMNS = "time inp ref out vdd " + " ".join(edges.PROBE_NODES)
+
+
+def probe_rows(direction, overdrive, reference, lags, levels):
+    """Rows of a probe table: each node ramps linearly through zero lag seconds after the input.
+
+    levels: (level under the pre-step, final level) of every node, signed for a rising input."""
+    rows, index = [], 0
+    crossing = PRE_ROLL + FINE * 0.1 / (0.1 + overdrive)
+    while index * FINE <= 25e-9:
+        time = index * FINE
+        inp = reference + (direction * overdrive if time > PRE_ROLL else -direction * 0.1)
+        row = [time, inp, reference, VDD if (direction > 0) == (time >= crossing + 1e-9) else 0.0, VDD]
+        for lag, (before, after) in zip(lags, levels):
+            share = min(1.0, max(0.0, (time - crossing - lag) / 0.2e-9 + abs(before) / (abs(before) + abs(after))))
+            row.append(direction * (before + (after - before) * share))
+        rows.append(tuple(row))
+        index += 1
+    return rows
+
+
+class Probe(unittest.TestCase):
+    LEVELS = [(-0.15, 0.006), (-0.12, 0.01), (-0.1, 0.02), (-0.08, 0.04), (-0.06, 0.05), (-0.05, 0.05), (-0.05, 0.05)]
+    FAST = [0.2e-9, 0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9]
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        clean_log(self.folder)
+
+    def write_pair(self, reference, direction, extra, large=True):
+        slow = [lag + added for lag, added in zip(self.FAST, extra)]
+        write(self.folder, f"probe_{reference}_0.003_{direction}", probe_rows(direction, 3e-3, reference, slow, self.LEVELS), PROBE_COLUMNS)
+        if large:
+            write(self.folder, f"probe_{reference}_0.1_{direction}", probe_rows(direction, 0.1, reference, self.FAST, self.LEVELS), PROBE_COLUMNS)
+
+    def test_known_spread_and_ratio(self):
+        self.write_pair(0.55, 1, [0.8e-9, 1.0e-9, 1.1e-9, 1.2e-9, 1.25e-9, 1.3e-9, 1.3e-9])
+        found = edges.probe(self.folder, PRE_ROLL)
+        self.assertAlmostEqual(found["receiver_spread_max_ns"], 0.8, delta=0.02)
+        self.assertAlmostEqual(found["link1_spread_min_ns"], 1.0, delta=0.02)
+        self.assertAlmostEqual(found["decide_spread_max_ns"], 1.3, delta=0.02)
+        self.assertAlmostEqual(found["receiver_ls_max"], 25.0, delta=0.1)
+        self.assertAlmostEqual(found["link2_ls_min"], 5.0, delta=0.05)
+
+    def test_worst_in_either_order(self):
+        for first, second in ((0.5e-9, 0.9e-9), (0.9e-9, 0.5e-9)):
+            shutil.rmtree(self.folder)
+            self.setUp()
+            self.write_pair(0.15, 1, [first] * 7)
+            self.write_pair(0.95, -1, [second] * 7)
+            found = edges.probe(self.folder, PRE_ROLL)
+            self.assertAlmostEqual(found["link3_spread_min_ns"], 0.5, delta=0.02)
+            self.assertAlmostEqual(found["link3_spread_max_ns"], 0.9, delta=0.02)
+
+    def test_falling_step_is_the_same(self):
+        self.write_pair(0.55, -1, [0.7e-9] * 7)
+        self.assertAlmostEqual(edges.probe(self.folder, PRE_ROLL)["link5_spread_max_ns"], 0.7, delta=0.02)
+
+    def test_missing_partner_fails(self):
+        self.write_pair(0.55, 1, [0.5e-9] * 7, large=False)
+        with self.assertRaises(edges.MeasureError):
+            edges.probe(self.folder, PRE_ROLL)
+
+    def test_node_that_never_crosses_fails(self):
+        self.write_pair(0.55, 1, [0.5e-9] * 7)
+        rows = [row[:-1] + (-0.05,) for row in probe_rows(1, 3e-3, 0.55, self.FAST, self.LEVELS)]
+        write(self.folder, "probe_0.55_0.003_1", rows, PROBE_COLUMNS)
+        with self.assertRaises(edges.MeasureError):
+            edges.probe(self.folder, PRE_ROLL)
+
+    def test_missing_node_fails(self):
+        self.write_pair(0.55, 1, [0.5e-9] * 7)
+        rows = [row[:-1] for row in probe_rows(1, 3e-3, 0.55, self.FAST, self.LEVELS)]
+        write(self.folder, "probe_0.55_0.003_1", rows, PROBE_COLUMNS.rsplit(" ", 1)[0])
+        with self.assertRaises(edges.MeasureError):
+            edges.probe(self.folder, PRE_ROLL)
+
+    def test_garbled_table_fails(self):
+        self.write_pair(0.55, 1, [0.5e-9] * 7)
+        with open(os.path.join(self.folder, "probe_0.55_0.1_1"), "w") as handle:
+            handle.write(PROBE_COLUMNS + "\n" + "0 " * 12 + "\n" + "1e-9 " + "x " * 11 + "\n")
+        with self.assertRaises(edges.MeasureError):
+            edges.probe(self.folder, PRE_ROLL)
+
+    def test_no_table_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            edges.probe(self.folder, PRE_ROLL)
 
 
 class Chatter(unittest.TestCase):

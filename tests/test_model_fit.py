@@ -199,6 +199,68 @@ class ModelOutput(unittest.TestCase):
             bench.half_period("half_period_ns x\n")
 
 
+# WHOLE CIRCUIT AND CHAIN
+
+def whole_step(level, direction, delay, step=0.01e-9):
+    """Columns of a whole_* table: inp steps from 100 mV away to 10 mV over at 3 ns, out follows."""
+    grid = [index * step for index in range(int(12e-9 / step) + 1)]
+    inp = [level + (direction * 0.01 if time > 3e-9 else -direction * 0.1) for time in grid]
+    crossing = 3e-9 + step * 0.1 / 0.11
+    out = [1.2 if (direction > 0) == (time >= crossing + delay) else 0.0 for time in grid]
+    return {"time": grid, "inp": inp, "ref": [level] * len(grid), "out": out, "vdd": [1.2] * len(grid)}
+
+
+class WholeCircuit(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        with open(os.path.join(CASES, "dly_clean.log")) as source, open(os.path.join(self.folder, "run.log"), "w") as log:
+            log.write(source.read())
+
+    def write_all(self, skip=None):
+        for level in bench.WHOLE_LEVELS:
+            for direction in (1, -1):
+                if (level, direction) != skip:
+                    delay = 3.0e-9 + 0.5e-9 * (direction < 0) + level * 1e-9
+                    write_table(self.folder, f"whole_{level}_{direction}", whole_step(level, direction, delay))
+
+    def test_known_delays(self):
+        self.write_all()
+        found = bench.circuit_delays(self.folder)
+        self.assertAlmostEqual(found[(0.15, 10.0, 1)], 3.15, delta=0.02)
+        self.assertAlmostEqual(found[(0.95, 10.0, -1)], 4.45, delta=0.02)
+
+    def test_missing_table_fails(self):
+        self.write_all(skip=(0.55, -1))
+        with self.assertRaises(bench.BenchError):
+            bench.circuit_delays(self.folder)
+
+    def test_extra_table_fails(self):
+        self.write_all()
+        write_table(self.folder, "whole_0.45_1", whole_step(0.45, 1, 3e-9))
+        with self.assertRaises(bench.BenchError):
+            bench.circuit_delays(self.folder)
+
+
+class Chain(unittest.TestCase):
+    def netlist(self, text):
+        path = os.path.join(tempfile.mkdtemp(), "cells.spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_schematic_chain_is_included(self):
+        text = bench.chain_text(ROOT, self.netlist(".subckt ec_limamp a b\n.ends\n"))
+        self.assertIn(".subckt ec_chain", text)
+
+    def test_drawn_chain_is_not_included_twice(self):
+        text = bench.chain_text(ROOT, self.netlist(".SUBCKT ec_chain vdd vss vbn vbp iip iin iop ion\n.ends\n"))
+        self.assertNotIn(".subckt", text.lower())
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(OSError):
+            bench.chain_text(ROOT, os.path.join(tempfile.mkdtemp(), "cells.spice"))
+
+
 # ECHO RECORD
 
 class EchoRecord(unittest.TestCase):
