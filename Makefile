@@ -8,13 +8,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/echo_comp.toml
 COSIM := build/cosim/ec_seq_cosim.so
+SCHEMATIC_TOP := build/spice/echo_comp_schematic.spice
 
 .PHONY: all netlists lvs-netlists layout layout-plot sim unit test extracted-dly plots clean
 
 all: netlists
 
 # The func bench loads the sequencer wrapper through d_cosim, so it is built with the netlists.
-netlists: $(NETLISTS) $(COSIM)
+netlists: $(NETLISTS) $(COSIM) $(SCHEMATIC_TOP)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and when many start
 # in one second, so the cells are netlisted one after another.
@@ -33,6 +34,19 @@ $(COSIM): rtl/ec_seq_cosim.sv rtl/ec_seq.sv
 		< /dev/null > vlnggen.log 2>&1
 	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log; echo "vlnggen built no library (see build/cosim/vlnggen.log)"; exit 1; }
 	mv build/cosim/.so $@
+
+# The offset and noise rows are held on the schematic while the configuration keys the drawn
+# core, so those benches take a copy of the top level whose chain and comparator carry other
+# names, which the extracted views do not replace.
+$(SCHEMATIC_TOP): spice/echo_comp.spice spice/ec_chain.spice build/xschem/ec_icomp.spice
+	@mkdir -p build/spice
+	{ echo "* echo_comp_schematic: written by make from spice/echo_comp.spice, spice/ec_chain.spice and ec_icomp's netlist"; \
+	  sed -e 's/^\.subckt ec_chain /.subckt ec_chain_stages /' -e 's/^\.ends ec_chain$$/.ends ec_chain_stages/' spice/ec_chain.spice; \
+	  sed -e '/^\*\*/d' -e 's/^\.subckt ec_icomp /.subckt ec_icomp_schematic /' build/xschem/ec_icomp.spice; \
+	  sed -e '/^\.include/d' -e 's/ ec_chain$$/ ec_chain_stages/' -e 's/ ec_icomp$$/ ec_icomp_schematic/' \
+	      -e 's/^\.subckt echo_comp /.subckt echo_comp_schematic /' -e 's/^\.ends echo_comp$$/.ends echo_comp_schematic/' spice/echo_comp.spice; \
+	} > $@
+	@test $$(grep -c '^\.subckt' $@) -eq 3 -a $$(grep -c '_stages$$\|_schematic$$' $@) -ge 4 || { echo "$@: renaming failed"; exit 1; }
 
 # The drawn cells' schematics for LVS, without the wire loads that stand in for their layout
 # (instances marked lvs_ignore).

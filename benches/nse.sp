@@ -1,5 +1,6 @@
-* nse: input-referred noise at the trip point, 0.5 to 10 MHz
+* nse: input-referred noise at the trip point, 0.5 to 10 MHz, chain and comparator as schematics
 .include ../spice/echo_comp.spice
+.include ../build/spice/echo_comp_schematic.spice
 .param vref=0.55
 .param trip={vref}
 
@@ -10,7 +11,7 @@ vtest test_en 0 0
 vreference ref_source 0 {vref}
 rref ref_source ref 50
 rinp inp_source inp 50
-xdut vdd 0 inp ref ibias test_en out echo_comp
+xdut vdd 0 inp ref ibias test_en out echo_comp_schematic
 cload out 0 50f
 vinp inp_source 0 dc {trip} ac 1
 
