@@ -2,7 +2,9 @@
 .include ../spice/echo_comp.spice
 .param vref=0.55
 .param sequence=0 win_lo=1 win_hi=1022
-.param max_step=20p
+* The loop's edges are counted, not timed, and the count at tt on the extracted core was 45 at
+* 20 ps and at 100 ps, which runs four times faster.
+.param max_step=100p
 .csparam max_step={max_step}
 
 * SUPPLY, BIAS AND TESTER
