@@ -101,6 +101,7 @@ plots:
 	python3 tools/plot_datasheet.py offset build/signoff/echo_comp/spec doc/offset_histogram.png
 	python3 tools/plot_datasheet.py noise build/signoff/echo_comp/spec doc/noise_density.png
 	python3 tools/plot_datasheet.py model build/signoff/echo_comp/spec doc/model_against_transistors.png
+	python3 tools/plot_datasheet.py rest build/signoff/echo_comp/spec doc/delay_vs_rest.png
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
     plot_datasheet.py offset SPEC_FOLDER PNG            offset histogram, one panel a corner
     plot_datasheet.py noise SPEC_FOLDER PNG             input noise density at the trip point
     plot_datasheet.py model SPEC_FOLDER PNG             the model's delay against the transistors' dly runs
+    plot_datasheet.py rest SPEC_FOLDER PNG              delay at 10 mV against the input's rest level
 """
 
 import re
@@ -17,6 +18,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import edges  # noqa: E402
 import plot_delay  # noqa: E402
 
 CORNERS = plot_delay.CORNERS
@@ -143,9 +146,41 @@ def model_against_transistors(folder, target):
     figure.savefig(target, dpi=90)
 
 
+def rest_delays(folder):
+    """{direction: [(rest distance mV, delay ns)]} of one corner's rest tables."""
+    found = {}
+    for path in sorted(Path(folder).glob("rest_*")):
+        table = edges.load(str(path))
+        direction, _, delay = edges.crossing_delay(table, str(path), 3e-9, edges.output_response)
+        distance = abs(edges.difference_at(table, 0.0)) * 1e3
+        found.setdefault(direction, []).append((distance, delay))
+    if not found:
+        raise SystemExit(f"{folder}: no rest tables")
+    return found
+
+
+def delay_against_rest(folder, target):
+    figure, axis = plt.subplots(figsize=(5, 3.2))
+    for index, corner in enumerate(CORNERS):
+        for direction, points in sorted(rest_delays(Path(folder, "rest", corner)).items()):
+            points.sort()
+            axis.plot([p[0] for p in points], [p[1] for p in points], "-o" if direction > 0 else "--s",
+                      color=plt.cm.tab10(index), linewidth=1, markersize=3, fillstyle="none",
+                      label=f"{corner}, {'rising' if direction > 0 else 'falling'}")
+    axis.set_xscale("log")
+    axis.set_xlabel("rest distance from ref before the crossing (mV)")
+    axis.set_ylabel("delay at 10 mV (ns)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6)
+    axis.set_title("Delay at 10 mV overdrive against the rest level, ref 0.55 V (extracted core)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 if __name__ == "__main__":
     commands = {"reference": (delay_against_reference, 3), "offset": (offset_histogram, 2),
-                "noise": (noise_density, 2), "model": (model_against_transistors, 2)}
+                "noise": (noise_density, 2), "model": (model_against_transistors, 2),
+                "rest": (delay_against_rest, 2)}
     if len(sys.argv) < 2 or sys.argv[1] not in commands or len(sys.argv) != 2 + commands[sys.argv[1]][1]:
         raise SystemExit(__doc__)
     function, _ = commands[sys.argv[1]]
