@@ -81,17 +81,28 @@ proc port_label {name x y} {
 }
 
 # SIZES
-# W, L and fingers come from the netlisted schematics, so a resized cell is redrawn by rerunning.
-proc read_sizes {cell} {
-    set file [open [file join $::root build xschem $cell.spice]]
+# W, L and fingers come from the LVS netlists of the schematics, so a resized cell is redrawn
+# by rerunning. Every device must be in the cell's table with the same type and nets, since the
+# floorplan places devices by name.
+proc read_sizes {cell devices} {
+    set file [open [file join $::root build lvs $cell.spice]]
     set sizes [dict create]
     foreach line [split [read $file] \n] {
-        if {[regexp -nocase {^X(M\S+)\s.*\sw=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=([0-9]+)} $line -> name w l ng]} {
-            dict set sizes $name [list $w $l $ng]
+        if {![regexp -nocase {^X(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_([np])mos\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s+ng=([0-9]+)\s+m=([0-9]+)} \
+                $line -> name drain gate source type w l ng m]} {
+            continue
         }
+        if {![dict exists $devices $name]} { error "$cell: $name is not in the floorplan" }
+        if {[list $type $drain $gate $source] ne [dict get $devices $name]} {
+            error "$cell: $name is $type $drain $gate $source, the floorplan has [dict get $devices $name]"
+        }
+        if {$m != 1} { error "$cell: $name has m=$m, only fingers are drawn" }
+        dict set sizes $name [list $w $l $ng]
     }
     close $file
-    if {[dict size $sizes] == 0} { error "no devices read from $cell.spice" }
+    foreach name [dict keys $devices] {
+        if {![dict exists $sizes $name]} { error "$cell: no $name in $cell.spice" }
+    }
     return $sizes
 }
 
@@ -731,42 +742,91 @@ set stage_global {vbn ngate vss ngate vdd pgate vbp pgate}
 set stage_ends {iip {link l} iin {link l} iop {link r} ion {link r}}
 set stage_options {ties {n sd p gate} rails {n vss p vdd} local {lim_p lim_n} mirror 1 start 2.0}
 
-set stages {ec_limamp_first ec_limamp_early ec_limamp}
-foreach stage $stages {
-    set sizes($stage) [read_sizes $stage]
+# The chain's order comes from its netlist, so that a stage cell added there is drawn too.
+proc chain_order {} {
+    set file [open [file join $::root spice ec_chain.spice]]
+    set order {}
+    foreach line [split [read $file] \n] {
+        if {[regexp -nocase {^x\S+\s.*\s(\S+)\s*$} $line -> cell]} {
+            lappend order $cell
+        }
+    }
+    close $file
+    if {[llength $order] < 2} { error "no chain read from ec_chain.spice" }
+    return $order
 }
-set stage_frame [frame $stage_stack [row_widths $stage_stack $stage_devices [lmap stage $stages {set sizes($stage)}]]]
+set order [chain_order]
+set stages [lsort -unique $order]
 foreach stage $stages {
+    set sizes($stage) [read_sizes $stage $stage_devices]
+}
+
+# The NMOS rows share the height of the tallest, which keeps the link tracks straight through
+# the chain. Each PMOS row takes its own, in whole track pitches below the tallest, so that the
+# supply and bias tracks of neighbouring stages stay on one grid and can jog between them.
+set tallest [row_widths $stage_stack $stage_devices [lmap stage $stages {set sizes($stage)}]]
+foreach stage $stages {
+    set own [row_widths $stage_stack $stage_devices [list $sizes($stage)]]
+    set widths {}
+    foreach band $stage_stack all $tallest one $own {
+        if {[lindex $band 0] eq "row" && [lindex $band 1] eq "p"} {
+            lappend widths [expr {$all - floor(($all - $one) / $pitch + 1e-6) * $pitch}]
+        } else {
+            lappend widths $all
+        }
+    }
+    set stage_frame($stage) [frame $stage_stack $widths]
     set stage_width($stage) [draw_cell $stage $stage_devices $sizes($stage) $stage_stack \
-        $stage_frame $stage_global $stage_ends $stage_options]
+        $stage_frame($stage) $stage_global $stage_ends $stage_options]
 }
 
 # CHAIN
 cellname create ec_chain
 load ec_chain
+set first [lindex $order 0]
+lassign [lmap net {iip iin iop ion} {track_y $stage_frame($first) $stage_stack link $net}] iip_y iin_y iop_y ion_y
 set x 0
-set order {ec_limamp_first ec_limamp_early ec_limamp_early ec_limamp ec_limamp ec_limamp}
-lassign [lmap net {iip iin iop ion} {track_y $stage_frame $stage_stack link $net}] iip_y iin_y iop_y ion_y
-foreach stage $order index {1 2 3 4 5 6} {
+set previous ""
+foreach stage $order {
+    if {$previous ne ""} {
+        foreach y [list $iop_y $ion_y] {
+            hwire metal3 [expr {$x - 0.3}] [expr {$x + 0.3}] $y
+        }
+        lassign [lmap net {vdd vbp} {track_y $stage_frame($previous) $stage_stack pgate $net}] left_vdd left_vbp
+        lassign [lmap net {vdd vbp} {track_y $stage_frame($stage) $stage_stack pgate $net}] right_vdd right_vbp
+        # Supply and bias jog on metal4 risers either side of the boundary. The vdd riser
+        # goes right when the left stage's vdd track would meet the right stage's vbp.
+        if {abs($left_vdd - $right_vdd) < 0.01} {
+            foreach y [list $left_vdd $left_vbp] {
+                hwire metal3 [expr {$x - 0.3}] [expr {$x + 0.3}] $y
+            }
+        } else {
+            set swap [expr {abs($left_vdd - $right_vbp) < 0.01}]
+            foreach net {vdd vbp} left [list $left_vdd $left_vbp] right [list $right_vdd $right_vbp] side {-1 1} {
+                set riser [expr {$x + 0.4 * ($swap ? -$side : $side)}]
+                hwire metal3 [expr {$x - 0.3}] $riser $left
+                hwire metal3 $riser [expr {$x + 0.3}] $right
+                vwire metal4 $riser $left $right
+                track_via via3 $riser $left
+                track_via via3 $riser $right
+            }
+        }
+    }
     box values [snap $x]um 0um [snap $x]um 0um
     getcell $stage child 0 0
-    set right [expr {$x + $stage_width($stage)}]
-    if {$index < 6} {
-        set next [expr {$right + $link_gap}]
-        foreach y [list $iop_y $ion_y] {
-            hwire metal3 [expr {$right - 0.3}] [expr {$next + 0.3}] $y
-        }
-        set x $next
-    } else {
-        set x $right
-    }
+    set x [expr {$x + $stage_width($stage) + $link_gap}]
+    set previous $stage
 }
-set chain_width $x
+set chain_width [expr {$x - $link_gap}]
 
-# Supply and bias tracks run through the whole chain.
+# Bias and ground tracks run through the whole chain.
 foreach {net channel} $stage_global {
-    set y [track_y $stage_frame $stage_stack $channel $net]
-    hwire metal3 -1.0 [expr {$chain_width + 1.0}] $y
+    set y [track_y $stage_frame($first) $stage_stack $channel $net]
+    if {$channel eq "ngate"} {
+        hwire metal3 -1.0 [expr {$chain_width + 1.0}] $y
+    } else {
+        hwire metal3 -1.0 0.3 $y
+    }
     port_label $net -0.9 $y
 }
 hwire metal3 -1.0 0.3 $iip_y
@@ -808,7 +868,7 @@ set icomp_stack {
 }
 set icomp_global {vbn ngate vss ngate vdd psd vbp pgate}
 set icomp_ends {iip {ngate l} iin {ngate l} cmp {nsd r}}
-set icomp_sizes [read_sizes ec_icomp]
+set icomp_sizes [read_sizes ec_icomp $icomp_devices]
 set icomp_frame [frame $icomp_stack [row_widths $icomp_stack $icomp_devices [list $icomp_sizes]]]
 set icomp_width [draw_cell ec_icomp $icomp_devices $icomp_sizes $icomp_stack \
     $icomp_frame $icomp_global $icomp_ends]
