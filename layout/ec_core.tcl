@@ -97,6 +97,10 @@ proc read_sizes {cell devices} {
             error "$cell: $name is $type $drain $gate $source, the floorplan has [dict get $devices $name]"
         }
         if {$m != 1} { error "$cell: $name has m=$m, only fingers are drawn" }
+        # Each finger is drawn as W over ng, which must fall on the 10 nm grid to match.
+        if {abs(fmod($w * 100.0 / $ng + 1e-6, 1.0)) > 1e-4} {
+            error "$cell: $name has fingers of [expr {double($w) / $ng}] um, off the 10 nm grid"
+        }
         dict set sizes $name [list $w $l $ng]
     }
     close $file
@@ -173,7 +177,7 @@ proc group_units {group devices sizes {mirror 0}} {
         }
         lassign [dict get $sizes $name] w l count
         lassign [dict get $devices $name] type drain gate source
-        set finger [expr {$w / $count}]
+        set finger [expr {double($w) / $count}]
         if {$per == 1 && $mirror && $kind eq "cc" && $index % 2 == 1} {
             lappend units [list $name $type $finger $l 1 $source $drain $gate]
         } elseif {$per == 1} {
@@ -411,15 +415,27 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
     }
 
     # A compact cell whose fingers are shorter than the frame's lifts the local tracks of a
-    # gate channel by the difference, to keep their drops short. Such tracks must be listed
-    # above the global ones of their channel.
+    # gate channel by the difference, to keep their drops short. Only a channel whose local
+    # tracks all lie nearer the row than its global ones is lifted, since a lifted track must
+    # not pass a global one.
     if {$compact} {
         foreach row $rows {
             lassign $row index type side sd gate_channel units
             set wide [tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 3}]]
             set toward [expr {$side eq "down" ? 1 : -1}]
             set fixed [dict keys [dict filter $global value $gate_channel]]
-            dict set frame lift $gate_channel [list [expr {([dict get $frame wide$index] - $wide) * $toward}] {*}$fixed]
+            set kinds [lmap slot [channel_nets $stack $gate_channel] {
+                expr {[llength [lmap net [split $slot |] {expr {$net in $fixed ? $net : [continue]}}]] ? "fixed" : "local"}
+            }]
+            lassign [expr {$toward > 0 ? {fixed local} : {local fixed}}] below above
+            set lower [lsearch -all $kinds $below]
+            set upper [lsearch -all $kinds $above]
+            set lift [expr {([dict get $frame wide$index] - $wide) * $toward}]
+            if {[llength $lower] && [llength $upper]
+                    && [tcl::mathfunc::max {*}$lower] > [tcl::mathfunc::min {*}$upper]} {
+                set lift 0
+            }
+            dict set frame lift $gate_channel [list $lift {*}$fixed]
         }
     }
 
@@ -762,15 +778,17 @@ foreach stage $stages {
 }
 
 # The NMOS rows share the height of the tallest, which keeps the link tracks straight through
-# the chain. Each PMOS row takes its own, in whole track pitches below the tallest, so that the
-# supply and bias tracks of neighbouring stages stay on one grid and can jog between them.
+# the chain. Each PMOS row takes its own, in steps of three track pitches below the tallest.
+# The supply and bias tracks of neighbouring stages then stay on one grid, and no stage's vdd
+# track lies level with the next one's vbp where the tracks meet at the boundary.
 set tallest [row_widths $stage_stack $stage_devices [lmap stage $stages {set sizes($stage)}]]
 foreach stage $stages {
     set own [row_widths $stage_stack $stage_devices [list $sizes($stage)]]
     set widths {}
     foreach band $stage_stack all $tallest one $own {
         if {[lindex $band 0] eq "row" && [lindex $band 1] eq "p"} {
-            lappend widths [expr {$all - floor(($all - $one) / $pitch + 1e-6) * $pitch}]
+            set step [expr {3 * $pitch}]
+            lappend widths [expr {$all - floor(($all - $one) / $step + 1e-6) * $step}]
         } else {
             lappend widths $all
         }
@@ -794,16 +812,14 @@ foreach stage $order {
         }
         lassign [lmap net {vdd vbp} {track_y $stage_frame($previous) $stage_stack pgate $net}] left_vdd left_vbp
         lassign [lmap net {vdd vbp} {track_y $stage_frame($stage) $stage_stack pgate $net}] right_vdd right_vbp
-        # Supply and bias jog on metal4 risers either side of the boundary. The vdd riser
-        # goes right when the left stage's vdd track would meet the right stage's vbp.
+        # Supply and bias jog on metal4 risers either side of the boundary, vdd's on the left.
         if {abs($left_vdd - $right_vdd) < 0.01} {
             foreach y [list $left_vdd $left_vbp] {
                 hwire metal3 [expr {$x - 0.3}] [expr {$x + 0.3}] $y
             }
         } else {
-            set swap [expr {abs($left_vdd - $right_vbp) < 0.01}]
-            foreach net {vdd vbp} left [list $left_vdd $left_vbp] right [list $right_vdd $right_vbp] side {-1 1} {
-                set riser [expr {$x + 0.4 * ($swap ? -$side : $side)}]
+            foreach left [list $left_vdd $left_vbp] right [list $right_vdd $right_vbp] side {-1 1} {
+                set riser [expr {$x + 0.4 * $side}]
                 hwire metal3 [expr {$x - 0.3}] $riser $left
                 hwire metal3 $riser [expr {$x + 0.3}] $right
                 vwire metal4 $riser $left $right
