@@ -835,7 +835,8 @@ foreach stage $order {
 }
 set chain_width [expr {$x - $link_gap}]
 
-# Bias and ground tracks run through the whole chain.
+# Ground and vbn run through the whole chain on the stages' shared tracks. The stages join
+# their own vdd and vbp tracks at the jogs, so those get port stubs only.
 foreach {net channel} $stage_global {
     set y [track_y $stage_frame($first) $stage_stack $channel $net]
     if {$channel eq "ngate"} {
