@@ -28,7 +28,7 @@ vlone_n lone_out_n 0 0.7
 
 .option method=gear reltol=1e-4
 .control
-save v(first_p) v(first_n) v(lone_p) v(lone_n)
+save v(first_p) v(first_n) v(lone_p) v(lone_n) i(vnext_p) i(vnext_n) i(vlone_p) i(vlone_n)
 + @n.xfirst.xmlimp1.nsg13_lv_nmos[ids] @n.xfirst.xmlimn1.nsg13_lv_nmos[ids]
 + @n.xlone.xmlimp1.nsg13_lv_nmos[ids] @n.xlone.xmlimn1.nsg13_lv_nmos[ids]
 tran 1n 500n
@@ -44,7 +44,20 @@ let first_excursion_mv = first_excursion * 1000
 let gain_excursion_mv = lone_excursion * 1000
 let first_stack_na = first_stack_rest * 1e9
 let gain_stack_na = lone_stack_rest * 1e9
+
+* COMMON MODE AGAINST LIMIT
+* Each limited stage's output pair carries the next receiver's common mode plus and minus the
+* limit, so their sum over their difference must stay above 1.25 to keep both receivers on.
+meas tran early_high find i(vnext_p) at=500n
+meas tran early_low find i(vnext_n) at=500n
+meas tran gain_high find i(vlone_p) at=500n
+meas tran gain_low find i(vlone_n) at=500n
+let early_limit_ua = abs(early_high - early_low) * 0.5e6
+let gain_limit_ua = abs(gain_high - gain_low) * 0.5e6
+let early_ratio = abs(early_high + early_low) / abs(early_high - early_low)
+let gain_ratio = abs(gain_high + gain_low) / abs(gain_high - gain_low)
 print first_excursion_mv gain_excursion_mv first_stack_na gain_stack_na
+print early_limit_ua gain_limit_ua early_ratio gain_ratio
 rusage time
 .endc
 .end

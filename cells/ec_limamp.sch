@@ -13,10 +13,12 @@ The input diodes are 0.4/0.5 in strong inversion. Their low gm sets the stage ga
 The pair is 4/0.15 in moderate inversion at 13 uA, the most gm per fF of gate and drain. Its drains
 fold into the cascode sources, crossed to keep the stage non-inverting. This leaves the pair headroom
 above a low receiver and keeps its drains off the output.
-The 30 uA tail (three bias units) sets the output limit at 15 uA a side. Each source is four units,
-so 40 uA less 15 uA of pair current leaves 25 uA of common mode at the next stage.
+The 30 uA tail (three bias units) sets the output limit at about 14 uA a side. Each source is four
+3/0.5 fingers, the W/L of the bias unit at a quarter of its area, which halves the source drain on
+the fold node. The short fingers carry about 32 uA, not 40 uA, so the next receiver sits near 19 uA,
+1.35 to 1.41 times the limit over the corners (limamp_rest, schematic).
 The cascodes hide the sources and pair drains from the next stage's input node, and carry at least
-10 uA even with the whole tail on one side. The 1/1 diode at 10 uA splits vdd less the next receiver
+5 uA even with the whole tail on one side. The 1/1 diode at 10 uA splits vdd less the next receiver
 evenly between the sources and the cascodes. With 1/1.5 the cascodes fell into triode at 1.14 V and
 85 C, and the spread at 1.14 V with ff devices grew by 0.2 ns. A 3/1 diode starves the sources.
 The limiters are two 0.5/0.5 diodes in series each way between the inputs, off below about 0.7 V of
@@ -118,16 +120,16 @@ N 540 340 1220 340 {lab=src_n}
 N 1220 330 1220 340 {lab=src_n}
 N 1220 340 1220 430 {lab=src_n}
 C {lab_pin.sym} 540 340 0 1 {name=l18 lab=src_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MSRCP w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MSRCP w=12u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 920 300 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 880 300 0 1 {name=l21 lab=vbp}
-T {24/1 ng=4, 40 uA} 940 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MSRCN w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12/0.5 ng=4, 40 uA} 940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MSRCN w=12u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1220 300 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1180 300 0 1 {name=l24 lab=vbp}
-T {24/1 ng=4, 40 uA} 1240 240 0 0 0.2 0.2 {}
+T {12/0.5 ng=4, 40 uA} 1240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 460 0 0 {name=MCASP w=4u l=0.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 460 0 0 {name=l25 lab=vdd}
 T {4/0.2 ng=2} 940 470 0 0 0.2 0.2 {}
