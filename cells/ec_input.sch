@@ -8,21 +8,24 @@ T {P PAIR} 160 40 0 0 0.3 0.3 {}
 T {N PAIR} 460 1000 0 0 0.3 0.3 {}
 T {FOLDED SUMMING} 960 40 0 0 0.3 0.3 {}
 T {NOTES
-Both pairs run in weak inversion at 10 uA a side (gm/I about 27). The N pair is 25/0.25 and the P
-pair 57.5/0.25, 6.25 and 14 um2 for offset. The P pair has its own well tied to tail_p, so body
+Both pairs run in weak inversion at about 19 uA a side (gm/I about 27). The N pair is 25/0.25 and the
+P pair 57.5/0.25, 6.25 and 14 um2 for offset. The P pair has its own well tied to tail_p, so body
 effect does not eat the overlap.
-Each tail is two bias units behind a cascode, because the fold compensation cannot see a tail current
-that rises with the common mode. The cascodes are wide (16/0.15 and 11.2/0.15) so the units keep about
-0.2 V.
+Each tail is four bias units behind a cascode, because the fold compensation cannot see a tail current
+that rises with the common mode. Twice the tail of the first cut doubles the stage's gm, which divides
+every offset and every recovery behind it. The cascodes are wide (16/0.15 and 11.2/0.15) so the units
+keep about 0.2 V at two units, less at four.
 The switches are a quarter of a pair device with a quarter-size replica in their gate bias, so the
 switch point is unchanged and the tail nodes carry less capacitance. A switch steers its pair's tail
 into the Wilson loop of the other side once the common mode leaves that pair's range.
-The fold sources are 47.3/1 (about 78 uA at mid range) and the sinks 21.2/2 (about 48 uA). L = 1 um on
-the sources halves their Vt mismatch against 0.5 um for the same drain capacitance. At 1 um the sinks
-were a leading offset term, so they stay at 2 um, doubled in width with their diode so that they
-saturate at ss and 0.15 V.
-The common-gate devices are minimum length to keep the fold and receiver nodes small, PMOS 6/0.15 in
-two fingers at about 69 uA and NMOS 6/0.15 at about 43 uA.} 40 2800 0 0 0.2 0.2 {}
+The fold sources are 62/1 (about 97 uA at mid range) and the sinks 21.2/2 (about 48 uA), which puts
+about 50 uA of common mode on the receiver, so that the 100 mV pre-step leaves its weak side near 20 uA.
+L = 1 um on the sources halves their Vt mismatch against 0.5 um for the same drain capacitance. At 1 um
+the sinks were a leading offset term, so they stay at 2 um, doubled in width with their diode so that
+they saturate at ss and 0.15 V.
+The common-gate devices are minimum length and 4 um wide, since their drains are a third of the
+receiver node of the chain. PMOS 4/0.15 in two fingers carries about 78 uA and NMOS 4/0.15 about
+29 uA at mid range, and their gate replicas shrank with them to keep the density.} 40 2800 0 0 0.2 0.2 {}
 C {iopin.sym} 40 1050 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 40 1200 0 1 {name=p2 lab=vss}
 C {iopin.sym} 60 560 0 1 {name=p3 lab=inp}
@@ -31,11 +34,11 @@ C {iopin.sym} 40 1100 0 1 {name=p5 lab=vbn}
 C {iopin.sym} 40 1150 0 1 {name=p6 lab=vbp}
 C {iopin.sym} 1120 400 0 0 {name=p7 lab=iop}
 C {iopin.sym} 1500 400 0 0 {name=p8 lab=ion}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=Mtailp w=12u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=Mtailp w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 320 160 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 280 160 0 1 {name=l5 lab=vbp}
-T {two units, 20 uA} 330 170 0 0 0.2 0.2 {}
+T {four units, 40 uA} 330 170 0 0 0.2 0.2 {}
 N 320 190 320 210 {lab=tail_p_source}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 240 0 0 {name=Mtailpcasc w=11.2u l=0.15u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 240 0 0 {name=l6 lab=vdd}
@@ -91,11 +94,11 @@ C {lab_pin.sym} 280 880 0 1 {name=l21 lab=vcg_n}
 T {16/0.15 cascode} 330 890 0 0 0.2 0.2 {}
 N 320 910 320 930 {lab=tail_n_source}
 C {lab_pin.sym} 320 920 0 0 {name=l22 lab=tail_n_source}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 960 0 0 {name=Mtailn w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 960 0 0 {name=Mtailn w=8u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 990 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 320 960 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 280 960 0 1 {name=l25 lab=vbn}
-T {two units, 20 uA} 330 970 0 0 0.2 0.2 {}
+T {four units, 40 uA} 330 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 200 0 0 {name=l26 lab=tail_p_source}
 N 440 730 440 680 {lab=fold_up_p}
 N 440 680 760 680 {lab=fold_up_p}
@@ -117,24 +120,24 @@ C {lab_pin.sym} 760 400 0 0 {name=l27 lab=fold_up_p}
 C {lab_pin.sym} 840 400 0 0 {name=l28 lab=fold_up_n}
 C {lab_pin.sym} 600 440 0 0 {name=l29 lab=fold_dn_p}
 C {lab_pin.sym} 600 460 0 0 {name=l30 lab=fold_dn_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=Mfoldup_p w=47.3u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=Mfoldup_p w=62u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 160 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 980 160 0 1 {name=l33 lab=fold_bias_p}
-T {47.3/1} 1030 170 0 0 0.2 0.2 {}
+T {62/1} 1030 170 0 0 0.2 0.2 {}
 N 1020 190 1020 230 {lab=fold_up_p}
 N 1020 230 1020 270 {lab=fold_up_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=Mcgp_p w=6u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=Mcgp_p w=4u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 300 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 980 300 0 1 {name=l35 lab=vcg_p}
-T {6/0.15 ng=2} 1030 310 0 0 0.2 0.2 {}
+T {4/0.15 ng=2} 1030 310 0 0 0.2 0.2 {}
 N 1020 330 1020 400 {lab=iop}
 N 1020 400 1020 470 {lab=iop}
 N 1020 400 1120 400 {lab=iop}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=Mcgn_p w=6u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 500 0 0 {name=Mcgn_p w=4u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 500 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 980 500 0 1 {name=l37 lab=vcg_n}
-T {6/0.15 ng=2} 1030 510 0 0 0.2 0.2 {}
+T {4/0.15 ng=2} 1030 510 0 0 0.2 0.2 {}
 N 1020 530 1020 570 {lab=fold_dn_p}
 N 1020 570 1020 610 {lab=fold_dn_p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=Mfolddn_p w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -142,24 +145,24 @@ C {lab_pin.sym} 1020 670 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1020 640 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 980 640 0 1 {name=l40 lab=fold_bias_n}
 T {21.2/2} 1030 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 160 0 0 {name=Mfoldup_n w=47.3u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 160 0 0 {name=Mfoldup_n w=62u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 130 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1320 160 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1280 160 0 1 {name=l43 lab=fold_bias_p}
-T {47.3/1} 1330 170 0 0 0.2 0.2 {}
+T {62/1} 1330 170 0 0 0.2 0.2 {}
 N 1320 190 1320 250 {lab=fold_up_n}
 N 1320 250 1320 270 {lab=fold_up_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=Mcgp_n w=6u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=Mcgp_n w=4u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 300 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 1280 300 0 1 {name=l45 lab=vcg_p}
-T {6/0.15 ng=2} 1330 310 0 0 0.2 0.2 {}
+T {4/0.15 ng=2} 1330 310 0 0 0.2 0.2 {}
 N 1320 330 1320 400 {lab=ion}
 N 1320 400 1320 470 {lab=ion}
 N 1320 400 1500 400 {lab=ion}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=Mcgn_n w=6u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=Mcgn_n w=4u l=0.15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 500 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 1280 500 0 1 {name=l47 lab=vcg_n}
-T {6/0.15 ng=2} 1330 510 0 0 0.2 0.2 {}
+T {4/0.15 ng=2} 1330 510 0 0 0.2 0.2 {}
 N 1320 530 1320 590 {lab=fold_dn_n}
 N 1320 590 1320 610 {lab=fold_dn_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=Mfolddn_n w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -480,9 +483,9 @@ C {lab_pin.sym} 180 2380 0 1 {name=l603 lab=vcg_p}
 T {2/2 drop} 230 2390 0 0 0.2 0.2 {}
 N 220 2410 220 2430 {lab=cgp_drop}
 C {lab_pin.sym} 220 2420 0 0 {name=l604 lab=cgp_drop}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2460 0 0 {name=Mcgprep w=0.9u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2460 0 0 {name=Mcgprep w=0.6u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2460 0 0 {name=l605 lab=vdd}
-T {0.9/0.15} 230 2470 0 0 0.2 0.2 {}
+T {0.6/0.15} 230 2470 0 0 0.2 0.2 {}
 N 220 2490 220 2520 {lab=vcg_p}
 N 180 2460 180 2520 {lab=vcg_p}
 N 180 2520 220 2520 {lab=vcg_p}
@@ -501,9 +504,9 @@ N 520 2430 520 2450 {lab=vcg_n}
 N 480 2480 480 2430 {lab=vcg_n}
 N 480 2430 520 2430 {lab=vcg_n}
 C {lab_pin.sym} 520 2430 0 0 {name=l613 lab=vcg_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2480 0 0 {name=Mcgnrep w=1.4u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2480 0 0 {name=Mcgnrep w=0.93u l=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 2480 0 0 {name=l614 lab=vss}
-T {1.4/0.15} 530 2490 0 0 0.2 0.2 {}
+T {0.93/0.15} 530 2490 0 0 0.2 0.2 {}
 N 520 2510 520 2550 {lab=cgn_drop}
 C {lab_pin.sym} 520 2530 0 0 {name=l615 lab=cgn_drop}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2580 0 0 {name=Mcgndrop w=0.8u l=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
