@@ -12,9 +12,9 @@ Both pairs run in weak inversion at about 19 uA a side (gm/I about 27). The N pa
 P pair 57.5/0.25, 6.25 and 14 um2 for offset. The P pair has its own well tied to tail_p, so body
 effect does not eat the overlap.
 Each tail is four bias units behind a cascode, because the fold compensation cannot see a tail current
-that rises with the common mode. Twice the tail of the first cut doubles the stage's gm, which divides
-every offset and every recovery behind it. The cascodes are wide (16/0.15 and 11.2/0.15) so the units
-keep about 0.2 V at two units, less at four.
+that rises with the common mode. Four units instead of two double the stage's gm, which divides every
+offset behind it and raises the 3 mV signal at every node of the chain. The cascodes are wide (16/0.15 and 11.2/0.15), and at four
+units they sit in triode wherever both pairs conduct, which the headroom bench reports.
 The switches are a quarter of a pair device with a quarter-size replica in their gate bias, so the
 switch point is unchanged and the tail nodes carry less capacitance. A switch steers its pair's tail
 into the Wilson loop of the other side once the common mode leaves that pair's range.
@@ -325,18 +325,18 @@ C {lab_pin.sym} 1440 1600 0 0 {name=l229 lab=wilson_ng}
 T {FOLD BIAS, SOURCES} 160 1720 0 0 0.3 0.3 {}
 T {The diode carries its 10 uA base plus copies of the switch
 currents, so each fold source follows the N pair's own
-current and the PMOS common-gate current stays near 69 uA.
+current and the PMOS common-gate current stays near 78 uA.
 The base cascode sits on casc_n and the diode behind a
 cascode on vcg_p, so both work at the V_DS of the devices
 they copy. The fold sources multiply any base error
-eightfold. Mfbpsub removes about s_n/16 and the two 4.4/1
+tenfold. Mfbpsub removes about s_n/16 and the two 4.4/1
 in series add about s_p/16. A single 2.2/1 moved by -20 to
 +25 % over corners, because its narrow finger does not
 track the 4 um fingers.} 60 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=Mfbpdiode w=6u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} 220 1800 0 0 {name=l302 lab=vdd}
-T {6/1 diode, 1:7.9} 230 1810 0 0 0.2 0.2 {}
+T {6/1 diode, 1:10.3} 230 1810 0 0 0.2 0.2 {}
 N 220 1830 220 1850 {lab=fold_ref_p}
 C {lab_pin.sym} 220 1840 0 0 {name=l303 lab=fold_ref_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1880 0 0 {name=Mfbpcasc w=1.6u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -383,7 +383,7 @@ T {4.4/1} 570 2110 0 0 0.2 0.2 {}
 T {FOLD BIAS, SINKS} 760 1720 0 0 0.3 0.3 {}
 T {The diode carries 10 uA plus (s_n - s_p)/10, so each fold
 sink follows the P pair's own current and the NMOS common-
-gate current stays near 43 uA. Mfbnadd adds about s_n/9
+gate current stays near 29 uA. Mfbnadd adds about s_n/9
 and Mfbnsub removes about s_p/10, both trimmed for the 2
 um sinks.} 700 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=Mfbnbase w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
