@@ -10,7 +10,7 @@ CONFIG := signoff/echo_comp.toml
 COSIM := build/cosim/ec_seq_cosim.so
 SCHEMATIC_TOP := build/spice/echo_comp_schematic.spice
 
-.PHONY: all netlists lvs-netlists layout layout-plot sim unit test extracted-dly plots clean
+.PHONY: all netlists lvs-netlists layout layout-plot sim unit test plots clean
 
 all: netlists
 
@@ -77,10 +77,11 @@ unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # The verdicts decide; the bench times and the pending list are printed after them either way.
-# The drawn core's configurations run first, since they are short.
+# Every configuration in signoff/ runs, the drawn core's first, since they are short.
+CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(sort $(wildcard signoff/*.toml))) $(CONFIG)
 test: netlists unit layout
 	@verdict=0; \
-	for config in signoff/ec_chain.toml signoff/ec_icomp.toml $(CONFIG); do \
+	for config in $(CONFIGS); do \
 		signoff run $$config || verdict=1; \
 	done; \
 	echo "ngspice analysis time of each bench:"; \
@@ -88,16 +89,10 @@ test: netlists unit layout
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$verdict
 
-# The whole circuit with the drawn core extracted, for the datasheet's delay curves. The row's
-# 1.14 V crossing runs at every corner named here.
-DRAWN_CONFIG := signoff/echo_comp_drawn.toml
-extracted-dly: netlists layout
-	signoff sim $(DRAWN_CONFIG) dly --corner tt,slow,fast -j 4
-
-# Needs matplotlib, the tables of a finished sign-off run and those of extracted-dly.
+# Needs matplotlib and the tables of a finished sign-off run.
 plots:
-	python3 tools/plot_delay.py build/signoff/echo_comp_drawn.sim.dly/spec/dly doc/delay_vs_overdrive.png "extracted core"
-	python3 tools/plot_datasheet.py reference build/signoff/echo_comp_drawn.sim.dly/spec/dly doc/delay_vs_reference.png "extracted core"
+	python3 tools/plot_delay.py build/signoff/echo_comp/spec/dly doc/delay_vs_overdrive.png "extracted core"
+	python3 tools/plot_datasheet.py reference build/signoff/echo_comp/spec/dly doc/delay_vs_reference.png "extracted core"
 	python3 tools/plot_datasheet.py offset build/signoff/echo_comp/spec doc/offset_histogram.png
 	python3 tools/plot_datasheet.py noise build/signoff/echo_comp/spec doc/noise_density.png
 	python3 tools/plot_datasheet.py model build/signoff/echo_comp/spec doc/model_against_transistors.png

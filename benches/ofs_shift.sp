@@ -1,5 +1,6 @@
-* ofs_shift: input-referred offset of a fixed threshold shift on one device at a time
+* ofs_shift: input-referred offset of a fixed threshold shift on one device at a time, schematics
 .include ../spice/echo_comp.spice
+.include ../build/spice/echo_comp_schematic.spice
 .param vref=0.55
 .param shift=5m
 .csparam shift={shift}
@@ -11,7 +12,7 @@ vtest test_en 0 0
 vreference ref_source 0 {vref}
 rref ref_source ref 50
 rinp inp_source inp 50
-xdut vdd 0 inp ref ibias test_en out echo_comp
+xdut vdd 0 inp ref ibias test_en out echo_comp_schematic
 cload out 0 50f
 vinp inp_source 0 dc {vref}
 
