@@ -206,6 +206,101 @@ read this as the load of the gate contacts, ties and drops over the devices, whi
 shorten. The 1.46 ns goal needs about 1.6 fF off every node of stages 1 to 3, so it is not reached by
 the layout alone.
 
+Delay spread with the core in place
+-----------------------------------
+
+The attempts above left the whole circuit at 1.526 ns at fast with the core extracted, and the new
+``probe`` bench showed where it was made. At fast on the extracted core (``signoff sim`` of the
+drawn configuration at commit a018999), the first receiver crossed zero 0.78 to 0.88 ns later after
+a 3 mV step than after a 100 mV step, with an L/s of 25 to 29. Links 1 and 2 added 0.14 and 0.13 ns
+(L/s of 16 to 20 and 9 to 12), links 3 to 5 another 0.23 ns, and the comparator 0.02 ns. The
+receiver cannot be clipped, since the two pairs' currents first add there and a MOS shunt needs about
+200 mV between passing the signal and taking the pre-step. Its time constant is the lever.
+
+We worked on the input stage, the chain and the layout side by side, each change judged by the dly
+bench on the whole circuit with the core extracted, first on a reduced copy (refs 0.15, 0.25, 0.55,
+0.85 and 0.95 V, 3, 10 and 100 mV both ways), then on the full bench. The reduced copy read the same
+1.526 ns at fast but about 0.1 ns low at slow.
+
+**Input stage transconductance.** In weak inversion the pairs' gm follows their current, and every
+offset behind them is divided by it, so the offset margin that held the receiver back can be bought
+with tail current. The per-device sensitivity deck ``ofs_shift`` (a 5 mV threshold shift on one
+device at a time, weighted by the kit's 3.9 and 2.2 mV um) costed each step at tt, 0.55 V. It gave
+3.80 mV for the starting design, led by the first stage's diodes (1.39 mV each) and pair (1.27 mV
+each) and the second stage's diodes (1.10 mV each).
+
+=====  ================================================  =====  =====  ============  ========
+Step   Change                                            fast   slow   fast, 1.14 V  ofs_shift
+=====  ================================================  =====  =====  ============  ========
+A      tails of 2.5 units, 52/1 fold sources             1.451  1.346                3.48 mV
+B      tails of 3 units, 56/1 fold sources               1.404  1.325  1.542         3.29 mV
+C      B with 2/0.5 receiver diodes                      1.372  1.344                4.04 mV
+D      B with 4/0.15 common-gate devices                 1.391
+E      tails of 4 units, 62/1 fold sources               1.354  1.293
+F      E with 4/0.15 common-gate devices                 1.343  1.353  1.484
+G      F with 25/2 fold sinks and 68/1 fold sources      1.347  1.420  1.485
+=====  ================================================  =====  =====  ============  ========
+
+The figures are ns on the reduced deck. F was kept. The shorter receiver diodes of C bought speed
+with offset, and slow got worse. G was tried because in F the weak side's NMOS common-gate device
+falls to 3 uA under the pre-step at slow and refs 0.15 to 0.25 V, and it made slow worse at high
+refs. A design-time AC probe at fast put the receiver's time constant at 0.26 ns with step A, and
+at 0.13 ns with an ideal source in place of the input stage. The input stage's output carries about
+23 fF a side, half of it the common-gate drains, which is why the narrower common-gate devices help
+at fast. They cost about 0.06 ns at slow, where E beats F. With F alone the full dly bench gave
+1.273, 1.373 and 1.343 ns at tt, slow and fast and 1.501 ns at fast, 1.14 V. The supply power at tt
+rose to 1.120 mW, the overlap at slow to 170 mV, and the headroom fell from -213 to -242 mV at slow,
+since the tail cascodes now carry four units.
+
+**A limit in the first stage.** A 20 uA tail with 21/1 sources, which keeps link1's common mode, cut
+the first stage's transimpedance into link1 by a quarter. A 12/0.25 pair won back some of it but
+slowed the receiver from 0.259 to 0.283 ns. A pair in weak inversion limits at about n U_T over the
+receiver's swing, so link1's L/s would only fall from about 15 to 13. It was judged in the probe
+only and not taken to dly.
+
+**Limits in stages 2 and 3.** A 20 uA tail with 40 uA sources lowered link2's L/s from 6.3 to 5.25,
+and a 10 uA tail to 4.3, as planned, but the gain lost in stages 2 and 3 slowed every node behind
+them. A chain-alone probe on the schematic (the chain_step drive with ec_icomp, 0.925 ns at fast)
+read 0.933 and 1.011 ns, 0.999 ns with a wider 8/0.25 pair and 0.923 to 0.938 ns with stage 2 alone
+changed. Combined with the gain-stage cut below, the reduced deck gave 1.790 ns. Not kept.
+
+**Gain stages by whole units.** Stages 4 to 6 at a 20 uA tail and 30 uA sources gave 1.637 ns on the
+reduced deck. At 10 uA and 20 uA a 3 mV step no longer limited ahead of the comparator. On the
+extracted core the 3 mV signal barely limits at the chain's end, so every unit taken from the gain
+stages costs more delay than it saves. Not kept. The freed current was not needed, since the
+supply power stays under its limit with the input stage's four-unit tails.
+
+**Short source fingers.** Stages 2 to 6 got sources of four 3/0.5 fingers (12/0.5, ng = 4), the unit's
+W/L at a quarter of its area, which halves the source drain on the fold nodes and narrows the rows.
+The tails and pairs stay as they were. The short fingers carry about 32.5 uA instead of 40 uA, so the
+limit is about 13.3 to 14.5 uA a side and the next receiver sits near 19 uA. limamp_rest now prints
+the next receiver's common mode over the limit, 1.35 to 1.44 at every corner, which the rows
+``early_stage_common_mode`` and ``gain_stage_common_mode`` hold above 1.25. On its own this change
+gave 1.509 ns at fast and 1.308 ns at slow on the full bench. 6/0.25 fingers starved the stages
+(2.51 ns), and the short fingers in stages 4 to 6 alone gave 1.519 ns.
+
+**Layout.** The layout script now reads the chain's stage order from its netlist, checks every
+device's type and nets against its floorplan table, and draws each stage's PMOS row as tall as its
+own fingers, with vdd and vbp jogging between stages. Three variants of resized stages (narrower
+gain stages, a smaller and a larger first receiver, an extra stage cell) passed DRC and LVS. The
+variants found two faults of the old script: Tcl divided W by the finger count as integers, so 18/1
+with ng = 4 drew 4 um fingers (LVS), and a gate track lifted past a short PMOS row shorted cas_gate to
+vdd. In the kit's extraction rules the fringe term dominates at about 0.07 fF per um of minimum-width
+wire on any layer, so only shorter wire helps. Six track orders in the link channel took 0.3 to
+0.9 fF off the n side and raised the p to n coupling from 0.92 to 1.2 to 1.5 fF, and the best of them
+gave 1.536 ns at fast against 1.526 ns. A 0.9 um track pitch moved the loads by under 0.2 fF. None
+was kept.
+
+**Together.** With F and the short source fingers, the full dly bench on the whole circuit with the
+core extracted gave 1.226 ns at tt, 1.216 ns at slow, 1.332 ns at fast, 1.447 ns at fast, 1.14 V and
+1.289 ns at tt, 1.14 V (design of commit 9e98524, ``signoff sim`` with the layout keys). ofs_shift at
+tt, 0.55 V gives 2.97 mV. The stretch row of 0.7 ns is still missed.
+
+**Bench time on the extracted core.** One corner of dly took about 13 minutes of wall time on the
+extracted core, against about 4 minutes on the schematic. The func bench's sequencer run took 17
+minutes at tt, since its 20 ps step held 37,000 steps over 740 ns for each of two runs. It now runs
+at 100 ps, and the count of out edges in the window was 45 at both steps with no error.
+
 Input stage memory of the pre-step
 ----------------------------------
 
@@ -222,7 +317,12 @@ figures below come from the inp_step deck run by ``signoff sim`` on the schemati
    hand-over, so it was not kept.
 
 With the first stage of the last delay attempt the row stands at 0.55 ns at tt, 0.48 ns at slow and
-0.70 ns at fast, and stays in the pending list.
+0.70 ns at fast. The four-unit input tails of the section above brought it to 0.49 ns at tt, 0.50 ns
+at slow and 0.53 ns at fast. The input stage still hands the receiver about 27 times the 3 mV
+signal's level under the pre-step, so the receiver and the lower fold nodes cross zero about 2.6
+time constants later at 3 mV than at 100 mV. 0.53 ns at fast puts their time constant near 0.2 ns,
+and 0.45 ns needs about 0.17 ns. The row carries its three recorded attempts as out of reach and
+stays in the pending list.
 
 Headroom of sources and cascodes
 --------------------------------
@@ -248,6 +348,13 @@ share about 0.15 V. The chain's source and cascode share vdd less the next recei
 side lifts to about 0.8 V, so stages 3 to 5 stand at -52 and -67 mV at slow and -42 and -112 mV at
 1.14 V. Both need a change of topology (uncascoded tails with their own compensation, or a lower
 receiver at the cost of stage gain) rather than sizing.
+
+The four-unit input tails moved the row to -242 mV at slow, -304 mV at tt, -346 mV at fast and
+-332 mV at fast, 85 C, 1.14 V. The tail cascodes (Mtailpcasc and Mtailncasc) are the worst devices
+at every corner. Wherever both pairs conduct, a tail and its cascode share about 0.15 V, and 50 mV
+over their vdss of about 0.2 V each would need about 0.68 V more over the two tails, which would open
+a dead zone in the middle of the reference range. At fast, 1.14 V the chain's folded cascodes come
+next at -93 mV. Both rows carry their three recorded attempts as out of reach.
 
 We checked that these margins are not an artefact of the bench. At tt, ref 0.55 V, an operating point
 printed the raw PSP quantities: the PMOS tail reads vds 0.275 V, vdss 0.198 V and ids 19.2 uA, all

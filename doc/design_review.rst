@@ -229,3 +229,98 @@ Review of the next plans
        fails when either clock has no timed path at either corner.
      - Bench ``flow`` (rows ``seq_setup_slack``, ``seq_hold_slack``, ``seq_violations``), which prints
        the slack of clk and osc apart.
+
+Review of the third landing
+---------------------------
+
+The third landing was reviewed on a clean clone by its CI run, by a path probe of the whole circuit
+with the core extracted, and by reading the chain, the input stage, the extracted chain and the
+pending list. D6 to D9 come from the review of the plan that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At the fast corner the first receiver carries 0.83 to 0.93 ns of the 1.36 to 1.48 ns spread at
+       one reference. The input stage drives it from 24 to 29 times the 3 mV signal's level, and no
+       limit can act there.
+     - high
+     - Input tails of four bias units instead of two, which doubles the pairs' gm and divides every
+       offset behind them, 62/1 fold sources for a receiver common mode near 50 uA, and 4/0.15
+       common-gate devices, whose drains are half the input stage's output capacitance. The first
+       stage's receiver keeps its offset-sized devices.
+     - Bench ``probe`` at every corner (stretch rows ``probe_receiver_spread`` and
+       ``probe_receiver_ratio``). Row ``input_step_spread``: 0.49 to 0.53 ns, still missed and pending
+       with its time-constant budget.
+   * - D2
+     - Every stage limits at the same 15 uA while the 3 mV signal grows, so links 1 and 2 start 16 to 20
+       and 9 to 12 times away, and stages 4 to 6 carry four source units each.
+     - medium
+     - Limits by tail current in stages 1 to 3 and whole-unit gain stages were measured and made the
+       spread worse, because the gain they take costs more than the lower L/s saves (design notes).
+       Stages 2 to 6 got sources of four 3/0.5 fingers, a quarter of the unit's area, which halves the
+       source drain on the fold nodes.
+     - Bench ``probe`` (rows ``probe_link1_*`` to ``probe_link3_*``), ``chain_step`` on the extracted
+       chain, and ``limamp_rest`` with the new rows ``early_stage_common_mode`` and
+       ``gain_stage_common_mode`` (at least 1.25 at every corner).
+   * - D3
+     - The delay rows were signed off on the schematic, and the drawn configuration was left out of CI.
+     - high
+     - ``signoff/echo_comp.toml`` keys ec_chain and ec_icomp by their layout, so every whole-circuit
+       bench simulates the extracted core. The drawn configuration is gone, and ``make test`` runs every
+       configuration in ``signoff/``.
+     - Rows ``delay_variation``, ``delay_10mv`` and ``delay_variation_fast_low_supply`` in CI, on the
+       extracted core.
+   * - D4
+     - The sequencer check passed with one of its two runs missing, the model bench did not check its
+       whole-circuit tables, and with the chain keyed it would have defined ec_chain twice.
+     - medium
+     - ``benches/edges.py`` requires sequencer_wide and sequencer_around by name. ``model/bench.py``
+       requires the ten whole-circuit tables and leaves the chain out of its decks where the cells
+       bring it.
+     - Unit tests with a missing run, a missing or extra table and a netlist that brings the chain.
+   * - D5
+     - A 10 mV crossing that starts close to the reference arrives about 1 ns earlier than one from
+       100 mV away, and the datasheet said nothing of it.
+     - medium
+     - Bench ``rest`` gives the delay at 10 mV after rest levels of 5 to 400 mV on the far side of a
+       0.55 V reference, at every corner, and the datasheet plots it.
+     - Stretch row ``rest_level_spread`` and the datasheet's curve of delay against rest level.
+   * - D6
+     - A MOS shunt needs about 200 mV between passing the 3 mV signal and taking the pre-step, where the
+       first receiver swings 5 to 7 mV.
+     - high
+     - No clamp on the first receiver. Its time constant is cut instead (D1), and limits act behind it
+       (D2).
+     - Bench ``probe``.
+   * - D7
+     - A limit inside a stage is invisible to inp_step, and limiters strengthened into a shunt could
+       fail limamp_rest.
+     - high
+     - L/s is read where it acts, by the probe on the whole circuit. No limit of new devices was built,
+       so limamp_rest's limiter rows still cover every limiter.
+     - Bench ``probe``, rows ``first_stage_limiter_rest`` and ``gain_stage_limiter_rest``.
+   * - D8
+     - At slow and 1.14 V, where both pairs conduct, each input tail and its cascode share about
+       0.15 V, and 50 mV over their vdss would need about 0.68 V more in all.
+     - medium
+     - The input tails keep their cascodes, and the headroom rows stay pending with this arithmetic.
+       Constant gm is read directly, as gm against reference.
+     - Rows ``headroom`` and ``headroom_fast_low_supply``, pending and out of reach. Stretch row
+       ``input_gm_ratio`` (bench ``inp_dc`` at every corner), the largest over the smallest gm at refs
+       0.15 to 0.95 V.
+   * - D9
+     - With the layout keys in the configuration, ofs and nse would run on the extracted chain, and a
+       30-sample sigma cannot judge a 0.5 mV change.
+     - medium
+     - ofs and nse simulate ``echo_comp_schematic``, a copy of the top level that make writes with the
+       chain built from its stage schematics and the comparator from its own sheet. Changes are
+       costed by a per-device threshold-shift run.
+     - Rows ``offset_sigma`` and ``noise``, whose logs name ``echo_comp_schematic``. The design-time
+       bench ``ofs_shift`` (``signoff sim signoff/echo_comp.toml ofs_shift``).
