@@ -13,16 +13,29 @@ import sys
 from pathlib import Path
 
 
-# Rows whose figure comes from elsewhere than the schematic of the whole circuit or a block
+# Where each row's figure comes from. signoff calls every simulated figure "on the schematic" in
+# its status, also where the configuration keys the drawn core, so the view is named here.
+EXTRACTED = "whole circuit, core extracted"
 SOURCES = {
-    "model_agreement": "model against the schematic",
-    "model_grid_spread": "model fitted to the schematic",
+    "function_tt": EXTRACTED, "function": EXTRACTED, "delay_variation": EXTRACTED,
+    "delay_10mv": EXTRACTED, "power": EXTRACTED, "stability": EXTRACTED, "startup": EXTRACTED,
+    "bias_startup": EXTRACTED, "bias_running": EXTRACTED, "delay_variation_fast_low_supply": EXTRACTED,
+    "model_agreement": "model against the whole circuit, core extracted",
+    "model_grid_spread": "model fitted to block benches",
     "seq_bench": "RTL and model in Icarus",
     "seq_reset": "RTL in Icarus",
     "seq_setup_slack": "routed sequencer",
     "seq_hold_slack": "routed sequencer",
     "seq_violations": "routed sequencer",
 }
+
+
+def source(name):
+    return SOURCES.get(name, "schematic")
+
+
+def verdict(status):
+    return status.replace(" on the schematic", "")
 
 
 def rows(folder):
@@ -39,11 +52,11 @@ def rows(folder):
 
 def table(folder):
     names, binding, stretch = rows(folder)
-    out = ["| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
+    out = ["| Row | Limit | Worst | Unit | Where | Source | Status |", "|---|---|---|---|---|---|---|"]
     for name, (about, limit, worst, unit, where, least, greatest, status) in zip(names, binding):
-        out.append(f"| {name} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
+        out.append(f"| {name} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {source(name)} | {verdict(status)} |")
     for about, limit, worst, unit, where, least, greatest, status in stretch:
-        out.append(f"| {about} | {limit} | {worst or '-'} | {unit} | {where or '-'} | {status} |")
+        out.append(f"| {about} | {limit} | {worst or '-'} | {unit} | {where or '-'} | - | {verdict(status)} |")
     return "\n".join(out)
 
 
@@ -52,9 +65,7 @@ def rst_table(folder):
     out = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Worst",
            "     - Unit", "     - Where", "     - Source", "     - Status"]
     for name, (about, limit, worst, unit, where, least, greatest, status) in zip(names, binding):
-        source = SOURCES.get(name, "schematic" if "schematic" in status else "-")
-        verdict = status.replace(" on the schematic", "")
-        cells = (name, limit, worst or "-", unit or "-", where or "-", source, verdict)
+        cells = (name, limit, worst or "-", unit or "-", where or "-", source(name), verdict(status))
         out.extend(("   * - " if index == 0 else "     - ") + cell for index, cell in enumerate(cells))
     return "\n".join(out)
 

@@ -123,15 +123,16 @@ the core extracted. The datasheet (`doc/datasheet.rst`) has the other curves.
 | Cell | Source | Function |
 |---|---|---|
 | ec_bias | cells/ec_bias.sch | bench current into unit-device gate voltages vbn and vbp, with a cascode branch and its start-up device |
-| ec_input | cells/ec_input.sch | N and P weak-inversion pairs, Wilson constant-gm compensation, folded summing with common-mode compensation |
+| ec_input | cells/ec_input.sch | N and P weak-inversion pairs on four-unit tails, Wilson constant-gm compensation, folded summing with common-mode compensation |
 | ec_limamp_first | cells/ec_limamp_first.sch | first chain stage, small receiver diodes and pair for a fast receiver node |
-| ec_limamp_early | cells/ec_limamp_early.sch | second and third chain stages, larger input devices for offset |
-| ec_limamp | cells/ec_limamp.sch | limiting current amplifier: diode inputs, pair limited by its 30 uA tail, folded cascode outputs, diode-stack limiters between the inputs |
+| ec_limamp_early | cells/ec_limamp_early.sch | second and third chain stages, larger input devices for offset, sources of four 3/0.5 fingers |
+| ec_limamp | cells/ec_limamp.sch | limiting current amplifier: diode inputs, pair limited by its 30 uA tail, folded cascode outputs from sources of four 3/0.5 fingers, diode-stack limiters between the inputs |
 | ec_chain | spice/ec_chain.spice, layout/ec_core.tcl | ec_limamp_first, two ec_limamp_early and three ec_limamp |
 | ec_icomp | cells/ec_icomp.sch, layout/ec_core.tcl | difference mirror and Traff current comparator |
 | ec_outbuf | cells/ec_outbuf.sch | inverter chain for out and outb |
 | ec_tloop | cells/ec_tloop.sch | production test loop, open in normal mode |
 | echo_comp | spice/echo_comp.spice | top level, with estimated wire loads between the cells |
+| echo_comp_schematic | build/spice/echo_comp_schematic.spice, written by make | the top level with the chain from its stage schematics and the comparator from its sheet, for the offset and noise benches |
 | ec_seq | rtl/ec_seq.sv | test-mode sequencer: counts the loop's osc edges over a window of clk cycles and raises pass or fail against win_lo and win_hi |
 | ec_seq_cosim | rtl/ec_seq_cosim.sv | ec_seq with one input and one output vector, for d_cosim in the func bench |
 | ec_model | model/ec_model.sv | real-number model of the comparator, its test loop included, with parameters from the model bench |
@@ -145,24 +146,29 @@ elements, which LVS leaves out in the drawn cells. The Makefile netlists every c
 
 The chain and the current comparator are drawn by one Magic script, `layout/ec_core.tcl`, from the
 kit's sg13_lv_nmos and sg13_lv_pmos generators. It reads W, L and the finger count of every device from
-the netlisted schematics, so a resized cell is redrawn by `make layout`. Each chain stage has one NMOS
+the netlisted schematics, so a resized cell is redrawn by `make layout`, and it stops with an error
+where a device's type or nets differ from its floorplan table or a finger leaves the 10 nm grid. It
+takes the chain's stage order from `spice/ec_chain.spice`. Each chain stage has one NMOS
 row, with the input diodes and limiters at the input end, the pair under the PMOS sources and the tail
 and cascode bias under the cascodes. The PMOS sources and cascodes sit in an n-well with its own tap
-ring, aligned to the output end, and the whole stage sits inside its own substrate ring. Both rows drop
+ring, aligned to the output end, as tall as its own fingers, and the whole stage sits inside its own
+substrate ring. Both rows drop
 into one link channel between them, the NMOS row in metal2 and the PMOS row in metal4, so a stage's
 output and the next stage's input share one straight metal3 track. The input pair, the PMOS sources and
 the input diodes are interleaved ABBA with a dummy at each end of the group, and each cascode sits whole
 between dummies. The six stages sit in one row along the signal, with bias and supply tracks running
-through. The p and n links run on the same layers with the same number of drops.
+through, and jog between stages of unequal PMOS rows. The p and n links run on the same layers with
+the same number of drops.
 
 ![Drawn chain](doc/ec_chain_layout.png)
 
 ![Drawn current comparator](doc/ec_icomp_layout.png)
 
 The pictures are drawn by `make layout-plot` (`tools/plot_layout.py`). Each drawn cell has its own
-configuration of kind analog with one row. LVS compares against netlists that xschem writes with
-`lvs_ignore` set, which leaves out the schematic wire loads (`cparasitic`, marked `lvs_ignore=open`),
-while the whole circuit still simulates them.
+configuration of kind analog with one row, and `signoff/echo_comp.toml` keys both by their layout, so
+every whole-circuit bench simulates them as extracted, without the schematic wire loads. LVS compares
+against netlists that xschem writes with `lvs_ignore` set, which leaves out those loads (`cparasitic`,
+marked `lvs_ignore=open`).
 
 The figures below come from the same `make test` run of commit 5e25e01, on the extracted layout
 (capacitance only). Both configurations gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an
@@ -194,10 +200,10 @@ everything that failed stands in `signoff/pending`.
 | `make netlists` | netlists every cell with xschem and builds the sequencer's d_cosim library `build/cosim/ec_seq_cosim.so` with Verilator (vlnggen) |
 | `make sim` | netlists the cells and runs the func bench at the typical corner |
 | `make flow` | takes `rtl/ec_seq.sv` through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, `flow/config.mk`, `flow/ec_seq.sdc`) into `build/flow/` and prints its slack and violations (`flow/figures.py`) |
-| `make plots` | draws the delay plot from the last sign-off run (needs matplotlib) |
+| `make plots` | draws the datasheet's curves from the last sign-off run (needs matplotlib) |
 | `make layout` | draws ec_chain and ec_icomp with Magic into `build/layout/` from the sizes in the netlisted schematics |
 | `make layout-plot` | draws `doc/ec_chain_layout.png` and `doc/ec_icomp_layout.png` from that GDS with KLayout (`$PYTHON_EXE`) |
-| `make test` | netlists the cells, runs the unit tests of the measurement scripts, draws the core, runs `signoff run` whole on `signoff/ec_chain.toml`, `signoff/ec_icomp.toml` and `signoff/echo_comp.toml`, then prints each bench's analysis time and the pending list |
+| `make test` | netlists the cells, runs the unit tests of the measurement scripts, draws the core, runs `signoff run` whole on every configuration in `signoff/` (`ec_chain.toml`, `ec_icomp.toml`, then `echo_comp.toml`), then prints each bench's analysis time and the pending list |
 
 `.ci/run` calls `make test`.
 
@@ -205,21 +211,26 @@ everything that failed stands in `signoff/pending`.
 
 Every bench is a plain ngspice deck in `benches/`. Signals come through 50 ohm with 0.1 ns edges, the bias
 from a 10 uA bench source, and out carries 50 fF. `benches/edges.py` turns the waveforms of func, dly,
-inp_step and chatter into figures, and `tests/` holds its tests.
+inp_step, chatter, probe and rest into figures, and `tests/` holds its tests. The whole-circuit benches
+simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simulate
+`echo_comp_schematic`, since the specification holds offset and noise on the schematic.
 
 | Bench | Figures | What it runs |
 |---|---|---|
-| func | errors | steps of 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V; missed, wrong and extra decisions. Then the sequencer (Verilator through d_cosim, 40 MHz bench clock, 16-clock window) runs the test mode at 0.55 V with the tester's switch open: first with a wide window, then with windows one edge either side of the count. A wrong verdict, a missing done, or a count more than one edge from the bench's own count of out edges in the window adds errors |
+| func | errors | steps of 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V; missed, wrong and extra decisions. Then the sequencer (Verilator through d_cosim, 40 MHz bench clock, 16-clock window) runs the test mode at 0.55 V with the tester's switch open: first with a wide window, then with windows one edge either side of the count. A wrong verdict, a missing done, a missing run, or a count more than one edge from the bench's own count of out edges in the window adds errors or fails the figure. The sequencer runs at a 100 ps step |
 | dly | variation_ns, delay_10mv_ns, rise_spread_ns, fall_spread_ns | 3, 5, 10, 30 and 100 mV both ways at refs 0.15 to 0.95 V in 0.1 V steps, each crossing a 25 ns transient of its own from the operating point with the input 100 mV on the other side, 20 ps maximum step |
 | pwr | power_mw | supply current with the bench current, times 1.2 V, 10 MHz steps at 0.55 V |
 | ofs | offset_mv | a coarse DC sweep to find the trip point, then sweeps up and down over 8 mV around it in 0.1 mV steps, one mismatch sample a run |
 | nse | noise_uv | `.noise` at the trip point, 0.5 to 10 MHz, referred to inp |
-| inp_dc | overlap_mv, gm/I and V_GS of each input device | input stage and bias alone, common mode swept from 0 to vdd |
+| inp_dc | overlap_mv, gm_ratio, gm at each ref, gm/I and V_GS of each input device | input stage and bias alone, common mode swept from 0 to vdd, and the transconductance from inp to the output current at refs 0.15 to 0.95 V |
 | chatter | extra_edges, noisy_extra_edges | 2 us at the trip point, two periods of a 3 mV sine at 0.5 MHz, then inp and ref stepped together through the pair hand-over and back while the Wilson currents and the comparator's follower node are watched for ringing; then the same with a seeded random input of the `.noise` rms |
 | tstart | start_ns | test_en raised and inp released, time to the third out edge |
 | tloop | ratio, gate resistances | 10 mV delays at 0.55 V, then ten test-mode periods, 20 ps maximum step |
 | inp_step | step_variation_ns | input stage into the first chain stage's schematic, zero crossing of the differential current, short transients as in dly |
-| limamp_rest | limiter currents and input excursions | stage schematics held by the input stage's pre-step |
+| limamp_rest | limiter currents, input excursions, early_ratio, gain_ratio | stage schematics held by the input stage's pre-step; the next receiver's common mode over the limit of a limited stage |
+| probe | NODE_spread_min_ns, NODE_spread_max_ns, NODE_ls_min, NODE_ls_max | whole circuit, 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V as in dly; for the first receiver, links 1 to 5 and the comparator's input, how much later its differential voltage crosses zero after 3 mV than after 100 mV, and its level under the pre-step over its final level at 3 mV (L/s) |
+| rest | delay_from_Nmv_ns, rest_spread_ns | whole circuit, a 10 mV step from rest levels 5 to 400 mV on the far side of a 0.55 V ref, both ways |
+| ofs_shift | each device's offset for a 5 mV threshold shift, threshold_sigma_mv | design time only, run by `signoff sim`: one device at a time of the input stage and stages 1 to 3, weighted by the kit's mismatch coefficients |
 | bias_start | settle_us, vbp_drop_v | 1 us supply ramp, and a second comparator released from the dead bias state; bias and supply current settling |
 | chain_step | delay_3mv_ns, spread_ns | ec_chain alone, fed 25 uA +- 17.7 uA by bench sources and stepped by 0.9 and 17.7 uA both ways, into ec_icomp; to the zero crossing of its output currents |
 | icomp_decide | decide_ns | ec_icomp behind one ec_limamp held limited and switched both ways; from the crossing of its input currents to cmp at half the supply |
