@@ -132,8 +132,9 @@ proc device_cell {type w l fingers side} {
 
 # UNITS
 # A group is {kind device ...}. cc interleaves two devices ABBA, row keeps the listed order,
-# halves puts each device whole between dummies, all three with a dummy at each end; plain has
-# no dummies; island sits in a well of its own, tied to the net named last.
+# halves puts each device whole between dummies, all three with a dummy at each end; apart
+# keeps only the dummies between the devices; plain has no dummies; island sits in a well of
+# its own, tied to the net named last.
 # A unit of two or more fingers shares its inner diffusions and
 # puts the drain in the middle: {device type w l fingers outer inner gate}. With mirror, every
 # second single-finger unit of a cc group is turned round, so that neighbours face each other
@@ -158,7 +159,7 @@ proc group_units {group devices sizes {mirror 0}} {
                 lappend order [list $name 1]
             }
         }
-    } elseif {$kind eq "halves"} {
+    } elseif {$kind in {halves apart}} {
         foreach name $names {
             lappend order [list $name [lindex [dict get $sizes $name] 2]] {dummy 1}
         }
@@ -186,11 +187,14 @@ proc group_units {group devices sizes {mirror 0}} {
             lappend units [list $name $type $finger $l $per $source $drain $gate]
         }
     }
-    if {$kind in {cc row halves}} {
+    if {$kind in {cc row halves apart}} {
         lassign [lindex $units 0] name type w l
         set rail [expr {$type eq "n" ? "vss" : "vdd"}]
         set dummy [list dummy $type $w $l 1 $rail $rail $rail]
-        set units [list $dummy {*}[lmap unit $units {expr {$unit eq "dummy" ? $dummy : $unit}}] $dummy]
+        set units [lmap unit $units {expr {$unit eq "dummy" ? $dummy : $unit}}]
+        if {$kind ne "apart"} {
+            set units [list $dummy {*}$units $dummy]
+        }
     }
     return $units
 }
@@ -743,14 +747,16 @@ set stage_devices {
 # The limiters are ordered so that their inner nodes join neighbouring strips only. The pair's
 # gate tracks lie above the bias and supply tracks of their channel, so that they can be lifted
 # under the shorter rows of the later stages. The p and n links take the two edge tracks of the
-# link channel, which cuts their coupling to each other.
+# link channel, which cuts their coupling to each other. The cascodes keep a dummy between them
+# and none at the ends, which brings the outputs nearer the edge and the PMOS sources nearer the
+# pair. Their mismatch reaches the fold only through their output resistance.
 set stage_stack {
     {channel ngate {vbn vss iin - iip}}
     {row n down {{cc MDP MDN} {plain MLIMN1 MLIMN2 MLIMP1 MLIMP2} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
     {bar}
     {channel link {iip|iop tail src_p cas_gate src_n iin|ion}}
     {well}
-    {row p up {{plain MCASD} {cc MSRCP MSRCN} {halves MCASP MCASN}} link pgate right}
+    {row p up {{plain MCASD} {cc MSRCP MSRCN} {apart MCASP MCASN}} link pgate right}
     {endwell}
     {channel pgate {vdd cas_gate vbp}}
 }
