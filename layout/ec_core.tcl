@@ -380,6 +380,8 @@ proc option {options key default} {
 #   local    nets that only join neighbouring strips, with metal1 bridges and no track
 #   mirror   turn every second single-finger unit of a cc group round
 #   start    the left end of the NMOS rows, nearer the edge than the well may come
+#   end      the right edge beyond the longest row, where the well's ring may come nearer the
+#            cell's ring than on the left
 proc draw_cell {name devices sizes stack frame global ends {options {}}} {
     global margin
     set ties [option $options ties {}]
@@ -387,6 +389,7 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
     set local [option $options local {}]
     set compact [expr {[dict size $options] > 0}]
     set start [option $options start $margin]
+    set end [option $options end $margin]
 
     set placed {}
     set widest 0
@@ -398,7 +401,7 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
         lappend placed [list $index $type $side $sd $gate_channel $align {*}$row]
         set widest [expr {max($widest, [lindex $row 3])}]
     }
-    set right [expr {$widest + $margin}]
+    set right [expr {$widest + $end}]
     set rows {}
     set p_start $right
     set p_end 0
@@ -762,7 +765,7 @@ set stage_stack {
 }
 set stage_global {vbn ngate vss ngate vdd pgate vbp pgate}
 set stage_ends {iip {link l} iin {link l} iop {link r} ion {link r}}
-set stage_options {ties {n sd p gate} rails {n vss p vdd} local {lim_p lim_n} mirror 1 start 2.0}
+set stage_options {ties {n sd p gate} rails {n vss p vdd} local {lim_p lim_n} mirror 1 start 1.2 end 2.8}
 
 # The chain's order comes from its netlist, so that a stage cell added there is drawn too.
 proc chain_order {} {
