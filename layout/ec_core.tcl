@@ -213,7 +213,15 @@ proc place_row {groups devices sizes x0 {mirror 0}} {
             set cursor [expr {$cursor - $::group_gap + $::well_gap + 3.2}]
             set start $cursor
         }
-        foreach unit [group_units $group $devices $sizes $mirror] {
+        set units [group_units $group $devices $sizes $mirror]
+
+        # Neighbouring groups that both end in a dummy share one, drawn as the later group's.
+        set last [lindex $placed end]
+        if {[lindex $units 0 0] eq "dummy" && [lindex $last 1] eq "dummy" && [lindex $last 2] eq [lindex $units 0 1]} {
+            set placed [lrange $placed 0 end-1]
+            set cursor [expr {[lindex $last 0] - [half_width [lindex $last 4] [lindex $last 5]]}]
+        }
+        foreach unit $units {
             set half [half_width [lindex $unit 3] [lindex $unit 4]]
             set centre [expr {$cursor + $half}]
             lappend placed [list $centre {*}$unit]
@@ -744,10 +752,12 @@ set stage_devices {
     MCASN  {p ion cas_gate src_n}
     MCASD  {p cas_gate cas_gate vdd}
 }
-# One NMOS row: input diodes and limiters at the input end, the pair under the PMOS sources,
+# One NMOS row: limiters and input diodes at the input end, the pair under the PMOS sources,
 # tail and cascode bias under the cascodes. The PMOS row ends at the output end, so that a
 # stage's outputs and the next stage's inputs share one straight track in the link channel.
-# The limiters are ordered so that their inner nodes join neighbouring strips only. The pair's
+# The limiters are ordered so that their inner nodes join neighbouring strips only, and so that
+# iip, whose track lies next to the row, takes the two outer strips. The diodes sit beside the
+# pair and share its dummy. The pair's
 # gate tracks lie above the bias and supply tracks of their channel, so that they can be lifted
 # under the shorter rows of the later stages. The p and n links take the two edge tracks of the
 # link channel, which cuts their coupling to each other. The cascodes keep a dummy between them
@@ -755,7 +765,7 @@ set stage_devices {
 # pair. Their mismatch reaches the fold only through their output resistance.
 set stage_stack {
     {channel ngate {vbn vss iin - iip}}
-    {row n down {{cc MDP MDN} {plain MLIMN1 MLIMN2 MLIMP1 MLIMP2} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
+    {row n down {{plain MLIMP1 MLIMP2 MLIMN1 MLIMN2} {cc MDP MDN} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
     {bar}
     {channel link {iip|iop tail src_p cas_gate src_n iin|ion}}
     {well}
