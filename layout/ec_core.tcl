@@ -757,9 +757,8 @@ set stage_devices {
 # stage's outputs and the next stage's inputs share one straight track in the link channel.
 # The limiters are ordered so that their inner nodes join neighbouring strips only, and so that
 # iip, whose track lies next to the row, takes the two outer strips. The diodes sit beside the
-# pair and share its dummy. The pair's
-# gate tracks lie above the bias and supply tracks of their channel, so that they can be lifted
-# under the shorter rows of the later stages. The p and n links take the two edge tracks of the
+# pair and share its dummy. The pair's gate tracks lie above the bias and supply tracks of their
+# channel, so that they can be lifted under the shorter rows of the later stages. The p and n links take the two edge tracks of the
 # link channel, which cuts their coupling to each other. The cascodes keep a dummy between them
 # and none at the ends, which brings the outputs nearer the edge and the PMOS sources nearer the
 # pair. Their mismatch reaches the fold only through their output resistance.
