@@ -291,6 +291,31 @@ wire on any layer, so only shorter wire helps. Six track orders in the link chan
 gave 1.536 ns at fast against 1.526 ns. A 0.9 um track pitch moved the loads by under 0.2 fF. None
 was kept.
 
+**Shorter input section.** The stage was then shortened along the signal. The cascodes keep one dummy
+between them and none at the ends (group kind ``apart``), since their mismatch reaches the fold only
+through their output resistance. The NMOS rows start 1.2 um from the edge and end 2.8 um past the
+longest row (2.6 um breaks NW.f). The limiters sit at the input end in the order MLIMP1, MLIMP2,
+MLIMN1, MLIMN2, which gives iip the two outer strips, so iin has one drop less climbing the channel,
+and neighbouring groups that both end in a dummy share one. The stage narrowed from 34.04 to 30.98 um
+and the chain from 5713 to 5213 um2 with the sizes of that time. The table gives fF, p/n, with the p
+to n coupling in brackets, from ``signoff extract signoff/ec_chain.toml``.
+
+======================  ==================  ==================
+Node                    before              after
+======================  ==================  ==================
+stage 1 input           5.23/6.94 (0.98)    5.14/6.28 (0.97)
+link1, link2            6.69/7.65 (0.92)    6.38/7.01 (0.88)
+link3                   6.39/7.32 (0.82)    6.16/6.78 (0.89)
+src, stage 1            7.57/8.66 (0.75)    7.37/8.29 (0.74)
+src, stages 2 and 3     7.11/7.81 (0.75)    6.91/7.43 (0.73)
+======================  ==================  ==================
+
+On the sizes of that time the full dly bench gave 1.511 ns at fast and 1.668 ns at fast, 1.14 V,
+against 1.526 and 1.684 ns. Dropping the cascodes' last dummy as well, moving the limiters behind the
+pair, sharing one track between tail and cas_gate and swapping the pair's gate tracks each raised a
+coupling or a load elsewhere and were not kept. The fold nodes keep 1.7 to 1.8 fF from the source
+strips to vdd and 0.9 to 1.3 fF from the pair's strips to the tail, which belong to the devices.
+
 **Together.** With F and the short source fingers, the full dly bench on the whole circuit with the
 core extracted gave 1.226 ns at tt, 1.216 ns at slow, 1.332 ns at fast, 1.447 ns at fast, 1.14 V and
 1.289 ns at tt, 1.14 V (design of commit 9e98524, ``signoff sim`` with the layout keys). ofs_shift at
