@@ -132,9 +132,8 @@ proc device_cell {type w l fingers side} {
 
 # UNITS
 # A group is {kind device ...}. cc interleaves two devices ABBA, row keeps the listed order,
-# halves puts each device whole between dummies, all three with a dummy at each end; apart
-# keeps only the dummies between the devices; plain has no dummies; island sits in a well of
-# its own, tied to the net named last.
+# halves puts each device whole between dummies, all three with a dummy at each end; plain has
+# no dummies; island sits in a well of its own, tied to the net named last.
 # A unit of two or more fingers shares its inner diffusions and
 # puts the drain in the middle: {device type w l fingers outer inner gate}. With mirror, every
 # second single-finger unit of a cc group is turned round, so that neighbours face each other
@@ -159,7 +158,7 @@ proc group_units {group devices sizes {mirror 0}} {
                 lappend order [list $name 1]
             }
         }
-    } elseif {$kind in {halves apart}} {
+    } elseif {$kind eq "halves"} {
         foreach name $names {
             lappend order [list $name [lindex [dict get $sizes $name] 2]] {dummy 1}
         }
@@ -187,14 +186,11 @@ proc group_units {group devices sizes {mirror 0}} {
             lappend units [list $name $type $finger $l $per $source $drain $gate]
         }
     }
-    if {$kind in {cc row halves apart}} {
+    if {$kind in {cc row halves}} {
         lassign [lindex $units 0] name type w l
         set rail [expr {$type eq "n" ? "vss" : "vdd"}]
         set dummy [list dummy $type $w $l 1 $rail $rail $rail]
-        set units [lmap unit $units {expr {$unit eq "dummy" ? $dummy : $unit}}]
-        if {$kind ne "apart"} {
-            set units [list $dummy {*}$units $dummy]
-        }
+        set units [list $dummy {*}[lmap unit $units {expr {$unit eq "dummy" ? $dummy : $unit}}] $dummy]
     }
     return $units
 }
@@ -213,15 +209,7 @@ proc place_row {groups devices sizes x0 {mirror 0}} {
             set cursor [expr {$cursor - $::group_gap + $::well_gap + 3.2}]
             set start $cursor
         }
-        set units [group_units $group $devices $sizes $mirror]
-
-        # Neighbouring groups that both end in a dummy share one, drawn as the later group's.
-        set last [lindex $placed end]
-        if {[lindex $units 0 0] eq "dummy" && [lindex $last 1] eq "dummy" && [lindex $last 2] eq [lindex $units 0 1]} {
-            set placed [lrange $placed 0 end-1]
-            set cursor [expr {[lindex $last 0] - [half_width [lindex $last 4] [lindex $last 5]]}]
-        }
-        foreach unit $units {
+        foreach unit [group_units $group $devices $sizes $mirror] {
             set half [half_width [lindex $unit 3] [lindex $unit 4]]
             set centre [expr {$cursor + $half}]
             lappend placed [list $centre {*}$unit]
@@ -388,8 +376,6 @@ proc option {options key default} {
 #   local    nets that only join neighbouring strips, with metal1 bridges and no track
 #   mirror   turn every second single-finger unit of a cc group round
 #   start    the left end of the NMOS rows, nearer the edge than the well may come
-#   end      the right edge beyond the longest row, where the well's ring may come nearer the
-#            cell's ring than on the left
 proc draw_cell {name devices sizes stack frame global ends {options {}}} {
     global margin
     set ties [option $options ties {}]
@@ -397,7 +383,6 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
     set local [option $options local {}]
     set compact [expr {[dict size $options] > 0}]
     set start [option $options start $margin]
-    set end [option $options end $margin]
 
     set placed {}
     set widest 0
@@ -409,7 +394,7 @@ proc draw_cell {name devices sizes stack frame global ends {options {}}} {
         lappend placed [list $index $type $side $sd $gate_channel $align {*}$row]
         set widest [expr {max($widest, [lindex $row 3])}]
     }
-    set right [expr {$widest + $end}]
+    set right [expr {$widest + $margin}]
     set rows {}
     set p_start $right
     set p_end 0
@@ -752,29 +737,26 @@ set stage_devices {
     MCASN  {p ion cas_gate src_n}
     MCASD  {p cas_gate cas_gate vdd}
 }
-# One NMOS row: limiters and input diodes at the input end, the pair under the PMOS sources,
+# One NMOS row: input diodes and limiters at the input end, the pair under the PMOS sources,
 # tail and cascode bias under the cascodes. The PMOS row ends at the output end, so that a
 # stage's outputs and the next stage's inputs share one straight track in the link channel.
-# The limiters are ordered so that their inner nodes join neighbouring strips only, and so that
-# iip, whose track lies next to the row, takes the two outer strips. The diodes sit beside the
-# pair and share its dummy. The pair's gate tracks lie above the bias and supply tracks of their
-# channel, so that they can be lifted under the shorter rows of the later stages. The p and n links take the two edge tracks of the
-# link channel, which cuts their coupling to each other. The cascodes keep a dummy between them
-# and none at the ends, which brings the outputs nearer the edge and the PMOS sources nearer the
-# pair. Their mismatch reaches the fold only through their output resistance.
+# The limiters are ordered so that their inner nodes join neighbouring strips only. The pair's
+# gate tracks lie above the bias and supply tracks of their channel, so that they can be lifted
+# under the shorter rows of the later stages. The p and n links take the two edge tracks of the
+# link channel, which cuts their coupling to each other.
 set stage_stack {
     {channel ngate {vbn vss iin - iip}}
-    {row n down {{plain MLIMP1 MLIMP2 MLIMN1 MLIMN2} {cc MDP MDN} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
+    {row n down {{cc MDP MDN} {plain MLIMN1 MLIMN2 MLIMP1 MLIMP2} {cc MPP MPN} {plain MTAIL} {plain MCASB}} link ngate}
     {bar}
     {channel link {iip|iop tail src_p cas_gate src_n iin|ion}}
     {well}
-    {row p up {{plain MCASD} {cc MSRCP MSRCN} {apart MCASP MCASN}} link pgate right}
+    {row p up {{plain MCASD} {cc MSRCP MSRCN} {halves MCASP MCASN}} link pgate right}
     {endwell}
     {channel pgate {vdd cas_gate vbp}}
 }
 set stage_global {vbn ngate vss ngate vdd pgate vbp pgate}
 set stage_ends {iip {link l} iin {link l} iop {link r} ion {link r}}
-set stage_options {ties {n sd p gate} rails {n vss p vdd} local {lim_p lim_n} mirror 1 start 1.2 end 2.8}
+set stage_options {ties {n sd p gate} rails {n vss p vdd} local {lim_p lim_n} mirror 1 start 2.0}
 
 # The chain's order comes from its netlist, so that a stage cell added there is drawn too.
 proc chain_order {} {

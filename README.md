@@ -155,9 +155,8 @@ ring, aligned to the output end, as tall as its own fingers, and the whole stage
 substrate ring. Both rows drop
 into one link channel between them, the NMOS row in metal2 and the PMOS row in metal4, so a stage's
 output and the next stage's input share one straight metal3 track. The input pair, the PMOS sources and
-the input diodes are interleaved ABBA with a dummy at each end of the group, and neighbouring groups
-share their dummy. The two cascodes sit whole on either side of one dummy, and the limiters at the
-input end give iip their outer strips. The six stages sit in one row along the signal, with bias and supply tracks running
+the input diodes are interleaved ABBA with a dummy at each end of the group, and each cascode sits whole
+between dummies. The six stages sit in one row along the signal, with bias and supply tracks running
 through, and jog between stages of unequal PMOS rows. The p and n links run on the same layers with
 the same number of drops.
 
