@@ -293,14 +293,14 @@ was kept.
 
 **Shorter input section.** A shorter stage was drawn and measured, and is not in the layout script
 of this landing, because it came after the landing's sign-off run. It passed DRC and LVS with the
-final sizes as well (chain 5021 um2 against 5588 um2). The cascodes keep one dummy
-between them and none at the ends (group kind ``apart``), since their mismatch reaches the fold only
-through their output resistance. The NMOS rows start 1.2 um from the edge and end 2.8 um past the
-longest row (2.6 um breaks NW.f). The limiters sit at the input end in the order MLIMP1, MLIMP2,
-MLIMN1, MLIMN2, which gives iip the two outer strips, so iin has one drop less climbing the channel,
-and neighbouring groups that both end in a dummy share one. The stage narrowed from 34.04 to 30.98 um
-and the chain from 5713 to 5213 um2 with the sizes of that time, before the short source fingers. The table gives fF, p/n, with the p
-to n coupling in brackets, from ``signoff extract signoff/ec_chain.toml``.
+final sizes as well (chain 5021 um2 against 5588 um2). In it the cascodes keep one dummy between
+them and none at the ends, since their mismatch reaches the fold only through their output
+resistance. The NMOS rows start 1.2 um from the edge and end 2.8 um past the longest row (2.6 um
+breaks NW.f). The limiters sit at the input end in the order MLIMP1, MLIMP2, MLIMN1, MLIMN2, which
+gives iip the two outer strips, so iin has one drop less climbing the channel, and neighbouring
+groups that both end in a dummy share one. The stage narrowed from 34.04 to 30.98 um and the chain
+from 5713 to 5213 um2 with the sizes before the short source fingers. The table gives fF, p/n, with
+the p to n coupling in brackets, from ``signoff extract signoff/ec_chain.toml``.
 
 ======================  ==================  ==================
 Node                    before              after
