@@ -61,12 +61,13 @@ The signed-off corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passiv
 Characteristics
 ---------------
 
-Every figure in the table comes from ``make test`` run by ``.ci/run`` on a clean clone of commit 5e25e01 on
-2026-12-23 with an empty HOME. Worst is the worst figure over
-every corner that the row names, and Where is the corner that gave it. Source says whether the figure
-comes from the schematic with estimated wire loads on every internal node, from the whole circuit with
-the drawn core extracted (capacitance only), from the model, or from the routed sequencer. The table is
-written by ``tools/results_table.py --rst`` from that run's report.
+Every figure in the table comes from ``make test`` run by ``.ci/run`` on a clean clone of commit 9e98524 on
+2026-12-23 with an empty HOME. Worst is the worst figure over every corner that the row names, and
+Where is the corner that gave it. Source says whether the figure comes from the whole circuit with the
+drawn chain and comparator extracted (capacitance only) and every other cell as its schematic with
+estimated wire loads, from a block bench or the offset and noise benches on the schematic, from the
+model, or from the routed sequencer. The table is written by ``tools/results_table.py --rst`` from
+that run's report.
 
 .. list-table::
    :header-rows: 1
@@ -83,53 +84,53 @@ written by ``tools/results_table.py --rst`` from that run's report.
      - 0
      - edges
      - tt
-     - schematic
+     - whole circuit, core extracted
      - met
    * - function
      - at most 0
      - 0
      - edges
      - tt
-     - schematic
+     - whole circuit, core extracted
      - met
    * - delay_variation
      - at most 1.5
-     - 1.42
+     - 1.3316
      - ns
      - fast
-     - schematic
+     - whole circuit, core extracted
      - met
    * - delay_10mv
      - at most 30
-     - 3.6033
+     - 3.7746
      - ns
      - slow
-     - schematic
+     - whole circuit, core extracted
      - met
    * - power
      - at most 1.2
-     - 1.0497
+     - 1.0631
      - mW
      - tt
-     - schematic
+     - whole circuit, core extracted
      - met
    * - offset_sigma
      - at most 6
-     - 4.6706
+     - 4.6553
      - mV
      - slow vref=0.95, sigma of 30 samples
      - schematic
      - met
    * - noise
      - at most 300
-     - 93.89
+     - 69.893
      - uV
      - fast vref=0.15
      - schematic
      - met
    * - overlap
      - at least 1
-     - 90.966
+     - 169.53
      - mV
      - slow
      - schematic
@@ -139,21 +140,21 @@ written by ``tools/results_table.py --rst`` from that run's report.
      - 0
      - edges
      - tt
-     - schematic
+     - whole circuit, core extracted
      - met
    * - startup
      - at most 500
-     - 13.155
+     - 14.214
      - ns
      - slow
-     - schematic
+     - whole circuit, core extracted
      - met
    * - model_agreement
      - at most 0.5
-     - 0.13344
+     - 0.10713
      - ns
      - tt
-     - model against the schematic
+     - model against the whole circuit, core extracted
      - met
    * - seq_bench
      - at most 0
@@ -192,7 +193,7 @@ written by ``tools/results_table.py --rst`` from that run's report.
      - met
    * - input_step_spread
      - at most 0.45
-     - 0.73142
+     - 0.53202
      - ns
      - fast
      - schematic
@@ -206,7 +207,7 @@ written by ``tools/results_table.py --rst`` from that run's report.
      - met
    * - headroom
      - at least 50
-     - -281.04
+     - -345.51
      - mV
      - fast
      - schematic
@@ -218,57 +219,65 @@ written by ``tools/results_table.py --rst`` from that run's report.
      - fast
      - schematic
      - met
+   * - early_stage_common_mode
+     - at least 1.25
+     - 1.425
+     - -
+     - slow
+     - schematic
+     - met
+   * - gain_stage_common_mode
+     - at least 1.25
+     - 1.3488
+     - -
+     - slow
+     - schematic
+     - met
    * - bias_startup
      - at most 2
-     - 0.99691
+     - 0.99712
      - us
      - fast
-     - schematic
+     - whole circuit, core extracted
      - met
    * - bias_running
      - at least 0.3
-     - 0.47732
+     - 0.47733
      - V
      - fast
-     - schematic
+     - whole circuit, core extracted
      - met
    * - delay_variation_fast_low_supply
      - at most 1.5
-     - 1.5613
+     - 1.4465
      - ns
      - fast vdd=1.14
-     - schematic
-     - missed
+     - whole circuit, core extracted
+     - met
    * - headroom_fast_low_supply
      - at least 50
-     - -291.38
+     - -332.29
      - mV
      - fast vdd=1.14
      - schematic
      - missed
    * - model_grid_spread
      - at most 1.5
-     - 1.3288
+     - 1.2185
      - ns
      - fast
-     - model fitted to the schematic
+     - model fitted to block benches
      - met
 
-The specification holds the delay rows on the extracted core. The run above simulates the core's
-schematic, because the whole circuit with the drawn chain and comparator extracted misses
-delay_variation at the fast corner. The extracted figures come from ``make extracted-dly``
-(``signoff sim signoff/echo_comp_drawn.toml dly``, the same dly bench with the layout keys of the
-drawn core) at commit 47a2ef2:
+The delay rows are met on the extracted core at every corner. In the same run the dly bench gave these
+figures.
 
 ============================== ======== ======== ======== ================== ======
 Figure                         tt       slow     fast     fast, 1.14 V       Unit
 ============================== ======== ======== ======== ================== ======
-delay spread (delay_variation) 1.425    1.497    1.526    1.684              ns
-delay at 10 mV (delay_10mv)    3.757    4.092    3.719    4.052              ns
+delay spread (delay_variation) 1.226    1.216    1.332    1.447              ns
+delay at 10 mV (delay_10mv)    3.465    3.775    3.392    3.656              ns
 ============================== ======== ======== ======== ================== ======
-
-So delay_variation is met at tt and slow and missed at fast by 26 ps on the extracted core, and the
-design stands open on that row (see Open rows).
 
 Curves
 ------
@@ -276,11 +285,34 @@ Curves
 .. image:: delay_vs_overdrive.png
 
 Delay against overdrive at every reference from 0.15 to 0.95 V, both directions, at the three corners,
-with the drawn core extracted (``make extracted-dly``, commit 47a2ef2; drawn by ``make plots``).
+with the drawn core extracted, from the dly bench of the run above (drawn by ``make plots``).
 
 .. image:: delay_vs_reference.png
 
 The same delays against the reference, one line for each overdrive.
+
+.. image:: delay_vs_rest.png
+
+The delay at 10 mV overdrive depends on where the input rested before the crossing, because the
+nodes ahead of the first limiting stage remember the rest level. The rest bench of the run above
+steps a 0.55 V reference by 10 mV from rest levels 5 to 400 mV on the far side, with the core
+extracted. The specification's rows start every step 100 mV away.
+
+=============== ======== ======== ======== ======
+Rest distance   tt       slow     fast     Unit
+=============== ======== ======== ======== ======
+5 mV            2.745    3.078    2.629    ns
+10 mV           2.903    3.234    2.795    ns
+20 mV           3.060    3.390    2.963    ns
+50 mV           3.239    3.569    3.165    ns
+100 mV          3.350    3.665    3.294    ns
+200 mV          3.450    3.752    3.408    ns
+400 mV          3.608    3.920    3.553    ns
+=============== ======== ======== ======== ======
+
+Each figure is the later of the rising and falling crossings. From 5 to 400 mV of rest distance the
+delay moves by 0.87 ns at tt, 0.88 ns at slow and 0.95 ns at fast. An echo burst whose first crossing
+starts close to the reference therefore arrives earlier than the step rows suggest.
 
 .. image:: offset_histogram.png
 
@@ -296,20 +328,21 @@ analysis.
 .. image:: model_against_transistors.png
 
 The model's delay (lines) against the whole circuit's dly runs (marks) at refs 0.15, 0.55 and 0.95 V,
-both fitted and simulated at the same corner in the run above, on the schematic.
+both fitted and simulated at the same corner in the run above, with the core extracted.
 
 .. image:: echo_record.png
 
 A long echo record through the model at tt (``make echo-record``): 12 bursts of a 1 MHz carrier with
-amplitudes from 3 to 100 mV. The crossings spread over 3.14 ns, almost all of it from the smallest
-bursts, whose sine takes about 1.6 ns to cover the comparator's trip current of about 40 uV at the
-input. Bursts above 20 mV stay within 2.6 to 3.1 ns. The figures are from the model only.
+amplitudes from 3 to 100 mV, with the tt parameters of the run above. The 72 crossings came 1.93 to
+4.19 ns after their ideal crossings, a spread of 2.25 ns, most of it from the smallest bursts, whose
+slow sine takes over a nanosecond to cover the comparator's trip level. The figures are from the
+model only.
 
 .. image:: ec_chain_layout.png
 
 .. image:: ec_icomp_layout.png
 
-The drawn core: the six-stage chain (5713 um2) and the current comparator (891 um2), from
+The drawn core: the six-stage chain (5588 um2) and the current comparator (891 um2), from
 ``layout/ec_core.tcl`` (``make layout-plot``).
 
 Test mode
@@ -346,7 +379,7 @@ count is stable, and compares it with win_lo and win_hi. A count of 0 or 1023 fa
 say, and a loop that never answers the enable fails after 64 clk cycles. test_en then falls and done
 holds pass or fail. A start during a test is ignored.
 
-At 40 MHz a 16-clock window counts about 45 to 53 edges, depending on the corner (func bench). The
+At 40 MHz a 16-clock window counts about 45 edges at tt (func bench, core extracted). The
 sequencer is synthesised and routed by the stock OpenROAD flow for ihp-sg13g2 (``make flow``) with clk at
 25 ns and osc at 5 ns, against the fastest loop period of 7.7 ns, and is timed at the kit's slow and
 fast Liberty corners with a 5% derate. In the run above the worst setup slack was 2.79 ns (osc domain)
@@ -358,20 +391,20 @@ Model
 ``model/ec_model.sv`` is a real-number SystemVerilog model with ports inp, reference (real, V),
 test_en and out. Its parameters come from block benches at the same corner (``doc/model.rst``), and
 with test_en high it oscillates through its own test loop. In the run above it agreed with the
-transistors at 10 mV within 0.119 to 0.133 ns over the corners, and its own delay spread over 12
-overdrives, 33 references and both directions was 1.136 to 1.329 ns.
+whole circuit with the core extracted at 10 mV within 0.087 to 0.107 ns over the corners, and its own
+delay spread over 12 overdrives, 33 references and both directions was 1.100 to 1.219 ns.
 
 Not measured and open
 ---------------------
 
-- The offset is untrimmed and measured on the schematic only, with 30 samples a reference and corner.
-- Noise is a ``.noise`` estimate on the schematic. The extracted core was not run in the noise,
-  offset and start-up benches of the sign-off run.
+- The offset is untrimmed and measured on the schematic only, with 30 samples a reference and corner,
+  as the specification defines it. The comparator in that bench is its schematic too.
+- Noise is a ``.noise`` estimate on the schematic.
 - Only the chain and the comparator are drawn. The input stage, bias, buffer and test loop are
-  schematics with estimated wire loads.
+  schematics with estimated wire loads in every bench.
 - The sequencer's density items (global and 800 um window density rules of the whole chip) are not
   counted as violations. Its flow ran 12 of them on a 140 um block.
-- Open rows, each on ``signoff/pending`` with its best figure after three recorded attempts:
-  delay_variation on the extracted core (1.526 ns at fast), delay_variation_fast_low_supply (1.56 ns
-  on the schematic, 1.684 ns extracted), input_step_spread (0.73 ns), headroom (-281 mV) and
-  headroom_fast_low_supply (-291 mV). The last four are the project's own rows.
+- Open rows, each on ``signoff/pending`` and out of reach after three recorded attempts: input_step_spread
+  (0.53 ns at fast against 0.45 ns), headroom (-346 mV at fast against 50 mV) and
+  headroom_fast_low_supply (-332 mV). All three are the project's own rows.
+- The stretch row delay_variation_stretch (0.7 ns) is missed at 1.33 ns.

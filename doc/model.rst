@@ -66,15 +66,15 @@ loop_divider, loop_tau, loop_delay  model_loop: ec_outbuf into ec_tloop, loaded 
 ``model/fit.py`` fits the time constants and dead times one node after the other, each against
 the crossings of the six chain steps or the six input steps of a reference, with the model's own
 waveform of the node before as its drive. The chain's nodes are read only at the link nodes, so
-the same bench serves the drawn chain once it is keyed. On the schematic at tt the fitted model
-misses the chain's crossings by 0.3 to 3 ps rms a node, the receiver's by 12 ps and the input
-stage's by 5 to 34 ps rms a reference.
+the bench serves the drawn chain, which the configuration keys by its layout. In the sign-off run of
+commit 9e98524 at tt the fitted model missed the extracted chain's crossings by 2.3 to 5.5 ps rms a
+node, the receiver's by 10.8 ps and the input stage's by 2.1 to 22 ps rms a reference.
 
 Model bench
 -----------
 
 The command bench ``model`` runs the block benches, the fit, the model and the whole circuit at
-the corner it is given, in about 140 s of CPU time. The whole circuit is stepped by 10 mV from
+the corner it is given, in about 4 minutes of CPU time at tt on the extracted core. The whole circuit is stepped by 10 mV from
 the 100 mV pre-step at refs 0.15, 0.35, 0.55, 0.75 and 0.95 V both ways, as in dly. It prints:
 
 - ``delay_error_ns``, the worst absolute difference between model and circuit at those points
@@ -85,25 +85,25 @@ the 100 mV pre-step at refs 0.15, 0.35, 0.55, 0.75 and 0.95 V both ways, as in d
 - ``model_delay_10mv_ns`` and ``circuit_delay_10mv_ns``, the worst 10 mV delays, and
   ``model_half_period_ns``, the model's test-mode half-period at 0.55 V.
 
-The figures below come from ``signoff sim signoff/echo_comp.toml model`` on the schematic, one
-corner a run, with the model of this commit at tt and slow. The fast run used the model before its
-output edge moved from the integrating process into an always block of its own, a change that left
-every tt figure as it was.
+The figures below come from the model bench of the sign-off run of commit 9e98524 (``make test`` on
+a clean clone), one corner a run. The chain and the comparator are the extracted core there, in
+the whole circuit and in the chain's block bench, and the stage and input benches use their
+schematics.
 
 ======== ============== ============== ============== ============== ==============
 Corner   delay_error_ns grid_spread_ns model at 10 mV circuit 10 mV  half-period
 ======== ============== ============== ============== ============== ==============
-tt       0.133          1.174          3.230          3.339          3.770
-slow     0.119          1.136          3.469          3.549          4.315
-fast     0.125          1.329          3.221          3.303          3.530
+tt       0.107          1.100          3.382          3.465          4.02
+slow     0.097          1.121          3.683          3.775          4.57
+fast     0.087          1.219          3.325          3.381          3.73
 ======== ============== ============== ============== ============== ==============
 
-The model is 0.08 to 0.13 ns faster than the circuit at 10 mV. The block benches leave out the
+The model is 0.06 to 0.09 ns faster than the circuit at 10 mV. The block benches leave out the
 wire loads between the blocks of echo_comp, and the input stage's fit is at its worst at the
-low refs. The tloop bench gave a half-period of 4.013 ns at tt against the model's 3.770 ns, so
-the model's test-mode ratio (about 1.20) is 3% below the circuit's 1.24. The circuit's dly bench
-puts the spread at 1.33 to 1.42 ns over the corners, on a coarser grid, so the model reads about
-0.1 to 0.2 ns low.
+low refs. The tloop bench of the same run gave a half-period of 4.223 ns at tt against the model's
+4.02 ns, so the model's test-mode ratio is about 5% below the circuit's 1.263. The circuit's dly
+bench puts the spread at 1.216 to 1.332 ns over the corners, on a coarser grid, and the model reads
+within 0.12 ns of it.
 
 Halving the model's step from 10 to 5 ps moved no delay of the tt grid by more than 0.7 ps,
 which includes every 3 mV delay, and moved the spread by under 0.1 ps. A partial run of the grid
@@ -114,9 +114,11 @@ Planted fault
 
 The fault ``fault_circuit_model`` draws the input stage's NMOS common-gate devices 1.5 um long
 instead of 0.15 um. The model bench refits every block from the faulted copy, so model_agreement
-still holds (0.152 ns at tt, 0.152 ns at slow and 0.133 ns at fast). The refitted model's grid spread
-rises to 1.580 ns at tt, 1.468 ns at slow and 2.160 ns at fast, so model_grid_spread fails at tt and
-fast. Each corner ran on a patched copy with ``signoff sim``.
+still holds. The refitted model's grid spread rises, and model_grid_spread fails. On the design of
+commit 9e98524 a patched copy run with ``signoff sim ... model --corner fast`` gave a grid spread of
+1.765 ns and a delay error of 0.119 ns, against 1.219 and 0.087 ns on the clean circuit. Before the
+four-unit input tails it gave 1.580 ns at tt, 1.468 ns at slow and 2.160 ns at fast, with delay
+errors of 0.133 to 0.152 ns.
 
 Two slips were tried before it and left out, because the fit of the faulted blocks stops and the
 bench gives no figure at some corner: the first stage's receiver diodes drawn 7.5 um long instead of
@@ -143,11 +145,11 @@ the bottom of its sine, and the reference moves between bursts. It draws
 ``doc/echo_record.png`` and needs matplotlib. Its parameter file is ``ECHO_PARAMS``, by default the
 tt file of the last sign-off run (``build/signoff/echo_comp/spec/model/tt/ec_model.params``).
 
-With the tt parameters of the model bench run above, the 72 crossings of the record came 1.26 to
-4.40 ns after their ideal crossings, a spread of 3.14 ns. The spread comes from the smallest bursts.
-A 4 mV sine at 1 MHz moves by only 25 uV a ns, and the comparator's trip current of 0.57 uA stands
-for about 40 uV at the input (a chain gain of about 35 and a gm of 0.4 mA/V), so rising edges come
-late and falling edges early by about 1.6 ns each. Bursts above 20 mV stay within 2.6 to 3.1 ns. The specification's step rows do not cover
-sine crossings, so this record is printed and bound by no row.
+With the tt parameters of the model bench run above, the 72 crossings of the record came 1.93 to
+4.19 ns after their ideal crossings, a spread of 2.25 ns (3.14 ns with the model of the design before
+the four-unit input tails). The spread comes from the smallest bursts. A 4 mV sine at 1 MHz moves by
+only 25 uV a ns, so the few tens of microvolts at the input that the comparator's trip current stands
+for take over a nanosecond to cover, and rising edges come late and falling edges early. The
+specification's step rows do not cover sine crossings, so this record is printed and bound by no row.
 
 .. image:: echo_record.png

@@ -141,7 +141,7 @@ def model_against_transistors(folder, target):
         axis.grid(True, which="both", linewidth=0.3)
     axes[0].set_ylabel("delay (ns)")
     axes[-1].legend(fontsize=6)
-    figure.suptitle("Model (lines) against the transistors (marks, schematic), rising solid and circles, falling dashed and squares", fontsize=9)
+    figure.suptitle("Model (lines) against the whole circuit with the core extracted (marks), rising solid and circles, falling dashed and squares", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

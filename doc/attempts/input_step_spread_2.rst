@@ -1,5 +1,5 @@
 input_step_spread, second attempt: lower fold nodes and a higher receiver common mode
-====================================================================================
+=====================================================================================
 
 The lower fold sinks went to 21.2/2 um with a 0.8/3 drop, so that the lower fold nodes leave triode,
 and an extra fold unit raised the receiver's common mode to 35 uA.

@@ -1,5 +1,5 @@
 input_step_spread, third attempt: input transconductance
-=========================================================
+========================================================
 
 The input tails went from two to four bias units, the fold sources to 62/1 um and the common-gate
 devices to 4/0.15 um (ng = 2), which doubles the pairs' gm and raises the receiver's common mode to

@@ -30,81 +30,107 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 ## Results
 
 The figures below come from `make test` (signoff 1.6c), run by `.ci/run` on a clean clone of commit
-5e25e01 on 2026-12-23 with an empty HOME. It exited 0 after about 18 minutes of wall time on 8 cores.
-The whole circuit ran with every cell as its schematic, with estimated wire loads on every internal node.
-The chain and the comparator are drawn and signed off on their own (see Layout), but the whole circuit
-with their extracted netlists misses delay_variation at the fast corner, so `signoff/echo_comp.toml`
-keeps their schematics. Where names the worst corner, and every row ran at every corner it names. The
-table was written by `tools/results_table.py` from that run's `report.json` and `spec/table.md`.
+9e98524 on 2026-12-23 with an empty HOME and a copy of the locked limits beside it. It exited 0 after
+54 minutes of wall time on 8 cores, against the 30 minutes aimed at, with other simulations sharing
+the machine for part of the run. The whole circuit ran with the drawn chain and comparator
+extracted (capacitance only) and every other cell as its schematic with estimated wire loads on every
+internal node. The offset and noise benches ran on the schematic, as the specification defines them,
+and the block benches on the cells they name. Where names the worst corner, and every row ran at
+every corner it names. The table was written by `tools/results_table.py` from that run's
+`report.json` and `spec/table.md`.
 
 The verdicts were SIGNOFF PASS for `ec_chain` and `ec_icomp` and SIGNOFF OPEN for `echo_comp`: every
-failed row is in `signoff/pending`. The rows below the locked ones are the project's own.
-input_step_spread and headroom come from the design review's findings, delay_variation_fast_low_supply
-and headroom_fast_low_supply hold the crossing of fast transistors, 85 C and 1.14 V, which the locked
-corners leave out, and model_grid_spread bounds the model's own delay spread. The four planted faults
-were caught: `layout_crossed_links` (links between stages crossed) by LVS of `ec_chain`,
-`bias_start_device` (the bias cell's start-up device left out) by bias_running, `fault_logic` (the
-sequencer compares before the count is stable) by seq_bench, and `fault_circuit_model` (the input
-stage's NMOS common-gate devices drawn 1.5 um long) by model_grid_spread.
+failed row is in `signoff/pending`, and LOCK passed against the locked limits. The rows below the
+locked ones are the project's own. input_step_spread, headroom and the common-mode rows come from the
+design review's findings, delay_variation_fast_low_supply and headroom_fast_low_supply hold the
+crossing of fast transistors, 85 C and 1.14 V, which the locked corners leave out, and
+model_grid_spread bounds the model's own delay spread. input_step_spread, headroom and
+headroom_fast_low_supply stand as out of reach, each with its three attempt records in
+`doc/attempts/`. The four planted faults were caught: `layout_crossed_links` (links between stages
+crossed) by LVS of `ec_chain`, `bias_start_device` (the bias cell's start-up device left out) by
+bias_running, `fault_logic` (the sequencer compares before the count is stable) by seq_bench, and
+`fault_circuit_model` (the input stage's NMOS common-gate devices drawn 1.5 um long) by
+model_grid_spread.
 
-| Row | Limit | Worst | Unit | Where | Status |
+| Row | Limit | Worst | Unit | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
+| function | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
+| delay_variation | at most 1.5 | 1.3316 | ns | fast | whole circuit, core extracted | met |
+| delay_10mv | at most 30 | 3.7746 | ns | slow | whole circuit, core extracted | met |
+| power | at most 1.2 | 1.0631 | mW | tt | whole circuit, core extracted | met |
+| offset_sigma | at most 6 | 4.6553 | mV | slow vref=0.95, sigma of 30 samples | schematic | met |
+| noise | at most 300 | 69.893 | uV | fast vref=0.15 | schematic | met |
+| overlap | at least 1 | 169.53 | mV | slow | schematic | met |
+| stability | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
+| startup | at most 500 | 14.214 | ns | slow | whole circuit, core extracted | met |
+| model_agreement | at most 0.5 | 0.10713 | ns | tt | model against the whole circuit, core extracted | met |
+| seq_bench | at most 0 | 0 | checks | tt | RTL and model in Icarus | met |
+| seq_reset | at most 0 | 0 | outputs | tt | RTL in Icarus | met |
+| seq_setup_slack | at least 0 | 2.7933 | ns | tt | routed sequencer | met |
+| seq_hold_slack | at least 0 | 0.1201 | ns | tt | routed sequencer | met |
+| seq_violations | at most 0 | 0 | violations | tt | routed sequencer | met |
+| input_step_spread | at most 0.45 | 0.53202 | ns | fast | schematic | missed |
+| first_stage_limiter_rest | at most 250 | 14.769 | nA | fast | schematic | met |
+| headroom | at least 50 | -345.51 | mV | fast | schematic | missed |
+| gain_stage_limiter_rest | at most 250 | 84.053 | nA | fast | schematic | met |
+| early_stage_common_mode | at least 1.25 | 1.425 |  | slow | schematic | met |
+| gain_stage_common_mode | at least 1.25 | 1.3488 |  | slow | schematic | met |
+| bias_startup | at most 2 | 0.99712 | us | fast | whole circuit, core extracted | met |
+| bias_running | at least 0.3 | 0.47733 | V | fast | whole circuit, core extracted | met |
+| delay_variation_fast_low_supply | at most 1.5 | 1.4465 | ns | fast vdd=1.14 | whole circuit, core extracted | met |
+| headroom_fast_low_supply | at least 50 | -332.29 | mV | fast vdd=1.14 | schematic | missed |
+| model_grid_spread | at most 1.5 | 1.2185 | ns | fast | model fitted to block benches | met |
+| delay spread, stretch limit | at most 0.7 | 1.3316 | ns | fast | - | missed (stretch) |
+| input-referred noise, stretch limit | at most 250 | 69.893 | uV | fast vref=0.15 | - | met (stretch) |
+| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2625 |  | tt | - | measured (stretch) |
+| the same ratio at the slow corner | no limit | 1.2871 |  | slow | - | measured (stretch) |
+| the same ratio at the fast corner | no limit | 1.2258 |  | fast | - | measured (stretch) |
+| path probe: how much later the first receiver crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.57095 | ns | tt | - | measured (stretch) |
+| path probe: level of the first receiver under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 28.19 |  | tt | - | measured (stretch) |
+| path probe: how much later link 1 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.7847 | ns | tt | - | measured (stretch) |
+| path probe: level of link 1 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 16.584 |  | tt | - | measured (stretch) |
+| path probe: how much later link 2 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.92278 | ns | tt | - | measured (stretch) |
+| path probe: level of link 2 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 9.6829 |  | tt | - | measured (stretch) |
+| path probe: how much later link 3 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 1.0137 | ns | tt | - | measured (stretch) |
+| path probe: level of link 3 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 4.6603 |  | tt | - | measured (stretch) |
+| delay at 10 mV overdrive from rest levels 5 to 400 mV on the far side of a 0.55 V reference, largest minus smallest | no limit | 0.87328 | ns | tt | - | measured (stretch) |
+
+The tracking goals came to 1.95% (ratio_shift_slow_pct) and 2.91% (ratio_shift_fast_pct), against 10%.
+The delay rows are measured by 90 short transients a corner at a 20 ps step, which halving moved by
+under 0.005 ns on the schematic. The model rows come from the real-number model, fitted at each corner
+to block benches, with the chain's bench on the extracted chain. The seq rows come from the RTL and the
+model in Icarus and from the routed sequencer. The flow's KLayout DRC also reported 12 items of the
+kit's chip-level density rules (global and 800 um window densities), which the flow's reader prints
+apart and does not count as violations of the 140 um block.
+
+In the same run the dly bench on the extracted core gave these figures.
+
+| Figure | tt | slow | fast | fast, 1.14 V | Unit |
 |---|---|---|---|---|---|
-| function_tt | at most 0 | 0 | edges | tt | met on the schematic |
-| function | at most 0 | 0 | edges | tt | met on the schematic |
-| delay_variation | at most 1.5 | 1.42 | ns | fast | met on the schematic |
-| delay_10mv | at most 30 | 3.6033 | ns | slow | met on the schematic |
-| power | at most 1.2 | 1.0497 | mW | tt | met on the schematic |
-| offset_sigma | at most 6 | 4.6706 | mV | slow vref=0.95, sigma of 30 samples | met on the schematic |
-| noise | at most 300 | 93.89 | uV | fast vref=0.15 | met on the schematic |
-| overlap | at least 1 | 90.966 | mV | slow | met on the schematic |
-| stability | at most 0 | 0 | edges | tt | met on the schematic |
-| startup | at most 500 | 13.155 | ns | slow | met on the schematic |
-| model_agreement | at most 0.5 | 0.13344 | ns | tt | met on the schematic |
-| seq_bench | at most 0 | 0 | checks | tt | met |
-| seq_reset | at most 0 | 0 | outputs | tt | met |
-| seq_setup_slack | at least 0 | 2.7933 | ns | tt | met |
-| seq_hold_slack | at least 0 | 0.1201 | ns | tt | met |
-| seq_violations | at most 0 | 0 | violations | tt | met |
-| input_step_spread | at most 0.45 | 0.73142 | ns | fast | missed on the schematic |
-| first_stage_limiter_rest | at most 250 | 14.769 | nA | fast | met on the schematic |
-| headroom | at least 50 | -281.04 | mV | fast | missed on the schematic |
-| gain_stage_limiter_rest | at most 250 | 84.053 | nA | fast | met on the schematic |
-| bias_startup | at most 2 | 0.99691 | us | fast | met on the schematic |
-| bias_running | at least 0.3 | 0.47732 | V | fast | met on the schematic |
-| delay_variation_fast_low_supply | at most 1.5 | 1.5613 | ns | fast vdd=1.14 | missed on the schematic |
-| headroom_fast_low_supply | at least 50 | -291.38 | mV | fast vdd=1.14 | missed on the schematic |
-| model_grid_spread | at most 1.5 | 1.3288 | ns | fast | met on the schematic |
-| delay spread, stretch limit | at most 0.7 | 1.42 | ns | fast | missed on the schematic (stretch) |
-| input-referred noise, stretch limit | at most 250 | 93.89 | uV | fast vref=0.15 | met on the schematic (stretch) |
-| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2418 |  | tt | measured on the schematic (stretch) |
-| the same ratio at the slow corner | no limit | 1.2708 |  | slow | measured on the schematic (stretch) |
-| the same ratio at the fast corner | no limit | 1.1916 |  | fast | measured on the schematic (stretch) |
+| delay spread (delay_variation) | 1.226 | 1.216 | 1.332 | 1.447 | ns |
+| delay at 10 mV (delay_10mv) | 3.465 | 3.775 | 3.392 | 3.656 | ns |
 
-The tracking goals came to 2.33% (ratio_shift_slow_pct) and 4.05% (ratio_shift_fast_pct), against 10%.
-The delay rows are measured by 90 short transients a corner at a 20 ps step, which halving moves by
-under 0.005 ns. The model rows come from the real-number model, fitted at each corner to block benches
-of the schematic. The seq rows come from the RTL and the model in Icarus and from the routed sequencer.
-The flow's KLayout DRC also reported 12 items of the kit's chip-level density rules (global and
-800 um window densities), which the flow's reader prints apart and does not count as violations of
-the 140 um block.
+The probe bench of the same run gives, for each node along the signal, how much later it crosses zero
+after a 3 mV step than after a 100 mV step (ns, the range over refs 0.15, 0.55 and 0.95 V and both
+directions), and in brackets its L/s, its level under the 100 mV pre-step over its final level after
+the 3 mV step. Most of the spread is still made at the first receiver, which the input stage drives
+from about 27 times the 3 mV signal's level.
 
-The specification holds delay_variation and delay_10mv on the extracted core, and they are met here on
-the schematic only. With the chain and the comparator extracted in place of their schematics, the same
-dly bench (`make extracted-dly`, `signoff sim signoff/echo_comp_drawn.toml dly`, at commit 47a2ef2)
-gave 1.425 ns at tt, 1.497 ns at slow, 1.526 ns at fast and 1.684 ns at fast, 1.14 V, and delays at
-10 mV of 3.72 to 4.09 ns. The drawn links and fold nodes carry about twice the wire load that the
-schematic estimates. Three recorded attempts (the link track order, the input stage's transconductance
-against reference, a turned stage floorplan) did not bring the fast corner under 1.5 ns, and the
-design notes give their figures.
+| Corner | first receiver | link1 | link2 | link3 | link4 | link5 | decide |
+|---|---|---|---|---|---|---|---|
+| tt | 0.52-0.57 (25-28) | 0.72-0.78 (13-17) | 0.85-0.92 (7.0-9.7) | 0.93-1.01 (3.4-4.7) | 0.99-1.08 (1.6-2.2) | 1.03-1.12 (1.1-1.2) | 1.03-1.14 (1.0) |
+| slow | 0.49-0.56 (23-26) | 0.69-0.77 (12-16) | 0.82-0.89 (6.9-9.5) | 0.90-0.98 (3.3-4.5) | 0.97-1.05 (1.6-2.1) | 1.00-1.09 (1.1-1.2) | 1.00-1.10 (1.0) |
+| fast | 0.58-0.62 (25-31) | 0.80-0.84 (13-18) | 0.94-0.99 (7.0-10) | 1.03-1.09 (3.2-4.6) | 1.09-1.16 (1.5-2.1) | 1.12-1.20 (1.0-1.2) | 1.13-1.22 (1.0) |
 
-`signoff run signoff/echo_comp.toml --release` on the same clone of 5e25e01 ended SIGNOFF FAIL (exit 1):
-no open item may stand at a release, and input_step_spread, headroom, delay_variation_fast_low_supply
-and headroom_fast_low_supply failed as in the table. Its lock, goals and the three planted faults
-passed. The design is not released.
+A confirming `.ci/run` on a clean clone of commit CONFIRM_COMMIT, which adds the stretch row
+input_gm_ratio, the attempt records and the documents, CONFIRM_RESULT
+
+`signoff run --release` was not run on this landing.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
-The plot was drawn by `make plots` (`tools/plot_delay.py`) from the tables of `make extracted-dly`, with
+The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables of the run above, with
 the core extracted. The datasheet (`doc/datasheet.rst`) has the other curves.
 
 ## Ports
@@ -170,22 +196,23 @@ every whole-circuit bench simulates them as extracted, without the schematic wir
 against netlists that xschem writes with `lvs_ignore` set, which leaves out those loads (`cparasitic`,
 marked `lvs_ignore=open`).
 
-The figures below come from the same `make test` run of commit 5e25e01, on the extracted layout
+The figures below come from the same `make test` run of commit 9e98524, on the extracted layout
 (capacitance only). Both configurations gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an
 LVS match (90 devices and 8 ports for the chain, 12 devices and 7 ports for the comparator), and the
 planted fault `layout_crossed_links` (the links between stages crossed) caught by LVS. The chain covers
-5713 um2 with 331 fF of wiring capacitance in all, and the comparator 891 um2 with 52 fF.
+5588 um2 with 293 fF of wiring capacitance in all, and the comparator 891 um2 with 52 fF.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| chain_delay_3mv | at most 10 | 2.591 | 2.608 | 2.690 | ns |
-| icomp_decide | at most 4 | 0.816 | 1.048 | 0.715 | ns |
+| chain_delay_3mv | at most 10 | 2.446 | 2.384 | 2.580 | ns |
+| icomp_decide | at most 4 | 0.829 | 1.052 | 0.728 | ns |
 
 The limits are the chain's and the comparator's shares of the planned delay at 10 mV. Halving the time
-step moved chain_delay_3mv at fast by 0.0001 ns, and icomp_decide at slow by 0.001 ns. In the same run
-chain_step gave a spread of 0.95 to 1.00 ns between its 3 mV and 100 mV steps. Magic finds about 7 fF
-on each link node between stages and 7 to 9 fF on each fold node (`src_p`, `src_n`), against the 4 and
-3 fF that the schematic's wire loads estimate. The design notes give the figures node by node.
+step moved chain_delay_3mv at fast by 0.0001 ns, and icomp_decide at slow by 0.001 ns, in the runs
+recorded in the design notes. In the same run chain_step gave a spread of 0.90 to 0.99 ns between its
+3 mV and 100 mV steps. Magic finds about 6.4 to 7.7 fF on each link node between stages and 7 to 9 fF
+on each fold node (`src_p`, `src_n`), against the 4 and 3 fF that the schematic's wire loads estimate.
+The design notes give the figures node by node.
 
 ## Tools
 
@@ -241,25 +268,30 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 ### Analysis time
 
 ngspice analysis time of each deck bench in the same run, summed over its runs, as `make test` prints
-it. The command benches are not in it. Run alone with `signoff sim` while they were built, the model
-bench took 2.2 minutes at tt, seq 56 s and flow about 65 s of wall time. The three planted faults of
-`echo_comp` took 272 s of wall time in this run, and the whole `make test` about 18 minutes on 8 cores.
+it. The command benches are not in it. Run alone with `signoff sim` on the extracted core, the model
+bench took about 4 minutes at tt and 7 minutes at fast. The three planted faults of `echo_comp` took
+815 s of wall time in this run, and the whole `make test` 54 minutes on 8 cores, with other
+simulations on the machine for part of it. One corner of dly on the extracted core takes 13 to 17
+minutes in one ngspice process, and the four of them start together, so dly sets the length of the
+run.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| bias_start | 3 | 51.8 |
-| chatter | 3 | 32.5 |
-| dly | 4 | 987.7 |
-| func | 3 | 359.4 |
-| headroom | 4 | 1.0 |
-| inp_dc | 1 | 1.2 |
-| inp_step | 3 | 62.8 |
-| limamp_rest | 3 | 0.8 |
-| nse | 9 | 2.6 |
-| ofs | 270 | 547.3 |
-| pwr | 1 | 13.0 |
-| tloop | 3 | 137.0 |
-| tstart | 3 | 117.2 |
+| bias_start | 3 | 219.6 |
+| chatter | 3 | 135.9 |
+| dly | 4 | 4074.1 |
+| func | 3 | 893.9 |
+| headroom | 4 | 2.7 |
+| inp_dc | 1 | 6.9 |
+| inp_step | 3 | 133.4 |
+| limamp_rest | 3 | 1.6 |
+| nse | 9 | 8.0 |
+| ofs | 270 | 1377.1 |
+| probe | 3 | 382.0 |
+| pwr | 1 | 63.7 |
+| rest | 3 | 440.9 |
+| tloop | 3 | 550.5 |
+| tstart | 3 | 486.2 |
 
 ## Documents
 
@@ -267,3 +299,4 @@ bench took 2.2 minutes at tt, seq 56 s and flow about 65 s of wall time. The thr
 - `doc/model.rst`: the real-number model, its equations, its bench and its planted fault.
 - `doc/design_review.rst`: the findings of the design reviews and what covers each.
 - `doc/design_notes.rst`: failures met on the way, with cause and fix.
+- `doc/attempts/`: the three recorded attempts behind each row that stands as out of reach.
