@@ -123,8 +123,12 @@ from about 27 times the 3 mV signal's level.
 | slow | 0.49-0.56 (23-26) | 0.69-0.77 (12-16) | 0.82-0.89 (6.9-9.5) | 0.90-0.98 (3.3-4.5) | 0.97-1.05 (1.6-2.1) | 1.00-1.09 (1.1-1.2) | 1.00-1.10 (1.0) |
 | fast | 0.58-0.62 (25-31) | 0.80-0.84 (13-18) | 0.94-0.99 (7.0-10) | 1.03-1.09 (3.2-4.6) | 1.09-1.16 (1.5-2.1) | 1.12-1.20 (1.0-1.2) | 1.13-1.22 (1.0) |
 
-A confirming `.ci/run` on a clean clone of commit CONFIRM_COMMIT, which adds the stretch row
-input_gm_ratio, the attempt records and the documents, CONFIRM_RESULT
+A confirming `.ci/run` on a clean clone of commit adfb541, which adds the stretch row input_gm_ratio and
+the attempt records as files, exited 0 after 44 minutes with the same verdicts and faults and a spec
+table identical to that of 9e98524 but for the added row. The input stage's largest over smallest gm
+at refs 0.15 to 0.95 V came to 1.417 at tt, 1.415 at slow and 1.414 at fast, highest in mid range
+where both pairs conduct. The commits after adfb541 change only the README, the documents and the
+plots.
 
 `signoff run --release` was not run on this landing.
 
