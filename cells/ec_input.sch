@@ -8,13 +8,14 @@ T {P PAIR} 160 40 0 0 0.3 0.3 {}
 T {N PAIR} 460 1000 0 0 0.3 0.3 {}
 T {FOLDED SUMMING} 960 40 0 0 0.3 0.3 {}
 T {NOTES
-Both pairs run in weak inversion at about 19 uA a side (gm/I about 27). The N pair is 25/0.25 and the
+Both pairs run in weak inversion at about 19 uA a side (gm/I of 24 to 26 at tt). The N pair is 25/0.25 and the
 P pair 57.5/0.25, 6.25 and 14 um2 for offset. The P pair has its own well tied to tail_p, so body
 effect does not eat the overlap.
 Each tail is four bias units behind a cascode, because the fold compensation cannot see a tail current
 that rises with the common mode. Four units instead of two double the stage's gm, which divides every
-offset behind it and raises the 3 mV signal at every node of the chain. The cascodes are wide (16/0.15 and 11.2/0.15), and at four
-units they sit in triode wherever both pairs conduct, which the headroom bench reports.
+offset behind it and raises the 3 mV signal at every node of the chain. The cascodes are wide
+(16/0.15 and 11.2/0.15), and at four units they sit in triode wherever both pairs conduct, which the
+headroom bench reports.
 The switches are a quarter of a pair device with a quarter-size replica in their gate bias, so the
 switch point is unchanged and the tail nodes carry less capacitance. A switch steers its pair's tail
 into the Wilson loop of the other side once the common mode leaves that pair's range.

@@ -124,12 +124,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MSRCP w=12u l=0.5u ng=4 m=1 mod
 C {lab_pin.sym} 920 270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 920 300 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 880 300 0 1 {name=l21 lab=vbp}
-T {12/0.5 ng=4, 40 uA} 940 240 0 0 0.2 0.2 {}
+T {12/0.5 ng=4, about 32 uA} 940 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MSRCN w=12u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1220 300 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1180 300 0 1 {name=l24 lab=vbp}
-T {12/0.5 ng=4, 40 uA} 1240 240 0 0 0.2 0.2 {}
+T {12/0.5 ng=4, about 32 uA} 1240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 460 0 0 {name=MCASP w=4u l=0.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 460 0 0 {name=l25 lab=vdd}
 T {4/0.2 ng=2} 940 470 0 0 0.2 0.2 {}
