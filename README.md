@@ -127,8 +127,9 @@ A confirming `.ci/run` on a clean clone of commit adfb541, which adds the stretc
 the attempt records as files, exited 0 after 44 minutes with the same verdicts and faults and a spec
 table identical to that of 9e98524 but for the added row. The input stage's largest over smallest gm
 at refs 0.15 to 0.95 V came to 1.417 at tt, 1.415 at slow and 1.414 at fast, highest in mid range
-where both pairs conduct. The commits after adfb541 change only the README, the documents, the plots
-and the title text of one plot in `tools/plot_datasheet.py`.
+where both pairs conduct. The commits after adfb541 change only the README, the documents, the plots,
+the title text of one plot in `tools/plot_datasheet.py` and size notes in three schematics, whose
+netlists are unchanged.
 
 `signoff run --release` was not run on this landing.
 
