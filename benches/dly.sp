@@ -16,8 +16,9 @@ cload out 0 50f
 * STEP
 * Every crossing is a transient of its own from the operating point. The input rests 100 mV on the
 * far side of the reference for a 3 ns pre-roll, in which the measurement script checks that nothing
-* moves, then steps to the overdrive in 0.1 ns.
-vinp inp_source 0 pwl(0 0.45 3n 0.45 3.1n 0.56 25n 0.56)
+* moves, then steps to the overdrive in 0.1 ns. The run stops 10 ns after the step, which holds the
+* slowest decision (under 5 ns) and the 5 ns after the crossing over which the script reads the overdrive.
+vinp inp_source 0 pwl(0 0.45 3n 0.45 3.1n 0.56 13n 0.56)
 
 .option method=gear reltol=1e-4
 .control
@@ -30,8 +31,8 @@ foreach level 0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
     foreach direction 1 -1
       let rest = $level - $direction * 0.1
       let final = $level + $direction * $size
-      alter @vinp[pwl] = [ 0 $&rest 3n $&rest 3.1n $&final 25n $&final ]
-      tran 10p 25n 0 $&max_step
+      alter @vinp[pwl] = [ 0 $&rest 3n $&rest 3.1n $&final 13n $&final ]
+      tran 10p 13n 0 $&max_step
       let inp = v(inp)
       let ref = v(ref)
       let out = v(out)

@@ -16,7 +16,7 @@ cload out 0 50f
 * STEP
 * The crossings of dly at the ends and the middle of the reference range. The link nets keep
 * their names in the extracted chain, so the same probes serve both views.
-vinp inp_source 0 pwl(0 0.45 3n 0.45 3.1n 0.56 25n 0.56)
+vinp inp_source 0 pwl(0 0.45 3n 0.45 3.1n 0.56 13n 0.56)
 
 .option method=gear reltol=1e-4
 .control
@@ -32,8 +32,8 @@ foreach level 0.15 0.55 0.95
     foreach direction 1 -1
       let rest = $level - $direction * 0.1
       let final = $level + $direction * $size
-      alter @vinp[pwl] = [ 0 $&rest 3n $&rest 3.1n $&final 25n $&final ]
-      tran 10p 25n 0 $&max_step
+      alter @vinp[pwl] = [ 0 $&rest 3n $&rest 3.1n $&final 13n $&final ]
+      tran 10p 13n 0 $&max_step
       let inp = v(inp)
       let ref = v(ref)
       let out = v(out)

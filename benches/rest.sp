@@ -16,7 +16,7 @@ cload out 0 50f
 * STEP
 * The input rests the given distance on the far side of ref for the 3 ns pre-roll, then steps
 * to 10 mV over it in 0.1 ns, as in dly.
-vinp inp_source 0 pwl(0 0.45 3n 0.45 3.1n 0.56 25n 0.56)
+vinp inp_source 0 pwl(0 0.45 3n 0.45 3.1n 0.56 13n 0.56)
 
 .option method=gear reltol=1e-4
 .control
@@ -27,8 +27,8 @@ foreach distance 0.005 0.01 0.02 0.05 0.1 0.2 0.4
   foreach direction 1 -1
     let rest = 0.55 - $direction * $distance
     let final = 0.55 + $direction * 0.01
-    alter @vinp[pwl] = [ 0 $&rest 3n $&rest 3.1n $&final 25n $&final ]
-    tran 10p 25n 0 $&max_step
+    alter @vinp[pwl] = [ 0 $&rest 3n $&rest 3.1n $&final 13n $&final ]
+    tran 10p 13n 0 $&max_step
     let inp = v(inp)
     let ref = v(ref)
     let out = v(out)
