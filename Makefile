@@ -1,6 +1,6 @@
 # strand-cross echo-timing comparator
 
-CELLS := ec_bias ec_input ec_limamp_first ec_limamp_early ec_limamp ec_icomp ec_outbuf ec_tloop
+CELLS := ec_bias ec_input ec_trim ec_limamp_first ec_limamp_early ec_limamp ec_icomp ec_outbuf ec_tloop
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := ec_limamp_first ec_limamp_early ec_limamp ec_icomp
 LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)

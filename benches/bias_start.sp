@@ -11,7 +11,7 @@ vreference ref_source 0 {vref}
 rref ref_source ref 50
 vinp inp_source 0 {vref-0.1}
 rinp inp_source inp 50
-xdut vdd 0 inp ref ibias test_en out echo_comp
+xdut vdd 0 inp ref ibias test_en out vdd 0 0 0 0 0 0 0 0 echo_comp
 cload out 0 50f
 
 * DEAD START
@@ -22,7 +22,7 @@ vsupply_dead vdd_dead 0 {vdd}
 ibias_dead vdd_dead ibias_dead 10u
 vinp_dead inp_dead_source 0 {vref-0.1}
 rinp_dead inp_dead_source inp_dead 50
-xdead vdd_dead 0 inp_dead ref ibias_dead test_en out_dead echo_comp
+xdead vdd_dead 0 inp_dead ref ibias_dead test_en out_dead vdd_dead 0 0 0 0 0 0 0 0 echo_comp
 cload_dead out_dead 0 50f
 .ic v(xdead.vbp)={vdd} v(xdead.xbias.casc_bias)=0
 

@@ -11,7 +11,7 @@ ibias vdd ibias 10u
 vtest test_en 0 0
 rref ref_source ref 50
 rinp inp_source inp 50
-xdut vdd 0 inp ref ibias test_en out echo_comp
+xdut vdd 0 inp ref ibias test_en out vdd 0 0 0 0 0 0 0 0 echo_comp
 cload out 0 50f
 
 * STIMULUS

@@ -15,7 +15,7 @@ rref ref_source ref 50
 vrelease release 0 pwl(0 1 20n 1 20.1n {1-sequence})
 sinp inp_source inp release 0 tester
 .model tester sw vt=0.5 vh=0.1 ron=50 roff=1e9
-xdut vdd 0 inp ref ibias test_en out echo_comp
+xdut vdd 0 inp ref ibias test_en out vdd 0 0 0 0 0 0 0 0 echo_comp
 cload out 0 50f
 
 * STEPS

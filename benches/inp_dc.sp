@@ -1,6 +1,7 @@
 * inp_dc: overlap of the input pairs over the common-mode range
 .include ../build/xschem/ec_bias.spice
 .include ../build/xschem/ec_input.spice
+.include ../build/xschem/ec_trim.spice
 .include ../build/xschem/ec_limamp_first.spice
 
 * SUPPLY AND BIAS
@@ -15,7 +16,11 @@ vcm common 0 dc 0.55
 vdifference common inp_side dc 0
 rinp inp_side inp 50
 rref common ref 50
-xdut vdd 0 inp ref vbn vbp stage_p stage_n ec_input
+xdut vdd 0 inp ref vbn vbp stage_p stage_n trim_p trim_n ec_input
+* The trim DAC at mid-code with its route, as in the whole circuit
+xtrim vdd 0 vbn vbp vdd 0 0 0 0 0 0 0 0 trim_p trim_n ec_trim
+xwire_trim_p trim_p 0 cparasitic c=4f
+xwire_trim_n trim_n 0 cparasitic c=4f
 vsense_p stage_p receive_p 0
 vsense_n stage_n receive_n 0
 xreceiver vdd 0 vbn vbp receive_p receive_n next_p next_n ec_limamp_first

@@ -10,7 +10,7 @@ vtest test_en 0 0
 vreference ref_source 0 {vref}
 rref ref_source ref 50
 rinp inp_source inp 50
-xdut vdd 0 inp ref ibias test_en out echo_comp_schematic
+xdut vdd 0 inp ref ibias test_en out vdd 0 0 0 0 0 0 0 0 echo_comp_schematic
 cload out 0 50f
 vinp inp_source 0 dc {vref}
 

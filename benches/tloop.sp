@@ -16,7 +16,7 @@ vinp inp_source 0 pwl(0 {vref-0.1} 20n {vref-0.1} 20.1n {vref+0.01} 80n {vref+0.
 + 80.1n {vref+0.1} 140n {vref+0.1} 140.1n {vref-0.01} 200n {vref-0.01} 200.1n {vref-0.1})
 sinp inp_source inp release 0 tester
 .model tester sw vt=0.5 vh=0.1 ron=50 roff=1e9
-xdut vdd 0 inp ref ibias test_en out echo_comp
+xdut vdd 0 inp ref ibias test_en out vdd 0 0 0 0 0 0 0 0 echo_comp
 cload out 0 50f
 
 * GATE RESISTANCE

@@ -13,7 +13,7 @@ rref ref_source ref 50
 vinp inp_source 0 {vref-0.1}
 sinp inp_source inp release 0 tester
 .model tester sw vt=0.5 vh=0.1 ron=50 roff=1e9
-xdut vdd 0 inp ref ibias test_en out echo_comp
+xdut vdd 0 inp ref ibias test_en out vdd 0 0 0 0 0 0 0 0 echo_comp
 cload out 0 50f
 
 .option method=gear reltol=1e-4

@@ -35,6 +35,8 @@ C {iopin.sym} 40 1100 0 1 {name=p5 lab=vbn}
 C {iopin.sym} 40 1150 0 1 {name=p6 lab=vbp}
 C {iopin.sym} 1120 400 0 0 {name=p7 lab=iop}
 C {iopin.sym} 1500 400 0 0 {name=p8 lab=ion}
+C {iopin.sym} 1120 230 0 0 {name=p9 lab=trim_p}
+C {iopin.sym} 1500 250 0 0 {name=p10 lab=trim_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 160 0 0 {name=Mtailp w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 320 160 0 0 {name=l4 lab=vdd}
@@ -101,14 +103,14 @@ C {lab_pin.sym} 320 960 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 280 960 0 1 {name=l25 lab=vbn}
 T {four units, 40 uA} 330 970 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 200 0 0 {name=l26 lab=tail_p_source}
-N 440 730 440 680 {lab=fold_up_p}
-N 440 680 760 680 {lab=fold_up_p}
-N 760 680 760 230 {lab=fold_up_p}
-N 760 230 1020 230 {lab=fold_up_p}
-N 220 730 220 700 {lab=fold_up_n}
-N 220 700 840 700 {lab=fold_up_n}
-N 840 700 840 250 {lab=fold_up_n}
-N 840 250 1320 250 {lab=fold_up_n}
+N 440 730 440 680 {lab=trim_p}
+N 440 680 760 680 {lab=trim_p}
+N 760 680 760 230 {lab=trim_p}
+N 760 230 1020 230 {lab=trim_p}
+N 220 730 220 700 {lab=trim_n}
+N 220 700 840 700 {lab=trim_n}
+N 840 700 840 250 {lab=trim_n}
+N 840 250 1320 250 {lab=trim_n}
 N 440 390 440 440 {lab=fold_dn_p}
 N 440 440 700 440 {lab=fold_dn_p}
 N 700 440 700 570 {lab=fold_dn_p}
@@ -117,8 +119,8 @@ N 220 390 220 460 {lab=fold_dn_n}
 N 220 460 880 460 {lab=fold_dn_n}
 N 880 460 880 590 {lab=fold_dn_n}
 N 880 590 1320 590 {lab=fold_dn_n}
-C {lab_pin.sym} 760 400 0 0 {name=l27 lab=fold_up_p}
-C {lab_pin.sym} 840 400 0 0 {name=l28 lab=fold_up_n}
+C {lab_pin.sym} 760 400 0 0 {name=l27 lab=trim_p}
+C {lab_pin.sym} 840 400 0 0 {name=l28 lab=trim_n}
 C {lab_pin.sym} 600 440 0 0 {name=l29 lab=fold_dn_p}
 C {lab_pin.sym} 600 460 0 0 {name=l30 lab=fold_dn_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=Mfoldup_p w=62u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -126,8 +128,9 @@ C {lab_pin.sym} 1020 130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 160 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 980 160 0 1 {name=l33 lab=fold_bias_p}
 T {62/1} 1030 170 0 0 0.2 0.2 {}
-N 1020 190 1020 230 {lab=fold_up_p}
-N 1020 230 1020 270 {lab=fold_up_p}
+N 1020 190 1020 230 {lab=trim_p}
+N 1020 230 1020 270 {lab=trim_p}
+N 1020 230 1120 230 {lab=trim_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=Mcgp_p w=4u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 300 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 980 300 0 1 {name=l35 lab=vcg_p}
@@ -151,8 +154,9 @@ C {lab_pin.sym} 1320 130 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1320 160 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1280 160 0 1 {name=l43 lab=fold_bias_p}
 T {62/1} 1330 170 0 0 0.2 0.2 {}
-N 1320 190 1320 250 {lab=fold_up_n}
-N 1320 250 1320 270 {lab=fold_up_n}
+N 1320 190 1320 250 {lab=trim_n}
+N 1320 250 1320 270 {lab=trim_n}
+N 1320 250 1500 250 {lab=trim_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 0 {name=Mcgp_n w=4u l=0.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 300 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 1280 300 0 1 {name=l45 lab=vcg_p}
@@ -558,10 +562,10 @@ T {About 0.1 fF per um of planned route: fold and output nodes 5f, tails, fold b
 switch gates and cascode bias 2f, local nets between stacked devices 1f. They stand for the routes while
 the cell is undrawn.} 1800 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 160 0 0 {name=Cfup C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 130 0 0 {name=l701 lab=fold_up_p}
+C {lab_pin.sym} 1800 130 0 0 {name=l701 lab=trim_p}
 C {lab_pin.sym} 1800 190 0 0 {name=l702 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1950 160 0 0 {name=Cfun C=5f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1950 130 0 0 {name=l703 lab=fold_up_n}
+C {lab_pin.sym} 1950 130 0 0 {name=l703 lab=trim_n}
 C {lab_pin.sym} 1950 190 0 0 {name=l704 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 160 0 0 {name=Cfdp C=5f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 2100 130 0 0 {name=l705 lab=fold_dn_p}
