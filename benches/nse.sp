@@ -3,6 +3,8 @@
 .include ../build/spice/echo_comp_schematic.spice
 .param vref=0.55
 .param trip={vref}
+.param majority=31
+.csparam majority={majority}
 
 * SUPPLY, BIAS AND TESTER
 vsupply vdd 0 {vdd}
@@ -42,11 +44,29 @@ wrdata nse_density inoise_spectrum
 setplot noise2
 
 * A node name that the chain lacks gives zero noise without an error.
-if inoise_total <= 0
+if inoise_total le 0
   echo Error: no noise at the chain nodes
+  quit 1
 end
 let noise_uv = inoise_total * 1e6
 print noise_uv
+
+* DECISION NOISE
+* A single decision of the trim search sees the noise at the comparator's input over the chain's
+* whole bandwidth. It is the output noise over all frequencies divided by the low-frequency gain,
+* and the majority of the search's last bits divides it by the root of its sample count.
+noise v(xdut.decide_p, xdut.decide_n) vinp dec 20 1k 10g
+setplot noise3
+let gain = onoise_spectrum[0] / inoise_spectrum[0]
+set gain = $&gain
+setplot noise4
+if onoise_total le 0 or $gain le 0
+  echo Error: no decision noise at the comparator's input
+  quit 1
+end
+let decision_noise_uv = onoise_total / $gain * 1e6
+let majority_noise_uv = decision_noise_uv / sqrt(majority)
+print decision_noise_uv majority_noise_uv
 rusage time
 .endc
 .end
