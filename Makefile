@@ -7,14 +7,15 @@ LVS_NETLISTS := $(DRAWN:%=build/lvs/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/echo_comp.toml
-COSIM := build/cosim/ec_seq_cosim.so
+COSIM := build/cosim/ec_seq_cosim.so build/cosim/ec_seq_cal_cosim.so
 SCHEMATIC_TOP := build/spice/echo_comp_schematic.spice
 
 .PHONY: all netlists lvs-netlists layout layout-plot sim unit test plots clean
 
 all: netlists
 
-# The func bench loads the sequencer wrapper through d_cosim, so it is built with the netlists.
+# The func and cal benches load the sequencer wrappers through d_cosim, so they are built with
+# the netlists.
 netlists: $(NETLISTS) $(COSIM) $(SCHEMATIC_TOP)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and when many start
@@ -27,13 +28,14 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
 
 # vlnggen names its library after a .v source only, so it writes a bare .so for these
-# files, and it exits 0 when Verilator fails: the library is checked and renamed here.
-$(COSIM): rtl/ec_seq_cosim.sv rtl/ec_seq.sv
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice -- vlnggen --top-module ec_seq_cosim ../../rtl/ec_seq_cosim.sv ../../rtl/ec_seq.sv \
+# files, and it exits 0 when Verilator fails: the library is checked and renamed here. Each
+# wrapper builds in a folder of its own, so that one never takes the other's bare .so.
+build/cosim/%.so: rtl/%.sv rtl/ec_seq.sv
+	rm -rf build/cosim/$* $@ && mkdir -p build/cosim/$*
+	cd build/cosim/$* && ngspice -- vlnggen --top-module $* ../../../rtl/$*.sv ../../../rtl/ec_seq.sv \
 		< /dev/null > vlnggen.log 2>&1
-	@test -s build/cosim/.so || { tail -20 build/cosim/vlnggen.log; echo "vlnggen built no library (see build/cosim/vlnggen.log)"; exit 1; }
-	mv build/cosim/.so $@
+	@test -s build/cosim/$*/.so || { tail -20 build/cosim/$*/vlnggen.log; echo "vlnggen built no library (see build/cosim/$*/vlnggen.log)"; exit 1; }
+	mv build/cosim/$*/.so $@
 
 # The offset and noise rows are held on the schematic while the configuration keys the drawn
 # core, so those benches take a copy of the top level whose chain and comparator carry other

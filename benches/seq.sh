@@ -16,7 +16,8 @@ value() {
 
 # BUILD AND RUN
 # The model's cases build apart, since its fixed step would slow every other case. It runs on a
-# parameter set from the model bench at tt.
+# parameter set from the model bench at tt. The calibration runs once on the noiseless model and
+# once with 0.2 mV rms of seeded input noise, which the majority of the last three bits must ride.
 run() {
   name=$1
   shift
@@ -28,11 +29,16 @@ run() {
 
 run ec_seq_tb tb/ec_seq_tb.sv rtl/ec_seq.sv model/ec_model.sv
 run ec_seq_model_tb -Pec_seq_tb.MODEL_CASES=1 tb/ec_seq_tb.sv rtl/ec_seq.sv model/ec_model.sv
+run ec_seq_cal_tb tb/ec_seq_cal_tb.sv rtl/ec_seq.sv model/ec_model.sv
+run ec_seq_cal_noise_tb -Pec_seq_cal_tb.NOISE_RMS=0.2e-3 tb/ec_seq_cal_tb.sv rtl/ec_seq.sv model/ec_model.sv
 run ec_seq_reset_tb tb/ec_seq_reset_tb.sv rtl/ec_seq.sv
 
-grep -h "^seq check failed" "$folder/ec_seq_tb.log" "$folder/ec_seq_model_tb.log" >&2
+grep -h "^seq check failed" "$folder/ec_seq_tb.log" "$folder/ec_seq_model_tb.log" \
+  "$folder/ec_seq_cal_tb.log" "$folder/ec_seq_cal_noise_tb.log" >&2
 bench_failures=$(value "$folder/ec_seq_tb.log" failures) || exit 1
 model_failures=$(value "$folder/ec_seq_model_tb.log" failures) || exit 1
+cal_failures=$(value "$folder/ec_seq_cal_tb.log" failures) || exit 1
+noise_failures=$(value "$folder/ec_seq_cal_noise_tb.log" failures) || exit 1
 unknown=$(value "$folder/ec_seq_reset_tb.log" unknown_outputs) || exit 1
-echo "failures = $((bench_failures + model_failures))"
+echo "failures = $((bench_failures + model_failures + cal_failures + noise_failures))"
 echo "unknown_outputs = $unknown"

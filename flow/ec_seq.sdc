@@ -25,7 +25,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # PORTS
-set data_inputs [get_ports {start win_len[*] win_lo[*] win_hi[*]}]
+set data_inputs [get_ports {start cal_start win_len[*] win_lo[*] win_hi[*]}]
 set_input_delay -max [expr {0.25 * $clk_period}] -clock clk $data_inputs
 set_input_delay -min 0.0 -clock clk $data_inputs
 set_output_delay -max [expr {0.25 * $clk_period}] -clock clk [all_outputs]

@@ -3,10 +3,16 @@
 
 module ec_model #(
     parameter PARAMETERS = "ec_model.params",  // overridden by +ec_model_params=FILE
-    parameter real STEP_NS = 0.01
+    parameter real STEP_NS = 0.01,
+    parameter real TRIM_STEP = 0.14e-3,  // V of trip per code, unless the file gives trim_step
+    parameter real NOISE_RMS = 0.0,      // V, input-referred
+    parameter real NOISE_NS = 5.0,       // a new noise draw this often
+    parameter int NOISE_SEED = 1
 ) (
     input real inp,
     input real reference,
+    input real offset,        // V, added to the fitted offset, as a mismatch sample would
+    input logic [8:0] trim,
     input logic test_en,
     output logic out
 );
@@ -27,6 +33,12 @@ module ec_model #(
       if (names[index] == name) return values[index];
     $fatal(1, "ec_model: %s has no parameter %s", path, name);
     return 0.0;
+  endfunction
+
+  function automatic real lookup_or(input string name, input real default_value);
+    for (int index = 0; index < entries; index++)
+      if (names[index] == name) return values[index];
+    return default_value;
   endfunction
 
   function automatic bit is_name(input string word);
@@ -83,6 +95,7 @@ module ec_model #(
   real supply;                        // V
   real loop_divider;                  // share of outb - ref that reaches inp
   real loop_delay, loop_tau;          // ns
+  real trim_step;                     // V of trip per code
 
   function automatic string indexed(input string name, input int index);
     return $sformatf("%s_%0d", name, index);
@@ -120,6 +133,7 @@ module ec_model #(
     loop_divider = lookup("loop_divider");
     loop_delay = lookup("loop_delay") * 1e9;
     loop_tau = lookup("loop_tau") * 1e9;
+    trim_step = lookup_or("trim_step", TRIM_STEP);
     for (int point = 0; point < input_points; point++) check_lag(input_table[LAG][point]);
     for (int stage = 0; stage < STAGES; stage++) check_lag(stage_lag[stage]);
 
@@ -167,10 +181,30 @@ module ec_model #(
     weight_now = weight_of(at_reference(TAU, reference));
   endtask
 
+  // TRIM AND NOISE
+  // The DAC moves the trip by trim_step a code about the middle of its range, so codes c and
+  // 511 - c move it by opposite amounts. An unknown code keeps the last known one, mid-code
+  // before the first, because a sequencer's code is unknown until its reset. The benches
+  // check the code itself for unknown bits.
+  logic [8:0] trim_known = 9'h100;
+
+  always @(trim) if (!$isunknown(trim)) trim_known = trim;
+
+  function automatic real trim_shift();
+    return trim_step * (real'(trim_known) - 255.5);
+  endfunction
+
+  real noise = 0.0;           // V, held between draws
+  int noise_seed = NOISE_SEED;
+
+  if (NOISE_RMS > 0.0) begin : noise_source
+    always #(NOISE_NS) noise = NOISE_RMS * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+  end
+
   // Weak-inversion pairs: a tanh of the input difference, with the slope gm at the trip point.
   function automatic real input_current(input real signal);
     real difference, limit;
-    difference = signal - level_now - offset_now;
+    difference = signal + noise - level_now - offset_now - offset - trim_shift();
     limit = difference >= 0 ? limit_rise_now : limit_fall_now;
     return limit * $tanh(gm_now * difference / limit);
   endfunction

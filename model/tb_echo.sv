@@ -14,7 +14,7 @@ module tb_echo;
   logic test_en = 1'b0;
   logic out;
 
-  ec_model model (.inp(inp), .reference(reference), .test_en(test_en), .out(out));
+  ec_model model (.inp(inp), .reference(reference), .offset(0.0), .trim(9'h100), .test_en(test_en), .out(out));
 
   always @(out) $display("edge %.6f %0d", $realtime, out ? 1 : -1);
 

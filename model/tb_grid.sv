@@ -24,7 +24,8 @@ module tb_grid;
   generate
   for (place = 0; place < LEVELS; place++) begin : grid
     ec_model #(.STEP_NS(STEP_NS)) model (
-        .inp(inp[place]), .reference(reference[place]), .test_en(test_en), .out(out[place]));
+        .inp(inp[place]), .reference(reference[place]), .offset(0.0), .trim(9'h100), .test_en(test_en),
+        .out(out[place]));
 
     always @(out[place]) edge_time[place] = $realtime;
   end

@@ -10,7 +10,7 @@ module tb_loop;
   int rises = 0;
   realtime third, thirteenth;
 
-  ec_model model (.inp(inp), .reference(reference), .test_en(test_en), .out(out));
+  ec_model model (.inp(inp), .reference(reference), .offset(0.0), .trim(9'h100), .test_en(test_en), .out(out));
 
   always @(posedge out)
     if (test_en) begin

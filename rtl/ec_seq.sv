@@ -1,4 +1,4 @@
-// Test-mode sequencer: counts the comparator's loop oscillation over a window of clk cycles.
+// Test-mode sequencer and trim calibration of the comparator, on the bench clock.
 module ec_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -7,17 +7,28 @@ module ec_seq (
   input  logic [1:0] win_len,   // 16, 32, 64 or 128 clk cycles
   input  logic [9:0] win_lo,
   input  logic [9:0] win_hi,
+  input  logic       cal_start,
   output logic       test_en,
   output logic       done,
   output logic       pass,
-  output logic       fail
+  output logic       fail,
+  output logic [8:0] trim,
+  output logic       cal_done
 );
 
   localparam int SETTLE_CYCLES = 8;
   localparam int DRAIN_TIMEOUT = 64;
   localparam logic [9:0] COUNT_FULL = 10'h3ff;
 
-  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DRAIN, FINISH} state_t;
+  // Each trial code is held for CAL_SETTLE clocks before its sample is taken. Six of them
+  // (150 ns) let the DAC, the input stage and the chain settle after the code step and the
+  // comparator decide at a residual near one code. The other two cover the synchroniser on osc.
+  localparam int CAL_SETTLE = 8;
+  localparam int CAL_VOTES = 31;           // odd, so the majority never ties
+  localparam int CAL_VOTED_BITS = 3;
+  localparam logic [8:0] TRIM_MID = 9'h100;
+
+  typedef enum logic [2:0] {IDLE, SETTLE, COUNT, DRAIN, FINISH, CAL} state_t;
 
   state_t      state;
   logic        start_q;
@@ -29,6 +40,18 @@ module ec_seq (
   logic        count_ok;
   logic [1:0]  clk_rst_sync;
   logic        clk_rst_n;
+
+  // CALIBRATION
+  logic [2:0]  cal_sync;        // two synchroniser flops and the edge detector's
+  logic        cal_request;
+  logic [1:0]  out_sync;
+  logic        out_now;         // comparator output, synchronised to clk
+  logic [3:0]  cal_bit;
+  logic [5:0]  votes;
+  logic [5:0]  votes_now;       // votes, this clock's sample included
+  logic        voted;
+  logic        decide;
+  logic        keep;
 
   // OSC DOMAIN
   logic       osc_clear_n;
@@ -75,6 +98,27 @@ module ec_seq (
 
   assign count_ok = count != 10'd0 && count != COUNT_FULL && count >= win_lo && count <= win_hi;
 
+  // Calibration inputs
+  // osc is the plain comparator output while test_en is low, and has no fixed phase to clk.
+  always_ff @(posedge clk or negedge clk_rst_n) begin
+    if (!clk_rst_n) begin
+      cal_sync <= 3'b000;
+      out_sync <= 2'b00;
+    end else begin
+      cal_sync <= {cal_sync[1:0], cal_start};
+      out_sync <= {out_sync[0], osc};
+    end
+  end
+  assign cal_request = cal_sync[1] && !cal_sync[2];
+  assign out_now = out_sync[1];
+
+  // Bit decisions
+  // A trial bit is kept while out is high, because the trip still lies below the input.
+  assign voted     = cal_bit < 4'(CAL_VOTED_BITS);
+  assign votes_now = votes + 6'(out_now);
+  assign decide    = voted ? timer == 8'(CAL_SETTLE + CAL_VOTES - 2) : timer == 8'(CAL_SETTLE - 1);
+  assign keep      = voted ? votes_now > 6'(CAL_VOTES / 2) : out_now;
+
   always_ff @(posedge clk or negedge clk_rst_n) begin
     if (!clk_rst_n) begin
       state       <= IDLE;
@@ -87,6 +131,10 @@ module ec_seq (
       done        <= 1'b0;
       pass        <= 1'b0;
       fail        <= 1'b0;
+      trim        <= TRIM_MID;
+      cal_done    <= 1'b0;
+      cal_bit     <= '0;
+      votes       <= '0;
     end else begin
       start_q <= start;
 
@@ -101,6 +149,13 @@ module ec_seq (
             done        <= 1'b0;
             pass        <= 1'b0;
             fail        <= 1'b0;
+          end else if (cal_request) begin
+            state    <= CAL;
+            timer    <= '0;
+            votes    <= '0;
+            cal_bit  <= 4'd8;
+            trim     <= TRIM_MID;
+            cal_done <= 1'b0;
           end
         end
 
@@ -141,6 +196,24 @@ module ec_seq (
             test_en     <= 1'b0;
             done        <= 1'b1;
             fail        <= 1'b1;
+          end
+        end
+
+        CAL: begin
+          timer <= timer + 8'd1;
+          if (timer >= 8'(CAL_SETTLE - 1)) votes <= votes_now;
+
+          if (decide) begin
+            trim[cal_bit] <= keep;
+            timer         <= '0;
+            votes         <= '0;
+            if (cal_bit == 4'd0) begin
+              state    <= IDLE;
+              cal_done <= 1'b1;
+            end else begin
+              trim[cal_bit - 4'd1] <= 1'b1;
+              cal_bit              <= cal_bit - 4'd1;
+            end
           end
         end
 

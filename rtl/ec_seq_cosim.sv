@@ -27,12 +27,15 @@ module ec_seq_cosim (
 
     ec_seq seq (
       .clk, .rst_n, .start, .osc, .win_len,
-      .win_lo (window_lo[index]),
-      .win_hi (window_hi[index]),
-      .test_en(test_en[index]),
-      .done   (done[index]),
-      .pass   (pass[index]),
-      .fail   (fail[index])
+      .win_lo   (window_lo[index]),
+      .win_hi   (window_hi[index]),
+      .cal_start(1'b0),
+      .test_en  (test_en[index]),
+      .done     (done[index]),
+      .pass     (pass[index]),
+      .fail     (fail[index]),
+      .trim     (),
+      .cal_done ()
     );
   end
 

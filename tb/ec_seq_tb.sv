@@ -75,6 +75,9 @@ module ec_seq_tb #(
   logic [9:0] win_hi = '0;
   logic       osc;
   logic       test_en, done, pass, fail;
+  logic       cal_start = 1'b0;
+  logic [8:0] trim;
+  logic       cal_done;
 
   // OSC SOURCE
   // Cases with the real-number model select its out with from_model. The model's inp rests
@@ -90,14 +93,16 @@ module ec_seq_tb #(
   ec_seq_tb_oscillator source (.enable(test_en), .osc(bench_osc));
 
   if (MODEL_CASES) begin : model
-    ec_model comparator (.inp(model_inp), .reference(model_reference), .test_en(test_en), .out(model_out));
+    ec_model comparator (
+      .inp(model_inp), .reference(model_reference), .offset(0.0), .trim(trim), .test_en(test_en), .out(model_out)
+    );
   end else begin : no_model
     assign model_out = 1'b0;
   end
 
   ec_seq dut (
-    .clk, .rst_n, .start, .osc, .win_len, .win_lo, .win_hi,
-    .test_en, .done, .pass, .fail
+    .clk, .rst_n, .start, .osc, .win_len, .win_lo, .win_hi, .cal_start,
+    .test_en, .done, .pass, .fail, .trim, .cal_done
   );
 
   always #(CLOCK_PERIOD / 2) clk = !clk;
@@ -312,6 +317,8 @@ module ec_seq_tb #(
       exact_windows("model at tt, 32 clocks", LEN32);
       check(last_count > 30 && last_count < 150, $sformatf("model at tt: %0d edges in 32 clocks", last_count));
     end
+
+    check(trim === 9'h100 && cal_done === 1'b0, $sformatf("code %0d and cal_done %b after the test runs", trim, cal_done));
 
     $display("seq checks = %0d", checks);
     $display("seq.failures = %0d", failures);

@@ -9,7 +9,7 @@ module tb_model_step;
   logic out;
   realtime start, edge_time;
 
-  ec_model model (.inp(inp), .reference(reference), .test_en(test_en), .out(out));
+  ec_model model (.inp(inp), .reference(reference), .offset(0.0), .trim(9'h100), .test_en(test_en), .out(out));
 
   always @(out) edge_time = $realtime;
 
