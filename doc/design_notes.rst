@@ -643,3 +643,137 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
   delay_variation is missed at slow and fast on the extracted core, so the whole circuit keeps the
   schematics of the chain and the comparator. Three recorded attempts to close that gap (link order, input stage, floorplan) are in the section
   on the delay spread. The best kept state gives 1.425, 1.497, 1.526 and 1.684 ns.
+
+Trim calibration in the sequencer
+---------------------------------
+
+The sequencer finds the trim code by successive approximation on the comparator's own output, with
+inp held at the reference and test_en low, so that osc is the plain comparator output. cal_start
+passes two synchroniser flops and an edge detector, and out passes a two-flop synchroniser of its
+own. Each search starts from mid-code (256, the trial of t8). A trial bit is kept while out is
+high, because a higher code raises the trip and out high means that the trip still lies below the
+input. The code holds through test mode and until the next cal_start, and reset clears it to
+mid-code. Past either end of the range the search ends at 0 or 511 and raises cal_done as usual.
+
+================  =========  ==================================================================
+Port              Direction  Function
+================  =========  ==================================================================
+cal_start         input      a rising edge, seen in idle, starts a search
+trim[8:0]         output     the DAC code t8 ... t0, 256 after reset
+cal_done          output     low through a search, high from its end to the next cal_start
+================  =========  ==================================================================
+
+start and cal_start are taken only in idle, so a test start during a search and a cal_start
+during a test are ignored. A start and a cal_start seen on the same clock run the test.
+
+Timing budget
+~~~~~~~~~~~~~
+
+=========================  ======  ===================================================
+Step                       Clocks  Reason
+=========================  ======  ===================================================
+cal_start to the search    3       two synchroniser flops and the edge detector
+t8 to t3, one sample each  6 x 8   settle count of 8, the sample on its last clock
+t2 to t0, majority         3 x 38  settle count of 8, then 31 samples
+total                      165     4.125 us at 40 MHz, against 200 clocks (5 us)
+=========================  ======  ===================================================
+
+The Icarus bench counts 165 clocks from the clock edge that sees cal_start to cal_done in every
+search, and the cal bench's post script measured 4.11 us on a behavioural stand-in of the
+comparator (below), where cal_start rose 10 ns before a clock edge.
+
+- **Settle count.** Every trial code is held for 8 clocks before its sample is taken. The sample
+  read on the eighth clock left the comparator on the sixth, so 6 clocks (150 ns) are left for the
+  DAC's switches, the fold nodes and the chain to settle after the code step and for the comparator
+  to decide near balance, and 2 cover the synchroniser. In the real-number model at tt, out answered
+  code steps of one code to half the range, ending 0.02 to 0.74 steps from balance, within 2.4 to
+  6.0 ns, so the margin is for the DAC and the circuit near balance, which the model does not hold. The cal bench
+  will show whether 150 ns is enough once ec_trim is in place.
+- **Majority.** The comparator has no hysteresis, and its input noise of 0.15 to 0.3 mV rms over its
+  bandwidth is one to three steps of the DAC. One sample one step from balance is wrong about a
+  quarter of the time, so t2 to t0 are each decided by a majority of 31 samples, odd so that it never
+  ties. At 0.6 sigma from balance one sample errs with a chance of 27% and the majority with 0.4%.
+  t8 to t3 take one sample each, because most of their trials lie many sigma from balance.
+- **Upper bits decided by noise.** The search has no redundant step, so a one-sample decision of t3
+  to t8 that noise flips near balance leaves the code off by about that distance. The error is mostly
+  within two sigma of noise (0.3 to 0.6 mV in silicon) and is not seen in a noiseless transient.
+  The Icarus bench's noisy run allows 4 sigma on those bits. Closing it needs a redundant decision,
+  which the 35 spare clocks of the budget could hold.
+
+Benches
+~~~~~~~
+
+The model gained the input offset (port ``offset``), the trim code and the DAC's transfer
+(``doc/model.rst``). ``tb/ec_seq_cal_tb.sv`` holds inp at a 0.55 V reference and sets the model's
+offset. From the model's fitted offset, the bench's offset and the comparator's threshold referred
+back through the static chain it computes the balance code, and it checks every trial code's form
+and hold time, every decision against the balance, the final code against the largest code below
+balance (0 or 511 past the ends), the clock count, test_en low through the search, the code
+through a test-mode run, a test start during a search, cal_start held high, and reset after and
+during a search. It runs twice in the seq bench: noiseless over 19 offsets from -45 to +45 mV
+(trim range about +-35.8 mV at 0.14 mV a code) and six more searches for the other cases, and with
+0.2 mV rms of seeded noise over 32 offsets. The noisy run allows 0.6 sigma either side of balance on t2 to t0 and 4 sigma on the
+others.
+
+- **First trial counted twice.** The first bench took any clock with cal_done low as part of the
+  search, so after reset, where cal_done is already low, the mid-code before the search counted as
+  10 clocks of t8. The bench now starts on the third clock after cal_start, and checks that cal_done
+  is low with mid-code there.
+- **Model step.** At the model's 10 ps step the calibration cases took minutes. The search decides at
+  rest, so its bench runs the model at 0.5 ns. The noiseless run gave the same code for each offset
+  at 0.05, 0.2 and 0.5 ns (154, 38 and 16 s), and no failed check at 0.2 and 0.5 ns. The one
+  failure at 0.05 ns came from the bench's count of the first trial, above.
+- **One sample on the voted bits.** With t2 to t0 each taken on one sample in a scratch copy, the
+  noisy run first passed, because the allowance was 1 sigma and only 13 offsets ran. With 0.6 sigma
+  and 32 offsets the copy fails 4 checks and the design none.
+
+The seq bench (``signoff sim signoff/echo_comp.toml seq --corner tt``) gave failures = 0 and
+unknown_outputs = 0, from 349 checks of the test-mode bench, 68 of the model's test loop, 858 of the
+noiseless calibration and 1009 of the noisy one. It took 96 s of CPU time. The reset test now counts
+cal_done and trim (as one output) among the outputs that must be known after reset.
+
+Flow
+~~~~
+
+``make -s flow`` routed the grown sequencer in 243 s with 501 cells (7575 um2 of cells in a
+19073 um2 core) and no routing, antenna, KLayout DRC or slew, cap and fanout violation. The
+12 density items of the whole chip remain, as before. cal_start is timed as a data input, like
+start, although it is synchronised. The comparator output reaches the clk synchroniser under the
+osc to clk bound of one clk period, with 24.58 ns of slack at slow in OpenSTA on the routed
+database.
+
+=======  ============  ===========  ===================================================
+Check    Corner        Slack (ns)   Before the calibration (README results)
+=======  ============  ===========  ===================================================
+setup    slow, osc     2.7855       2.7933
+setup    slow, clk     15.7002
+hold     fast, clk     0.1087       0.1201
+hold     fast, osc     0.1597
+=======  ============  ===========  ===================================================
+
+Planted fault
+~~~~~~~~~~~~~
+
+``fault_cal_votes`` (``tests/faults/seq_cal_votes.patch``) drops the clear of the vote count after
+each decision, so the count carries the samples of earlier bits into t2 to t0 and wraps past 63. On a
+patched copy of the design ``benches/seq.sh`` gave failures = 51 and unknown_outputs = 0, the failed
+checks being decisions of t1 and t0 against the balance and the final codes.
+
+Calibration bench on the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/cal.sp`` drives echo_comp with its trim pins from ``build/cosim/ec_seq_cal_cosim.so``.
+inp is held at ``cal_offset`` (5 mV by default) above a 0.55 V reference. The tester's switch opens
+while test_en is high, so the test loop drives inp in the test window, and a ramp 2 mV either side
+of the held level then finds the trip. The comparator's lag moves the rising and falling crossings
+by equal and opposite amounts and cancels in their mean. The row cal_residual_below runs it at
+-5 mV at tt. The bench has not run on the circuit, because echo_comp has no trim pins yet, and its
+rows stand in ``signoff/pending``. Its step (1 ns) has not been halved either.
+
+The deck ran in ngspice against a behavioural stand-in of echo_comp with the new pins (a tanh
+comparator whose trip moves 0.14 mV a code from 4 mV above the reference, with a three-pole test
+loop), which is not kept in the project. It gave code = 262 against 262 expected, residual_mv =
+0.090 against 0.090 expected from the stand-in's balance code 262.64, cal_us = 4.11 and
+code_changed = 0. With the stand-in's first two-pole loop the test window never closed, and the
+post script failed as it must, with no figure. ``tests/test_cal.py`` checks the post script on
+synthetic tables.

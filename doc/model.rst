@@ -15,8 +15,10 @@ Port       Direction Function
 ========== ========= ===================================================================
 inp        input     real, V
 reference  input     real, V
+offset     input     real, V, added to the fitted offset (a mismatch sample's own offset)
+trim[8:0]  input     the trim DAC's code, 256 at mid-code
 test_en    input     high closes the test loop, and inp is then ignored
-out        output    high while the input is above the reference, after the model's delay
+out        output    high while the input is above the trip point, after the model's delay
 ========== ========= ===================================================================
 
 The parameter file is named by the plusarg ``+ec_model_params=FILE`` or else by the parameter
@@ -26,8 +28,10 @@ longer than the delay line stops the simulation with ``$fatal`` and a non-zero e
 Equations
 ---------
 
-- **Input stage.** The differential current is ``L tanh(gm (inp - ref - offset) / L)``, with the
-  limit ``L`` taken separately above and below the reference. ``gm``, both limits, the offset, the
+- **Input stage.** The differential current is ``L tanh(gm (inp - trip) / L)``, with the
+  limit ``L`` taken separately above and below the reference. The trip is
+  ``ref + offset_fit + offset + trim_step (trim - 255.5)``, where ``offset_fit`` is the fitted
+  offset and ``offset`` the port. ``gm``, both limits, the offset, the
   time constant and the dead time are measured at refs 0.15 to 0.95 V in 0.1 V steps and
   interpolated linearly between them. The current passes a dead time and one pole, and the pole's
   state carries the recovery from the 100 mV pre-step.
@@ -43,6 +47,26 @@ Equations
 
 Each pole is integrated exactly for an input that moves linearly over the step, and the
 comparator's crossing is interpolated within the step.
+
+Trim and noise
+--------------
+
+The trim DAC moves the trip by ``trim_step`` a code, and a higher code raises it. Codes c and
+511 - c move it by equal and opposite amounts. ``trim_step`` is the module parameter
+``TRIM_STEP`` (0.14 mV a code, inside the 0.10 to 0.17 mV expected over corners and references)
+unless the parameter file holds a line ``trim_step``. The model bench does not fit it yet. Once
+ec_trim is in place, a DC sweep of its codes can write it at each corner. An unknown code keeps
+the last known one (mid-code before the first), because a sequencer's code is unknown until its
+reset. The benches check the code for unknown bits themselves.
+
+The parameter ``NOISE_RMS`` (V, 0 by default) adds input-referred noise, drawn from a normal
+distribution every ``NOISE_NS`` (5 ns) with the seed ``NOISE_SEED``. Draws 5 ns apart stand for
+the comparator's wide noise bandwidth, so the sequencer's samples 25 ns apart are independent.
+The sequencer's calibration bench uses it for the majority of the last three bits.
+
+The model bench, the echo record and the unit tests tie trim to 256 and offset to 0. Mid-code
+leaves the trip half a step (about 0.07 mV) above the untrimmed one. The model bench figures
+below were taken before the trim inputs were added.
 
 Parameters and their benches
 ----------------------------

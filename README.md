@@ -164,8 +164,9 @@ the core extracted. The datasheet (`doc/datasheet.rst`) has the other curves.
 | ec_tloop | cells/ec_tloop.sch | production test loop, open in normal mode |
 | echo_comp | spice/echo_comp.spice | top level, with estimated wire loads between the cells |
 | echo_comp_schematic | build/spice/echo_comp_schematic.spice, written by make | the top level with the chain from its stage schematics and the comparator from its sheet, for the offset and noise benches |
-| ec_seq | rtl/ec_seq.sv | test-mode sequencer: counts the loop's osc edges over a window of clk cycles and raises pass or fail against win_lo and win_hi |
+| ec_seq | rtl/ec_seq.sv | test-mode sequencer: counts the loop's osc edges over a window of clk cycles and raises pass or fail against win_lo and win_hi. On cal_start it searches the trim code trim[8:0] on the comparator's own output and raises cal_done |
 | ec_seq_cosim | rtl/ec_seq_cosim.sv | ec_seq with one input and one output vector, for d_cosim in the func bench |
+| ec_seq_cal_cosim | rtl/ec_seq_cal_cosim.sv | one ec_seq with its trim code, for d_cosim in the cal bench |
 | ec_model | model/ec_model.sv | real-number model of the comparator, its test loop included, with parameters from the model bench |
 
 Every leaf cell is a wired schematic with a symbol. The signal runs from the input pins on the left to
@@ -229,7 +230,7 @@ everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make netlists` | netlists every cell with xschem and builds the sequencer's d_cosim library `build/cosim/ec_seq_cosim.so` with Verilator (vlnggen) |
+| `make netlists` | netlists every cell with xschem and builds the sequencer's d_cosim libraries `build/cosim/ec_seq_cosim.so` and `build/cosim/ec_seq_cal_cosim.so` with Verilator (vlnggen) |
 | `make sim` | netlists the cells and runs the func bench at the typical corner |
 | `make flow` | takes `rtl/ec_seq.sv` through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, `flow/config.mk`, `flow/ec_seq.sdc`) into `build/flow/` and prints its slack and violations (`flow/figures.py`) |
 | `make plots` | draws the datasheet's curves from the last sign-off run (needs matplotlib) |
@@ -266,7 +267,8 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 | bias_start | settle_us, vbp_drop_v | 1 us supply ramp, and a second comparator released from the dead bias state; bias and supply current settling |
 | chain_step | delay_3mv_ns, spread_ns | ec_chain alone, fed 25 uA +- 17.7 uA by bench sources and stepped by 0.9 and 17.7 uA both ways, into ec_icomp; to the zero crossing of its output currents |
 | icomp_decide | decide_ns | ec_icomp behind one ec_limamp held limited and switched both ways; from the crossing of its input currents to cmp at half the supply |
-| seq | failures, unknown_outputs | no corners: the self-checking Icarus bench of `rtl/ec_seq.sv` (`tb/ec_seq_tb.sv`, exact windows at every window length, dead, stuck and runaway loops, half-periods of 13 and 31 ns, a slow loop whose last edge comes after the window, reset and start during a run) and a reset test that counts outputs still unknown after reset (`tb/ec_seq_reset_tb.sv`) |
+| seq | failures, unknown_outputs | no corners: the self-checking Icarus bench of `rtl/ec_seq.sv` (`tb/ec_seq_tb.sv`, exact windows at every window length, dead, stuck and runaway loops, half-periods of 13 and 31 ns, a slow loop whose last edge comes after the window, reset and start during a run), the calibration around the real-number model (`tb/ec_seq_cal_tb.sv`, offsets over the trim range and past both ends, every trial code, its hold time and its decision, the final code against the ideal one, the code through a test-mode run and after reset, once noiseless and once with 0.2 mV rms of seeded noise) and a reset test that counts outputs still unknown after reset, the trim code included (`tb/ec_seq_reset_tb.sv`) |
+| cal | residual_mv, cal_us, code_changed, code | the whole circuit with the sequencer through d_cosim at a 40 MHz clock: inp held at cal_offset (5 mV) from a 0.55 V reference through a calibration, a 16-clock test-mode window, then a ramp 2 mV either side of the held level at 4 uV/ns, up and down; the trip is the mean of the two inp levels where out passes vdd/2 (`benches/cal.py`). Waits for the trim pins of echo_comp |
 | flow | setup_slack_ns, hold_slack_ns, violations | no corners: `make flow`, worst slack of clk and osc over the slow and fast Liberty corners with a 5% derate, and routing DRC, antenna nets, KLayout DRC items and slew, cap and fanout violations of the routed sequencer |
 | headroom | margin_mv | operating points of the bias, input stage, stage cells and comparator at balance and limited; worst Vds - Vdsat of every current source and cascode of the input stage and the chain |
 
