@@ -732,6 +732,9 @@ unknown_outputs = 0, from 349 checks of the test-mode bench, 68 of the model's t
 noiseless calibration and 1009 of the noisy one. It took 96 s of CPU time. The reset test now counts
 cal_done and trim (as one output) among the outputs that must be known after reset.
 
+The func bench, whose wrapper ties cal_start low, still passed at tt (``signoff sim ... func
+--corner tt``: errors = 0, 47 loop edges in the window).
+
 Flow
 ~~~~
 
@@ -769,6 +772,12 @@ of the held level then finds the trip. The comparator's lag moves the rising and
 by equal and opposite amounts and cancels in their mean. The row cal_residual_below runs it at
 -5 mV at tt. The bench has not run on the circuit, because echo_comp has no trim pins yet, and its
 rows stand in ``signoff/pending``. Its step (1 ns) has not been halved either.
+
+The run is 8.2 us long at a step of at most 1 ns, with clock edges every 12.5 ns and about
+0.7 us of test-loop oscillation. The stand-in below took 15285 time points. The func bench at tt
+took 132 s of analysis for about 46000 points on the extracted core, so a cal run of 15000 to
+25000 points should take about 45 to 75 s a corner, with ec_trim's own devices on top. This is an
+estimate, since the circuit's own step control is not the stand-in's.
 
 The deck ran in ngspice against a behavioural stand-in of echo_comp with the new pins (a tanh
 comparator whose trip moves 0.14 mV a code from 4 mV above the reference, with a three-pole test

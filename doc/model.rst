@@ -66,7 +66,11 @@ The sequencer's calibration bench uses it for the majority of the last three bit
 
 The model bench, the echo record and the unit tests tie trim to 256 and offset to 0. Mid-code
 leaves the trip half a step (about 0.07 mV) above the untrimmed one. The model bench figures
-below were taken before the trim inputs were added.
+below were taken before the trim inputs were added. Rerun at tt with trim tied to 256
+(``signoff sim ... model --corner tt``, chain and comparator extracted), it gave delay_error_ns =
+0.110 and grid_spread_ns = 1.110, against 0.107 and 1.100 in the table. The same fitted parameters
+gave a grid spread of 1.0996 ns with the trim's shift set to zero, so the half step adds about
+10 ps to the slowest 3 mV delay.
 
 Parameters and their benches
 ----------------------------
