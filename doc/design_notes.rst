@@ -725,7 +725,8 @@ others.
   failure at 0.05 ns came from the bench's count of the first trial, above.
 - **One sample on the voted bits.** With t2 to t0 each taken on one sample in a scratch copy, the
   noisy run first passed, because the allowance was 1 sigma and only 13 offsets ran. With 0.6 sigma
-  and 32 offsets the copy fails 4 checks and the design none.
+  and 32 offsets the copy fails 4 checks and the design none. With the noise seeds 1, 2, 3 and 11
+  in place of 7 the design still passed, and the copy failed 2 to 6 checks at each.
 
 The seq bench (``signoff sim signoff/echo_comp.toml seq --corner tt``) gave failures = 0 and
 unknown_outputs = 0, from 349 checks of the test-mode bench, 68 of the model's test loop, 858 of the
