@@ -21,6 +21,7 @@ BITS = ("t8", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0")
 LOGIC_BAND = 0.4     # share of vdd either side of vdd/2 that a logic level must clear
 CODE_DELAY = 50e-9   # the code is read this long after cal_done rises
 STEP_BAND = 0.1e-3   # V above the ramp's low step that still counts as the step
+RETURN_TIME = 200e-9  # for the tester to bring inp back after the test window
 
 
 def first_edge(time, values, vdd, sense, after, name, path):
@@ -30,11 +31,11 @@ def first_edge(time, values, vdd, sense, after, name, path):
     raise MeasureError(f"{path}: {name} does not {'rise' if sense > 0 else 'fall'} after {after * 1e9:.1f} ns")
 
 
-def code_at(table, index, vdd, path):
+def code_at(table, index, vdd, path, strict=True):
     code = 0
     for name in BITS:
         level = edges.column(table, name, path)[index]
-        if abs(level - vdd / 2) < LOGIC_BAND * vdd:
+        if strict and abs(level - vdd / 2) < LOGIC_BAND * vdd:
             raise MeasureError(f"{path}: {name} at {level:.3f} V is no logic level at {table['time'][index] * 1e9:.1f} ns")
         code = 2 * code + (level > vdd / 2)
     return code
@@ -82,7 +83,9 @@ def cal(folder):
     # RAMP
     # It rises from the end of the low step after the test window to the highest inp and comes
     # back down. out falls at the start of the low step where the trip lies below the held level.
-    after = [index for index, stamp in enumerate(time) if stamp > closed]
+    # The test loop leaves inp anywhere in its swing when test_en falls, so the search starts once
+    # the tester has brought it back.
+    after = [index for index, stamp in enumerate(time) if stamp > closed + RETURN_TIME]
     if not after:
         raise MeasureError(f"{path}: ends with the test window")
     top = max(after, key=lambda index: inp[index])
@@ -93,7 +96,8 @@ def cal(folder):
     rising = trip_crossing(time, inp, out, vdd, time[bottom], time[top], 1, path)
     falling = trip_crossing(time, inp, out, vdd, time[top], time[-1], -1, path)
 
-    changed = any(code_at(table, index, vdd, path) != code for index in range(read, len(time)))
+    # A bit caught on its edge reads as a change too.
+    changed = any(code_at(table, index, vdd, path, strict=False) != code for index in range(read, len(time)))
     return {
         "residual_mv": abs((rising + falling) / 2 - held) * 1e3,
         "cal_us": (finished - started) * 1e6,

@@ -784,6 +784,13 @@ The deck ran in ngspice against a behavioural stand-in of echo_comp with the new
 comparator whose trip moves 0.14 mV a code from 4 mV above the reference, with a three-pole test
 loop), which is not kept in the project. It gave code = 262 against 262 expected, residual_mv =
 0.090 against 0.090 expected from the stand-in's balance code 262.64, cal_us = 4.11 and
-code_changed = 0. With the stand-in's first two-pole loop the test window never closed, and the
+code_changed = 0. At -5 mV it gave code = 191 and residual_mv = 0.030, as expected from the
+balance code 191.21. With the stand-in's first two-pole loop the test window never closed, and the
 post script failed as it must, with no figure. ``tests/test_cal.py`` checks the post script on
 synthetic tables.
+
+- **Ramp taken from the loop's swing.** The first post script looked for the ramp's low step from
+  the moment test_en fell. At -5 mV the stand-in's loop left inp about 50 mV below the reference
+  there, which the script took for the low step, and it stopped on a crossing of the test window.
+  The search now starts 200 ns after test_en falls, once the tester holds inp again, and the
+  synthetic tables swing inp through the test window.

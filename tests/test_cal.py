@@ -22,8 +22,10 @@ def level(high):
 
 
 def inp_at(time):
-    """Held, then 2 mV below, up 4 mV in 1 us and down again, as in the deck."""
+    """Held, swinging with the test loop, held again, then 2 mV below, up 4 mV in 1 us and down again."""
     start = 6e-6
+    if 4.5e-6 <= time < 5.21e-6:
+        return REF + (0.06 if int(time / 4e-9) % 2 else -0.06)
     if time < start:
         return HELD
     if time < start + 110e-9:
@@ -91,6 +93,9 @@ class CalFigures(unittest.TestCase):
     def test_code_changed_in_test_mode(self):
         self.assertEqual(self.figures(rows(code=219, later_code=218))["code_changed"], 1)
 
+    def test_bit_on_its_edge_after_the_read(self):
+        self.assertEqual(self.figures(rows(mid_bit_at=5.0e-6))["code_changed"], 1)
+
     def test_missing_table(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(edges.MeasureError):
@@ -110,7 +115,7 @@ class CalFigures(unittest.TestCase):
 
     def test_bit_between_levels(self):
         with self.assertRaises(edges.MeasureError):
-            self.figures(rows(mid_bit_at=4.25e-6 + 50e-9 + 1e-9))
+            self.figures(rows(mid_bit_at=4.25e-6))
 
     def test_second_crossing_on_the_ramp(self):
         def chattering(time):
