@@ -791,6 +791,7 @@ synthetic tables.
 
 - **Ramp taken from the loop's swing.** The first post script looked for the ramp's low step from
   the moment test_en fell. At -5 mV the stand-in's loop left inp about 50 mV below the reference
-  there, which the script took for the low step, and it stopped on a crossing of the test window.
+  there, which the script took for the low step, so the upward ramp it searched held two crossings
+  and the script stopped.
   The search now starts 200 ns after test_en falls, once the tester holds inp again, and the
   synthetic tables swing inp through the test window.
