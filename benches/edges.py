@@ -12,6 +12,8 @@
                            NODE_ls_max of each node along the signal
     edges.py rest    DIR   delay_from_Nmv_ns at 10 mV after each rest distance N, and
                            rest_spread_ns over all of them
+    edges.py sine    DIR   delay_trip_CASE_ns and delay_ref_CASE_ns of each sine, and
+                           sine_spread_ns and sine_ref_spread_ns over all of them
 
 Each bench writes its runs as ngspice wrdata tables (wr_singlescale, wr_vecnames)
 named BENCH_* in DIR, with the columns time, inp, ref, out and vdd (chatter adds
@@ -35,6 +37,12 @@ level after the 3 mV step.
 
 rest reads one-step tables rest_* of a 10 mV step from several rest distances on the far
 side of the reference, each distance in both directions.
+
+sine reads tables sine_* that add the column trip, the DC trip level of the crossing's
+direction. The input rests at a peak up to settle and then follows the sine, so it
+crosses the reference once, a quarter period later, and the output switches once.
+CASE names the amplitude, the frequency (from the quarter period) and the direction,
+as in 30mv_500khz_rise.
 """
 
 import glob
@@ -61,6 +69,9 @@ PROBE_SMALL = 3.0    # mV
 PROBE_LARGE = 100.0
 PROBE_BAND = 0.25    # share of the smaller of a node's two levels
 REST_OVERDRIVE = 10.0  # mV
+SINE_BAND = 0.1e-3   # V either side of the level; the slow sine moves 1 mV in 10 ns
+SINE_SLOPE_SPAN = 1e-9  # s either side of the crossing over which the slope is read
+SINE_AGREEMENT = 0.05   # the slope's frequency against the quarter period's
 
 
 class MeasureError(Exception):
@@ -465,6 +476,85 @@ def rest(folder, settle):
     return figures
 
 
+# SINES
+
+def level_crossings(time, values, level, start):
+    return [crossing for crossing in crossings(time, values, level, SINE_BAND) if crossing[0] >= start]
+
+
+def value_at(time, values, stamp):
+    index = next((index for index, later in enumerate(time) if later >= stamp), None)
+    if index is None or index == 0:
+        raise MeasureError(f"no sample around {stamp * 1e9:.2f} ns")
+    share = (stamp - time[index - 1]) / (time[index] - time[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def sine_case(table, path, settle):
+    """(amplitude in mV, frequency in kHz, direction, delay from the trip level, delay from ref) in ns.
+
+    The frequency comes from the quarter period and must agree with the slope at the
+    crossing, which it does only for a sine that left a peak at settle."""
+    settled(table, path, settle)
+    time, inp = column(table, "time"), column(table, "inp", path)
+    ref, trip = column(table, "ref", path), column(table, "trip", path)
+    at_ref = level_crossings(time, inp, ref, settle)
+    at_trip = level_crossings(time, inp, trip, settle)
+    if len(at_ref) != 1 or len(at_trip) != 1:
+        raise MeasureError(f"{path}: {len(at_ref)} crossings of ref and {len(at_trip)} of the trip level, one each expected")
+    (start, direction), (trip_start, trip_direction) = at_ref[0], at_trip[0]
+    if trip_direction != direction:
+        raise MeasureError(f"{path}: the input crosses ref and the trip level in opposite senses")
+    amplitude = abs(inp[0] - ref[0])
+    if amplitude < 10 * SINE_BAND:
+        raise MeasureError(f"{path}: the input rests {amplitude * 1e3:.3f} mV from ref")
+    frequency = 1 / (4 * (start - settle))
+    slope = (value_at(time, inp, start + SINE_SLOPE_SPAN) - value_at(time, inp, start - SINE_SLOPE_SPAN)) / (2 * SINE_SLOPE_SPAN)
+    if abs(abs(slope) / (2 * math.pi * amplitude * frequency) - 1) > SINE_AGREEMENT:
+        raise MeasureError(f"{path}: slope {abs(slope) * 1e-6:.4g} mV/ns at the crossing does not fit a sine of "
+                           f"{amplitude * 1e3:.4g} mV from a peak at {settle * 1e9:g} ns")
+    values, level, band = output_response(table, path)
+    if (values[0] - level[0]) * direction > -band:
+        raise MeasureError(f"{path}: the output does not start on the input's side")
+    outputs = [edge for edge in crossings(time, values, level, band) if edge[0] >= settle]
+    if len(outputs) != 1 or outputs[0][1] != direction:
+        raise MeasureError(f"{path}: {len(outputs)} output edges, one {'rising' if direction > 0 else 'falling'} edge expected")
+    edge = outputs[0][0]
+    if edge <= trip_start:
+        raise MeasureError(f"{path}: the output switches before the input reaches the trip level")
+    return amplitude * 1e3, frequency * 1e-3, direction, (edge - trip_start) * 1e9, (edge - start) * 1e9
+
+
+def rounded(value):
+    return float(f"{value:.2g}")
+
+
+def sine(folder, settle):
+    operating_point(folder)
+    cases = {}
+    for path, table in tables(folder, "sine"):
+        amplitude, frequency, direction, from_trip, from_ref = sine_case(table, path, settle)
+        name = f"{rounded(amplitude):g}mv_{rounded(frequency):g}khz_{'rise' if direction > 0 else 'fall'}"
+        if name in cases:
+            raise MeasureError(f"{path}: a second case {name}")
+        cases[name] = (from_trip, from_ref)
+    for name in cases:
+        partner = name.replace("_rise", "_fall") if name.endswith("_rise") else name.replace("_fall", "_rise")
+        if partner not in cases:
+            raise MeasureError(f"{folder}: {name} without {partner}")
+    if len(cases) < 4:
+        raise MeasureError(f"{folder}: {len(cases)} sine cases, at least two sines in both directions expected")
+    figures = {}
+    for name, (from_trip, from_ref) in sorted(cases.items()):
+        figures[f"delay_trip_{name}_ns"] = from_trip
+        figures[f"delay_ref_{name}_ns"] = from_ref
+    trips = [from_trip for from_trip, _ in cases.values()]
+    refs = [from_ref for _, from_ref in cases.values()]
+    figures["sine_spread_ns"] = max(trips) - min(trips)
+    figures["sine_ref_spread_ns"] = max(refs) - min(refs)
+    return figures
+
+
 def ringing(time, values, start, stop, band):
     """Passes through the mean of [start, stop] that leave a band about it: 0 for a settled node."""
     chosen = [index for index, stamp in enumerate(time) if start <= stamp <= stop]
@@ -501,8 +591,8 @@ def chatter(folder, settle, probes, bench="chatter"):
 
 
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in ("func", "dly", "step", "chatter", "noisy", "probe", "rest"):
-        raise MeasureError("usage: edges.py func|dly|step|chatter|noisy|probe|rest DIR [settle_ns] [probe:band:start_ns:stop_ns ...]")
+    if len(arguments) < 2 or arguments[0] not in ("func", "dly", "step", "chatter", "noisy", "probe", "rest", "sine"):
+        raise MeasureError("usage: edges.py func|dly|step|chatter|noisy|probe|rest|sine DIR [settle_ns] [probe:band:start_ns:stop_ns ...]")
     settle = float(arguments[2]) * 1e-9 if len(arguments) > 2 else 0.0
     if arguments[0] == "chatter":
         probes = []
@@ -512,7 +602,7 @@ def main(arguments):
         return chatter(arguments[1], settle, probes)
     if arguments[0] == "noisy":
         return chatter(arguments[1], settle, [], "noisy")
-    return {"func": func, "dly": dly, "step": step, "probe": probe, "rest": rest}[arguments[0]](arguments[1], settle)
+    return {"func": func, "dly": dly, "step": step, "probe": probe, "rest": rest, "sine": sine}[arguments[0]](arguments[1], settle)
 
 
 if __name__ == "__main__":

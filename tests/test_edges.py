@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import subprocess
@@ -560,6 +561,130 @@ class Chatter(unittest.TestCase):
         self.write_chatter([1e-5] * 4000)
         with self.assertRaises(edges.MeasureError):
             edges.chatter(self.folder, 30e-9, [("gate", 1e-6, 100e-9, 170e-9)])
+
+
+SINE_SETTLE = 5e-9
+
+
+def sine_rows(amplitude, frequency, direction, delay, trip_offset=0.0, start_angle=0.0, sense=None, extra=None):
+    """Rows of a sine table: the input rests at a peak up to SINE_SETTLE and then follows the sine.
+
+    out ramps through vdd/2 delay after the input reaches ref + trip_offset, in the sense of the
+    crossing unless sense says otherwise. start_angle moves the rest off the peak, and
+    extra adds a second output edge at that time."""
+    quarter = 0.25 / frequency
+    crossing = SINE_SETTLE + quarter
+    omega = 2 * math.pi * frequency
+    trip_time = SINE_SETTLE + (math.acos(-direction * trip_offset / amplitude) - start_angle) / omega
+    edge = trip_time + delay
+    sense = direction if sense is None else sense
+    times, time = [], 0.0
+    while time <= crossing + 10e-9:
+        times.append(time)
+        time += 1e-9 if time < crossing - 25e-9 else 0.02e-9
+    rows = []
+    for time in times:
+        angle = start_angle + (omega * (time - SINE_SETTLE) if time > SINE_SETTLE else 0.0)
+        inp = REF - direction * amplitude * math.cos(angle)
+        rise = min(1.0, max(0.0, (time - edge) / 0.1e-9 + 0.5))
+        level = rise if sense > 0 else 1.0 - rise
+        if extra is not None and extra <= time < extra + 1e-9:
+            level = 1.0 - level
+        rows.append((time, inp, REF, VDD * level, VDD, REF + trip_offset))
+    return rows
+
+
+class Sines(unittest.TestCase):
+    SLOW = (30e-3, 0.5e6)
+    FAST = (0.3, 10e6)
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        clean_log(self.folder)
+
+    def write_case(self, sine, direction, delay, **options):
+        name = f"sine_{sine[0]:g}_{direction}"
+        write(self.folder, name, sine_rows(sine[0], sine[1], direction, delay, **options), "time inp ref out vdd trip")
+
+    def write_all(self, delays, trip_offset=0.0):
+        for (sine, direction), delay in delays.items():
+            self.write_case(sine, direction, delay, trip_offset=trip_offset)
+
+    def test_known_delays_and_spreads(self):
+        # 47 uV over the slow sine's 0.0942 mV/ns is 0.499 ns, over the fast one's 18.8 mV/ns 0.0025 ns
+        self.write_all({(self.SLOW, 1): 2.0e-9, (self.SLOW, -1): 1.6e-9,
+                        (self.FAST, 1): 1.1e-9, (self.FAST, -1): 1.2e-9}, trip_offset=47e-6)
+        found = edges.sine(self.folder, SINE_SETTLE)
+        self.assertAlmostEqual(found["delay_trip_30mv_500khz_rise_ns"], 2.0, delta=0.01)
+        self.assertAlmostEqual(found["delay_ref_30mv_500khz_rise_ns"], 2.499, delta=0.01)
+        self.assertAlmostEqual(found["delay_ref_30mv_500khz_fall_ns"], 1.101, delta=0.01)
+        self.assertAlmostEqual(found["delay_trip_300mv_10000khz_fall_ns"], 1.2, delta=0.01)
+        self.assertAlmostEqual(found["delay_ref_300mv_10000khz_rise_ns"], 1.1025, delta=0.01)
+        self.assertAlmostEqual(found["sine_spread_ns"], 0.9, delta=0.01)
+        self.assertAlmostEqual(found["sine_ref_spread_ns"], 1.398, delta=0.01)
+
+    def test_worst_in_either_order(self):
+        for slow, fast in ((2.4e-9, 1.0e-9), (1.0e-9, 2.4e-9)):
+            shutil.rmtree(self.folder)
+            self.setUp()
+            self.write_all({(self.SLOW, 1): slow, (self.SLOW, -1): 1.5e-9,
+                            (self.FAST, 1): fast, (self.FAST, -1): 1.5e-9})
+            found = edges.sine(self.folder, SINE_SETTLE)
+            self.assertAlmostEqual(found["sine_spread_ns"], 1.4, delta=0.01)
+            self.assertAlmostEqual(found["sine_ref_spread_ns"], 1.4, delta=0.01)
+
+    def write_three(self):
+        self.write_case(self.SLOW, 1, 2e-9)
+        self.write_case(self.SLOW, -1, 2e-9)
+        self.write_case(self.FAST, 1, 1e-9)
+
+    def test_rest_off_the_peak_fails(self):
+        self.write_three()
+        self.write_case(self.FAST, -1, 1e-9, start_angle=0.5)
+        with self.assertRaises(edges.MeasureError):
+            edges.sine(self.folder, SINE_SETTLE)
+
+    def test_wrong_sense_fails(self):
+        self.write_three()
+        self.write_case(self.FAST, -1, 1e-9, sense=1)
+        with self.assertRaises(edges.MeasureError):
+            edges.sine(self.folder, SINE_SETTLE)
+
+    def test_extra_edge_fails(self):
+        self.write_three()
+        self.write_case(self.FAST, -1, 1e-9, extra=20e-9)
+        with self.assertRaises(edges.MeasureError):
+            edges.sine(self.folder, SINE_SETTLE)
+
+    def test_missing_edge_fails(self):
+        self.write_three()
+        self.write_case(self.FAST, -1, 50e-9)
+        with self.assertRaises(edges.MeasureError):
+            edges.sine(self.folder, SINE_SETTLE)
+
+    def test_missing_direction_fails(self):
+        self.write_three()
+        with self.assertRaises(edges.MeasureError):
+            edges.sine(self.folder, SINE_SETTLE)
+
+    def test_missing_trip_column_fails(self):
+        self.write_three()
+        rows = [row[:5] for row in sine_rows(0.3, 10e6, -1, 1e-9)]
+        write(self.folder, "sine_0.3_-1", rows)
+        with self.assertRaises(edges.MeasureError):
+            edges.sine(self.folder, SINE_SETTLE)
+
+    def test_garbled_table_fails(self):
+        self.write_three()
+        self.write_case(self.FAST, -1, 1e-9)
+        with open(os.path.join(self.folder, "sine_0.3_-1"), "a") as handle:
+            handle.write("4.1e-08 0.55 garbage 1.2 1.2 0.55\n")
+        with self.assertRaises(edges.MeasureError):
+            edges.sine(self.folder, SINE_SETTLE)
+
+    def test_no_table_fails(self):
+        with self.assertRaises(edges.MeasureError):
+            edges.sine(self.folder, SINE_SETTLE)
 
 
 class CommandLine(unittest.TestCase):
