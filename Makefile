@@ -112,10 +112,15 @@ flow:
 	python3 flow/figures.py $(FLOW_WORK)/reports/$(FLOW_RESULTS) $(FLOW_WORK)/logs/$(FLOW_RESULTS)
 
 # REAL-NUMBER MODEL
-# The model's own tests run with the unit tests. The echo record takes its parameters from a
-# finished model bench run at tt, by default the one of the last sign-off run, and needs matplotlib.
+# The model's own tests run with the unit tests. The echo and sine records take their parameters
+# from a finished model bench run at tt, by default the one of the last sign-off run. The echo
+# record needs matplotlib.
 ECHO_PARAMS ?= build/signoff/echo_comp/spec/model/tt/ec_model.params
 
-.PHONY: echo-record
+.PHONY: echo-record sine-record
 echo-record:
 	python3 model/echo_record.py $(ECHO_PARAMS) 12 doc/echo_record.png
+
+# The two sines of the sine bench and a grid of sine records, into a table in doc/.
+sine-record:
+	python3 model/sine_record.py $(ECHO_PARAMS) doc/sine_record.rst

@@ -279,6 +279,57 @@ delay spread (delay_variation) 1.226    1.216    1.332    1.447              ns
 delay at 10 mV (delay_10mv)    3.465    3.775    3.392    3.656              ns
 ============================== ======== ======== ======== ================== ======
 
+Sine crossings
+--------------
+
+An echo crosses the reference as a sine, not as a step. The sine bench runs the two extreme sines
+about a 0.55 V reference, 30 mV at 0.5 MHz (0.094 mV/ns at the crossing) and 300 mV at 10 MHz
+(18.8 mV/ns), each from rest at a peak and in both directions, on the whole circuit with the core
+extracted. Each delay is timed to the output edge from the input's crossing of the reference and from
+its crossing of the circuit's own DC trip level, found by a DC sweep in the same run.
+
+============================== ========== ========== ========== ======
+Figure                         tt         slow       fast       Unit
+============================== ========== ========== ========== ======
+30 mV, 0.5 MHz, from trip      4.26-4.29  5.15-5.16  3.79-3.89  ns
+300 mV, 10 MHz, from trip      2.95       3.27-3.29  2.83-2.85  ns
+spread from trip level         1.347      1.890      1.065      ns
+30 mV, 0.5 MHz, from ref       4.02-4.58  5.06-5.24  3.27-4.44  ns
+300 mV, 10 MHz, from ref       2.94-2.95  3.26-3.29  2.82-2.85  ns
+spread from reference          1.631      1.975      1.617      ns
+DC trip level above ref        23-27      -8         42-52      uV
+============================== ========== ========== ========== ======
+
+The slow sine arrives last at every corner. Timed from the reference, its rising and falling delays
+also split by twice the trip level's distance over the slope. The project's target for both spreads
+is 1.0 ns (stretch rows sine_spread and sine_reference_spread), which is missed at every corner.
+
+Timing jitter
+-------------
+
+ngspice's devices make no noise in a transient, so the timing jitter of a crossing is estimated as
+the input-referred noise over the input's slope at the crossing. The noise is the largest of the nse
+bench's figures at refs 0.15, 0.55 and 0.95 V at each corner (61.8, 59.4 and 69.9 uVrms at tt, slow
+and fast over 0.5 to 10 MHz, on the schematic), from ``signoff sim signoff/echo_comp.toml nse`` at
+commit 4f4770b. ``tools/jitter_table.py`` writes the table from that run's folder.
+
+=========== =========== ============= ============ ============ ============
+Amplitude   Frequency   Slope         tt (ns)      slow (ns)    fast (ns)
+=========== =========== ============= ============ ============ ============
+30 mV       0.5 MHz     0.0942 mV/ns  0.655        0.63         0.742
+30 mV       2 MHz       0.377 mV/ns   0.164        0.158        0.185
+100 mV      2 MHz       1.26 mV/ns    0.0491       0.0473       0.0556
+30 mV       10 MHz      1.88 mV/ns    0.0328       0.0315       0.0371
+300 mV      2 MHz       3.77 mV/ns    0.0164       0.0158       0.0185
+300 mV      10 MHz      18.8 mV/ns    0.00328      0.00315      0.00371
+=========== =========== ============= ============ ============ ============
+
+The figures are rms and are estimates. The nse bench counts only the noise from 0.5 to 10 MHz, and
+the chain passes noise far above 10 MHz. Carried to 2 GHz at the third stage's input and divided by
+the gain at 0.5 MHz, the same ``.noise`` gives 285 uVrms at tt and 0.55 V and 431 uVrms at fast and
+0.15 V, so the jitter can be up to about six times the table where the chain's own bandwidth
+does not filter that noise before the decision.
+
 Curves
 ------
 

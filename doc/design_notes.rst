@@ -643,3 +643,98 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
   delay_variation is missed at slow and fast on the extracted core, so the whole circuit keeps the
   schematics of the chain and the comparator. Three recorded attempts to close that gap (link order, input stage, floorplan) are in the section
   on the delay spread. The best kept state gives 1.425, 1.497, 1.526 and 1.684 ns.
+
+Sines, the test-mode window, receiver loads and jitter
+------------------------------------------------------
+
+The runs below are ``signoff sim signoff/echo_comp.toml BENCH --corner X`` at commit 4f4770b, one
+corner a run, with the chain and the comparator extracted wherever the bench instantiates them.
+
+**Sine bench.** The input rests at a peak from the operating point through a 5 ns pre-roll, then a
+SIN source with a phase of -90 or +90 degrees leaves the peak, so the first crossing comes a quarter
+period later (505 ns for 0.5 MHz, 30 ns for 10 MHz). A maximum step fine enough to time the slow
+crossing over the whole quarter period would cost about 200 s of CPU a case, so the transient runs at
+a 1 ns maximum step and an unconnected PULSE source places a breakpoint every 40 ps from 25 ns before
+the crossing to the end. ngspice starts each interval between breakpoints at a tenth of it, and the
+largest step taken in that window was 21.3 ps, near dly's 20 ps. A PULSE with a zero pulse width
+placed no breakpoints at all, so the grid source has rise, width and fall of one interval each. The
+trip level comes from a coarse DC sweep, 0.1 mV steps over 4 mV and then 5 uV steps over 0.3 mV in
+each direction, because at 0.094 mV/ns a level 0.05 mV off moves the slow delay by 0.5 ns. One corner
+takes about 71 s of analysis time.
+
+============================== ======== ======== ======== ======
+Figure                         tt       slow     fast     Unit
+============================== ======== ======== ======== ======
+30 mV, 0.5 MHz, rise, trip     4.293    5.146    3.891    ns
+30 mV, 0.5 MHz, fall, trip     4.263    5.156    3.795    ns
+300 mV, 10 MHz, rise, trip     2.946    3.266    2.846    ns
+300 mV, 10 MHz, fall, trip     2.955    3.289    2.826    ns
+sine_spread_ns                 1.347    1.890    1.065    ns
+30 mV, 0.5 MHz, rise, ref      4.575    5.058    4.437    ns
+30 mV, 0.5 MHz, fall, ref      4.016    5.239    3.266    ns
+300 mV, 10 MHz, rise, ref      2.945    3.264    2.846    ns
+300 mV, 10 MHz, fall, ref      2.951    3.288    2.821    ns
+sine_ref_spread_ns             1.631    1.975    1.617    ns
+trip level, rising, above ref  27       -8       52       uV
+trip level, falling, above ref 23       -8       42       uV
+============================== ======== ======== ======== ======
+
+Timing from the trip level removes the offset's share: at fast the 42 to 52 uV trip level splits the
+slow sine's rising and falling delays from the reference by 1.17 ns, and from the trip level by
+0.10 ns. What is left is the slow sine itself, 1.0 to 1.9 ns later than the fast one, which the
+review put down to the chain's switching threshold referred to the input. Both stretch rows (1.0 ns)
+are missed at every corner.
+
+Convergence at tt: with the breakpoint interval halved to 20 ps (largest step 10.6 ps) and the
+coarse step halved to 0.5 ns, no delay moved by more than 0.0006 ns and sine_spread_ns went from
+1.3473 to 1.3479 ns. Halving the interval alone gave the same figures, so the coarse step does not
+bear on them.
+
+**tloop's window.** The transient pauses 5 ns before test_en rises (``stop when``), measures the two
+10 mV delays, and resumes up to test_en plus 30 half-periods of 1.5 times the slower delay. The 13th
+rising edge after test_en comes about 26 half-periods later, so the window holds four half-periods
+more than needed at a ratio of 1.5, 16% above the largest ratio measured so far (1.29). The arithmetic is tested by
+running the deck's own WINDOW lines in ngspice on a table of delays. The window came to 150.8 ns at
+tt, 165.0 ns at slow and 148.3 ns at fast (the fixed window was 160 ns), and the ratio rows gave
+1.2625, 1.2871 and 1.2258, the figures of the last sign-off run.
+
+**limamp_rest with its receivers.** The limited second-stage cell now drives the third stage, and
+the rest of the chain and ec_icomp follow it. The lone gain stage drives another ec_limamp in front of
+ec_icomp, as the fifth stage does. Zero-volt sources between each limited stage and its receiver
+measure the currents.
+
+============================== ======== ======== ======== ======
+Figure                         tt       slow     fast     Unit
+============================== ======== ======== ======== ======
+first_stage_limiter_rest       0.146    0.00045  14.77    nA
+gain_stage_limiter_rest        1.083    0.0049   84.05    nA
+early_stage_common_mode        1.444    1.437    1.440
+gain_stage_common_mode         1.400    1.363    1.418
+early receiver, high and low   0.770,   0.791,   0.770,   V
+                               0.478    0.534    0.423
+gain receiver, high and low    0.806,   0.840,   0.792,   V
+                               0.494    0.553    0.434
+============================== ======== ======== ======== ======
+
+Every row is met at every corner. With the fixed 0.7 V sources the two ratios were 1.425 and 1.349
+at slow. The limited side of a receiver sits 0.07 to 0.14 V above 0.7 V and the other side below
+it, and the ratios rose by about 1%. The limiter rows do not
+change, since the limiters sit at the inputs.
+
+**Headroom, fourth attempt.** The input tails without their cascodes, as long 2 um tails and as tails
+of the bias unit's length, in a copy of the input stage's netlist. The row went from -242 to -346 mV
+to -79 to -96 mV, overlap and gm ratio held, and the row is still missed by 129 to 146 mV. The
+tails, the Wilson outputs, the upper fold sources and the first stage's cascodes are then all near
+-70 to -95 mV. Not kept. The figures are in the fourth headroom attempt record.
+
+**Jitter estimate.** ``tools/jitter_table.py`` divides the largest nse figure of each corner (refs
+0.15, 0.55, 0.95 V) by the slope of each sine at its crossing. The nse runs gave 61.8, 59.4 and
+69.9 uVrms (tt, slow, fast), which makes 0.63 to 0.74 ns rms for 30 mV at 0.5 MHz and 3.2 to 3.7 ps
+for 300 mV at 10 MHz. A design-time copy of the nse deck carried the same ``.noise`` to 2 GHz and
+divided the output noise at the third stage's input by the gain at 0.5 MHz (13.9 at tt, 11.7 at
+fast). It gave 285 uVrms at tt and 0.55 V and 431 uVrms at fast and 0.15 V, about six times the
+in-band figure, so the table is a lower bound wherever the later stages do not filter that noise.
+
+**Model on sines.** ``make sine-record`` with the tt parameters of the model bench at this commit
+meets the fast sine within 0.01 ns and comes 1.2 to 1.3 ns early on the slow one. The model
+section has the table.

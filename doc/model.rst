@@ -153,3 +153,38 @@ for take over a nanosecond to cover, and rising edges come late and falling edge
 specification's step rows do not cover sine crossings, so this record is printed and bound by no row.
 
 .. image:: echo_record.png
+
+Sine records
+------------
+
+``make sine-record`` runs the model on the sine bench's two sines (30 mV at 0.5 MHz and 300 mV at
+10 MHz about 0.55 V, each from rest at a peak, both directions) and on a grid of sines from 30 to
+300 mV and 0.5 to 10 MHz, four crossings each from rest at the lower peak (``model/tb_sine.sv``,
+``model/sine_record.py``). Each delay is timed from the sine's crossing of the reference. It prints
+the two sines' delays and their spread, and writes the grid to ``doc/sine_record.rst``, whose cells
+give the range of the four crossings' delays in ns. Its parameter file is ``ECHO_PARAMS``, as for the
+echo record.
+
+The table below came from the tt parameters of ``signoff sim signoff/echo_comp.toml model --corner tt``
+at commit 4f4770b (delay_error 0.107 ns, grid_spread 1.100 ns, as in the sign-off run above).
+
+.. include:: sine_record.rst
+
+================================ ============== ==============
+Delay from the reference (ns)    model, tt      circuit, tt
+================================ ============== ==============
+30 mV at 0.5 MHz, rising         3.258          4.575
+30 mV at 0.5 MHz, falling        2.839          4.016
+300 mV at 10 MHz, rising         2.944          2.945
+300 mV at 10 MHz, falling        2.950          2.951
+spread                           0.419          1.631
+================================ ============== ==============
+
+The circuit's figures come from the sine bench at tt with the core extracted. The model meets the
+fast sine within 0.01 ns but comes 1.2 to 1.3 ns early on the slow one (0.094 mV/ns), so it does not
+yet fit slow slopes, and the grid's slow cells are optimistic by about that much. Its rising and
+falling delays split by 0.42 ns against the circuit's 0.56 ns, which puts the model's systematic
+offset near 20 uV against the 23 to 27 uV of the circuit's DC trip level. The rest of the gap, 1.25 ns
+on the mean of the two directions, stands for about 0.12 mV of input at that slope, which the circuit
+needs beyond its trip level and the fitted model does not. Which fitted term is short has not been
+found yet.

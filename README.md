@@ -233,6 +233,7 @@ everything that failed stands in `signoff/pending`.
 | `make sim` | netlists the cells and runs the func bench at the typical corner |
 | `make flow` | takes `rtl/ec_seq.sv` through the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, `flow/config.mk`, `flow/ec_seq.sdc`) into `build/flow/` and prints its slack and violations (`flow/figures.py`) |
 | `make plots` | draws the datasheet's curves from the last sign-off run (needs matplotlib) |
+| `make sine-record` | runs the model on the sine bench's two sines and a grid of sines from 30 to 300 mV and 0.5 to 10 MHz, and writes the grid to `doc/sine_record.rst` |
 | `make layout` | draws ec_chain and ec_icomp with Magic into `build/layout/` from the sizes in the netlisted schematics |
 | `make layout-plot` | draws `doc/ec_chain_layout.png` and `doc/ec_icomp_layout.png` from that GDS with KLayout (`$PYTHON_EXE`) |
 | `make test` | netlists the cells, runs the unit tests of the measurement scripts, draws the core, runs `signoff run` whole on every configuration in `signoff/` (`ec_chain.toml`, `ec_icomp.toml`, then `echo_comp.toml`), then prints each bench's analysis time and the pending list |
@@ -257,11 +258,12 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 | inp_dc | overlap_mv, gm_ratio, gm at each ref, gm/I and V_GS of each input device | input stage and bias alone, common mode swept from 0 to vdd, and the transconductance from inp to the output current at refs 0.15 to 0.95 V |
 | chatter | extra_edges, noisy_extra_edges | 2 us at the trip point, two periods of a 3 mV sine at 0.5 MHz, then inp and ref stepped together through the pair hand-over and back while the Wilson currents and the comparator's follower node are watched for ringing; then the same with a seeded random input of the `.noise` rms |
 | tstart | start_ns | test_en raised and inp released, time to the third out edge |
-| tloop | ratio, gate resistances | 10 mV delays at 0.55 V, then ten test-mode periods, 20 ps maximum step |
+| tloop | ratio, window_ns, gate resistances | 10 mV delays at 0.55 V, then ten test-mode periods, 20 ps maximum step; the transient pauses before test_en rises and runs on for 30 half-periods of 1.5 times the slower measured delay |
 | inp_step | step_variation_ns | input stage into the first chain stage's schematic, zero crossing of the differential current, short transients as in dly |
-| limamp_rest | limiter currents, input excursions, early_ratio, gain_ratio | stage schematics held by the input stage's pre-step; the next receiver's common mode over the limit of a limited stage |
+| limamp_rest | limiter currents, input excursions, early_ratio, gain_ratio | stage schematics held by the input stage's pre-step, each limited stage loaded by its next receiver and the rest of the chain; the next receiver's common mode over the limit of a limited stage |
 | probe | NODE_spread_min_ns, NODE_spread_max_ns, NODE_ls_min, NODE_ls_max | whole circuit, 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V as in dly; for the first receiver, links 1 to 5 and the comparator's input, how much later its differential voltage crosses zero after 3 mV than after 100 mV, and its level under the pre-step over its final level at 3 mV (L/s) |
 | rest | delay_from_Nmv_ns, rest_spread_ns | whole circuit, a 10 mV step from rest levels 5 to 400 mV on the far side of a 0.55 V ref, both ways |
+| sine | delay_trip_CASE_ns, delay_ref_CASE_ns, sine_spread_ns, sine_ref_spread_ns | whole circuit, 30 mV at 0.5 MHz and 300 mV at 10 MHz about a 0.55 V ref, both ways, each from rest at a peak; timed from the DC trip level found in the same run and from the ref; breakpoints every 40 ps around the crossing |
 | ofs_shift | each device's offset for a 5 mV threshold shift, threshold_sigma_mv | design time only, run by `signoff sim`: one device at a time of the input stage and stages 1 to 3, weighted by the kit's mismatch coefficients |
 | bias_start | settle_us, vbp_drop_v | 1 us supply ramp, and a second comparator released from the dead bias state; bias and supply current settling |
 | chain_step | delay_3mv_ns, spread_ns | ec_chain alone, fed 25 uA +- 17.7 uA by bench sources and stepped by 0.9 and 17.7 uA both ways, into ec_icomp; to the zero crossing of its output currents |
@@ -304,4 +306,5 @@ run.
 - `doc/model.rst`: the real-number model, its equations, its bench and its planted fault.
 - `doc/design_review.rst`: the findings of the design reviews and what covers each.
 - `doc/design_notes.rst`: failures met on the way, with cause and fix.
-- `doc/attempts/`: the three recorded attempts behind each row that stands as out of reach.
+- `doc/attempts/`: the three recorded attempts behind each row that stands as out of reach, and a fourth for headroom.
+- `doc/sine_record.rst`: the model's sine records, written by `make sine-record`.
