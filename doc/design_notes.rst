@@ -685,6 +685,25 @@ slow sine's rising and falling delays from the reference by 1.17 ns, and from th
 review put down to the chain's switching threshold referred to the input. Both stretch rows (1.0 ns)
 are missed at every corner.
 
+A design-time copy of the sine deck at tt saved the differential voltage of the first receiver
+(stage), link 1, link 3 and the comparator's input (decide), and cmp. Each figure is ns after the
+input crosses the DC trip level, to the node's zero crossing or to cmp and out at vdd/2.
+
+============================ ======== ======== ======== ======== ======== ========
+Sine                         stage    link1    link3    decide   cmp      out
+============================ ======== ======== ======== ======== ======== ========
+30 mV, 0.5 MHz, rising       0.06     0.40     1.00     1.77     3.67     4.29
+30 mV, 0.5 MHz, falling      0.59     0.94     1.54     2.32     4.06     4.26
+300 mV, 10 MHz, rising       0.34     0.69     1.27     1.97     2.61     2.95
+300 mV, 10 MHz, falling      0.34     0.69     1.27     1.96     2.75     2.96
+============================ ======== ======== ======== ======== ======== ========
+
+The chain passes the slow sine to decide about as fast as the fast one. The gap is made in ec_icomp,
+which takes 1.7 to 1.9 ns from decide's zero crossing to cmp on the slow sine against 0.6 to 0.8 ns on
+the fast one, because the chain's current into it grows slowly through its switching range. At the
+slow slope those 1.1 ns stand for about 0.1 mV at the input, the switching threshold that the review
+put at 0.1 to 0.15 mV.
+
 Convergence at tt: with the breakpoint interval halved to 20 ps (largest step 10.6 ps) and the
 coarse step halved to 0.5 ns, no delay moved by more than 0.0006 ns and sine_spread_ns went from
 1.3473 to 1.3479 ns. Halving the interval alone gave the same figures, so the coarse step does not
@@ -736,5 +755,6 @@ fast). It gave 285 uVrms at tt and 0.55 V and 431 uVrms at fast and 0.15 V, abou
 in-band figure, so the table is a lower bound wherever the later stages do not filter that noise.
 
 **Model on sines.** ``make sine-record`` with the tt parameters of the model bench at this commit
-meets the fast sine within 0.01 ns and comes 1.2 to 1.3 ns early on the slow one. The model
-section has the table.
+meets the fast sine within 0.01 ns and comes 1.2 to 1.3 ns early on the slow one, about the time
+that ec_icomp takes beyond its step delay in the probe above. The model's comparator switches a fixed
+delay after its input passes the threshold, so it cannot show that. The model section has the table.

@@ -185,6 +185,8 @@ fast sine within 0.01 ns but comes 1.2 to 1.3 ns early on the slow one (0.094 mV
 yet fit slow slopes, and the grid's slow cells are optimistic by about that much. Its rising and
 falling delays split by 0.42 ns against the circuit's 0.56 ns, which puts the model's systematic
 offset near 20 uV against the 23 to 27 uV of the circuit's DC trip level. The rest of the gap, 1.25 ns
-on the mean of the two directions, stands for about 0.12 mV of input at that slope, which the circuit
-needs beyond its trip level and the fitted model does not. Which fitted term is short has not been
-found yet.
+on the mean of the two directions, stands for about 0.12 mV of input at that slope. A probe of the
+circuit's slow sine puts it in ec_icomp, which takes 1.7 to 1.9 ns from its input's zero crossing to
+cmp there, against 0.6 to 0.8 ns on the fast sine. The model's comparator switches a fixed delay
+(compare_delay, fitted on limited steps) after its input passes compare_threshold, so it has no term
+for an input current that grows slowly through the comparator's switching range.
