@@ -23,8 +23,9 @@ vinp inp_source 0 sin(0.55 0.03 0.5meg 5n 0 -90)
 * TIME GRID
 * A maximum step fine enough to time the slow crossing costs about 200 s a case over the whole
 * quarter period, so the transient runs at coarse_step and this unconnected source places a
-* breakpoint every fine_grid from 25 ns before the crossing. ngspice starts each interval at a
-* tenth of it, and the largest step taken in the window is logged for the convergence check.
+* breakpoint every fine_grid from 25 ns before the crossings. ngspice starts each interval at a
+* tenth of it, and the largest step taken in the window is logged for the convergence check. With
+* a pulse width of zero ngspice places no breakpoints, so every edge and the width last one interval.
 vgrid grid 0 pulse(0 1 1 40p 40p 40p 160p)
 rgrid grid 0 1k
 
@@ -115,18 +116,37 @@ foreach amplitude 0.03 0.3
   else
     set frequency = 10e6
   end
-  let crossing = 5n + 0.25 / $frequency
-  let window = crossing - 25n
-  if window lt 5n
-    let window = 5n
-  end
-  let stop = crossing + 10n
-  set window = $&window
-  set stop = $&stop
-  alter @vgrid[pulse] = [ 0 1 $window $interval $interval $interval $period ]
   foreach direction 1 -1
     let phase = -90 * $direction
     alter @vinp[sin] = [ $reference_level $amplitude $frequency 5n 0 $&phase ]
+
+    * window around both crossings
+    * The trip crossing lies asin(d / A) / (2 pi f) after the reference crossing, for a trip level d
+    * beyond ref in the crossing's sense. ngspice has no asin, so it is taken through atan.
+    if $direction gt 0
+      let beyond = ($trip_rise - $reference_level) / $amplitude
+    else
+      let beyond = ($reference_level - $trip_fall) / $amplitude
+    end
+    if abs(beyond) gt 0.9
+      echo Error: the trip level lies near a peak
+      let beyond = 0
+    end
+    let crossing = 5n + 0.25 / $frequency
+    let shift = atan(beyond / sqrt(1 - beyond * beyond)) / (2 * pi * $frequency)
+    let window = crossing - 25n
+    let stop = crossing + 10n
+    if shift lt 0
+      let window = window + shift
+    else
+      let stop = stop + shift
+    end
+    if window lt 5n
+      let window = 5n
+    end
+    set window = $&window
+    set stop = $&stop
+    alter @vgrid[pulse] = [ 0 1 $window $interval $interval $interval $period ]
     tran 0.1n $stop 0 $&coarse_step
     if $direction gt 0
       let trip = v(inp) * 0 + $trip_rise
