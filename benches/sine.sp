@@ -21,7 +21,7 @@ cload out 0 50f
 vinp inp_source 0 sin(0.55 0.03 0.5meg 5n 0 -90)
 
 * TIME GRID
-* A maximum step fine enough to time the slow crossing costs about 200 s a case over the whole
+* A maximum step fine enough to time the slow crossing would cost about 200 s a case over the whole
 * quarter period, so the transient runs at coarse_step and this unconnected source places a
 * breakpoint every fine_grid from 25 ns before the crossings. ngspice starts each interval at a
 * tenth of it, and the largest step taken in the window is logged for the convergence check. With

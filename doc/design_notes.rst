@@ -648,19 +648,21 @@ Sines, the test-mode window, receiver loads and jitter
 ------------------------------------------------------
 
 The runs below are ``signoff sim signoff/echo_comp.toml BENCH --corner X`` at commit 4f4770b, one
-corner a run, with the chain and the comparator extracted wherever the bench instantiates them.
+corner a run, with the chain and the comparator extracted wherever the bench instantiates them. The
+sine bench ran again at commit 1262efb, which also opens its fine window around the trip level's
+crossing, and every sine figure and the halving check came out within 0.0002 ns of the table.
 
-**Sine bench.** The input rests at a peak from the operating point through a 5 ns pre-roll, then a
-SIN source with a phase of -90 or +90 degrees leaves the peak, so the first crossing comes a quarter
+**Sine bench.** The input rests at a peak from the operating point through a 5 ns pre-roll, then a SIN
+source with a phase of -90 or +90 degrees leaves the peak, so the first crossing comes a quarter
 period later (505 ns for 0.5 MHz, 30 ns for 10 MHz). A maximum step fine enough to time the slow
-crossing over the whole quarter period would cost about 200 s of CPU a case, so the transient runs at
+crossing over the whole quarter period would cost an estimated 200 s of CPU a case, so the transient runs at
 a 1 ns maximum step and an unconnected PULSE source places a breakpoint every 40 ps from 25 ns before
-the crossing to the end. ngspice starts each interval between breakpoints at a tenth of it, and the
-largest step taken in that window was 21.3 ps, near dly's 20 ps. A PULSE with a zero pulse width
-placed no breakpoints at all, so the grid source has rise, width and fall of one interval each. The
-trip level comes from a coarse DC sweep, 0.1 mV steps over 4 mV and then 5 uV steps over 0.3 mV in
-each direction, because at 0.094 mV/ns a level 0.05 mV off moves the slow delay by 0.5 ns. One corner
-takes about 71 s of analysis time.
+the earlier of the reference and trip-level crossings to the end. ngspice starts each interval between
+breakpoints at a tenth of it, and the largest step taken in that window was 21.3 ps, near dly's 20 ps.
+A PULSE with a zero pulse width placed no breakpoints at all, so the grid source has rise, width and
+fall of one interval each. The trip level comes from a coarse DC sweep, 0.1 mV steps over 4 mV and
+then 5 uV steps over 0.3 mV in each direction, because at 0.094 mV/ns a level 0.05 mV off moves the
+slow delay by 0.5 ns. One corner takes 67 to 71 s of analysis time.
 
 ============================== ======== ======== ======== ======
 Figure                         tt       slow     fast     Unit
