@@ -459,3 +459,7 @@ Not measured and open
   (0.53 ns at fast against 0.45 ns), headroom (-346 mV at fast against 50 mV) and
   headroom_fast_low_supply (-332 mV). All three are the project's own rows.
 - The stretch row delay_variation_stretch (0.7 ns) is missed at 1.33 ns.
+- The sine rows sine_spread and sine_reference_spread (1.0 ns, stretch) are missed at every corner,
+  at up to 1.89 and 1.98 ns (slow).
+- Timing jitter is an estimate from ``.noise`` over 0.5 to 10 MHz, not a transient with noise.
+- The model does not fit slow sines yet. It comes 1.2 to 1.3 ns early on 30 mV at 0.5 MHz at tt.
