@@ -12,7 +12,7 @@ vtest test_en 0 0
 vreference ref_source 0 0.55
 rref ref_source ref 50
 rinp inp_source inp 50
-xdut vdd 0 inp ref ibias test_en out echo_comp
+xdut vdd 0 inp ref ibias test_en out vdd 0 0 0 0 0 0 0 0 echo_comp
 cload out 0 50f
 
 * SINE FROM A PEAK
