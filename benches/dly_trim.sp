@@ -48,7 +48,8 @@ foreach code 0 511
   foreach level 0.15 0.55 0.95
 
     * TRIP AT THIS CODE
-    * A coarse sweep in 2 mV steps over 40 mV either side, then 0.1 mV steps about its edge.
+    * The code's shift depends on the common mode, which the offset source moves, so the source is
+    * set from a coarse sweep at zero and then corrected from two fine sweeps with it in place.
     alter vreference dc = $level
     alter voffset dc = 0
     let low = $level - 0.04
@@ -60,21 +61,27 @@ foreach code 0 511
       echo Error: the coarse sweep does not trip at code $code and reference $level
       quit 1
     end
-    let low = trip - 2m
-    let high = trip + 2m
-    dc vinp $&low $&high 0.1m
-    let first = v(out)[0]
-    let last = v(out)[length(v(out)) - 1]
-    let trip = 0
-    meas dc trip when v(out)=$&half rise=1
-    if trip eq 0 or first gt half or last lt half
-      echo Error: the fine sweep does not trip once at code $code and reference $level
-      quit 1
-    end
     let shift = trip - $level
-    let shift_mv = shift * 1000
+    set shift = $&shift
+    foreach pass 1 2
+      alter voffset dc = $shift
+      let low = $level - 3m
+      let high = $level + 3m
+      dc vinp $&low $&high 0.02m
+      let first = v(out)[0]
+      let last = v(out)[length(v(out)) - 1]
+      let trip = 0
+      meas dc trip when v(out)=$&half rise=1
+      if trip eq 0 or first gt half or last lt half
+        echo Error: fine sweep $pass does not trip once at code $code and reference $level
+        quit 1
+      end
+      let shift = $shift + trip - $level
+      set shift = $&shift
+    end
+    let shift_mv = $shift * 1000
     echo code $code reference $level trip shift $&shift_mv mV
-    alter voffset dc = $&shift
+    alter voffset dc = $shift
     destroy all
 
     foreach size 0.003 0.005 0.01 0.03 0.1
