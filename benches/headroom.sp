@@ -21,8 +21,8 @@ vinput inp 0 {vref+overdrive}
 xinput vdd 0 inp ref vbn vbp stage_p stage_n trim_p trim_n ec_input
 * The trim DAC at mid-code with its route, as in the whole circuit
 xtrim vdd 0 vbn vbp vdd 0 0 0 0 0 0 0 0 trim_p trim_n ec_trim
-xwire_trim_p trim_p 0 cparasitic c=4f
-xwire_trim_n trim_n 0 cparasitic c=4f
+xwire_trim_p trim_p 0 cparasitic c=2f
+xwire_trim_n trim_n 0 cparasitic c=2f
 xstage1 vdd 0 vbn vbp stage_p stage_n link1_p link1_n ec_limamp_first
 xstage2 vdd 0 vbn vbp link1_p link1_n link2_p link2_n ec_limamp_early
 xstage3 vdd 0 vbn vbp link2_p link2_n link3_p link3_n ec_limamp_early

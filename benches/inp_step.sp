@@ -20,8 +20,8 @@ rinp inp_source inp 50
 xdut vdd 0 inp ref vbn vbp stage_p stage_n trim_p trim_n ec_input
 * The trim DAC at mid-code with its route, as in the whole circuit
 xtrim vdd 0 vbn vbp vdd 0 0 0 0 0 0 0 0 trim_p trim_n ec_trim
-xwire_trim_p trim_p 0 cparasitic c=4f
-xwire_trim_n trim_n 0 cparasitic c=4f
+xwire_trim_p trim_p 0 cparasitic c=2f
+xwire_trim_n trim_n 0 cparasitic c=2f
 vsense_p stage_p receive_p 0
 vsense_n stage_n receive_n 0
 xreceiver vdd 0 vbn vbp receive_p receive_n next_p next_n ec_limamp_first

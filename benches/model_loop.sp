@@ -23,8 +23,8 @@ xloop vdd 0 test_en inp ref outb ec_tloop
 xinput vdd 0 inp ref vbn vbp stage_p stage_n trim_p trim_n ec_input
 * The trim DAC at mid-code with its route, as in the whole circuit
 xtrim vdd 0 vbn vbp vdd 0 0 0 0 0 0 0 0 trim_p trim_n ec_trim
-xwire_trim_p trim_p 0 cparasitic c=4f
-xwire_trim_n trim_n 0 cparasitic c=4f
+xwire_trim_p trim_p 0 cparasitic c=2f
+xwire_trim_n trim_n 0 cparasitic c=2f
 xreceiver vdd 0 vbn vbp stage_p stage_n next_p next_n ec_limamp_first
 vnext_p next_p 0 0.7
 vnext_n next_n 0 0.7

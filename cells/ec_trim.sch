@@ -11,45 +11,64 @@ Segment 4 needs no gate (t8 itself). Logic at 0.3/0.13 NMOS and 0.6/0.13 PMOS,
 since the code is static and only settles between calibration steps.} 1900 120 0 0 0.2 0.2 {}
 T {INVERTERS} 160 820 0 0 0.3 0.3 {}
 T {REFERENCE} 2360 60 0 0 0.3 0.3 {}
-T {One bias unit (2/1 on vbn, 10 uA) sets vret. Mfeed takes 1/8 of it into the
-array diode, 39 unit fingers, so the unit is about 32 nA. The unit's gain error
-only scales range and step together, so the ratios are whole devices and need
-no better than a few percent.
-Mret_p and Mret_n return the mid-code current (255.5 units, 8.2 uA a side) from
-vdd, so the common-gate devices keep their current at every code. They sit at
-the fold sources' density (1.56 uA per um at L = 1 um), because they see the
-same 0.2 V of V_SD. Returning it here rather than widening the fold sources
-keeps the sources' common-mode tracking as it is, and makes the return follow
-the array's own reference.
-vbp is not used. The port keeps the cell on the same bias bus as the others.} 2360 460 0 0 0.2 0.2 {}
+T {One bias unit (2/1 on vbn, 10 uA) sets vret, and Mfeed takes 1/8 of it, finger for
+finger, into the array diode of 30 unit fingers, so the unit is about 41 nA. The PMOS pair
+is 4 um long and Mrefcasc holds Mref's drain near vunit, close to the V_DS of the bias
+tree's own diode. Without them the unit moved by 19 % from slow to fast, as vret follows
+vdd, and the step limit at fast had no room left for mismatch. Now it moves by 4 %.
+The unit's gain error scales range and step together, so the ratios need a few percent.
+Mret_p and Mret_n return most of the mid-code current (255.5 units, 10.4 uA a side)
+from vdd, so the common-gate devices keep their current at every code. They are copies
+of the bias unit on vbp at the fold sources' density, since they see the same 0.15 to
+0.25 V of V_SD. At 5.5/1 they give about 8.8 uA, which keeps the cell within 30 uA and
+leaves the common-gate devices about 1.6 uA (2 %) short at mid-code.
+A return in the cell leaves the fold sources and their common-mode tracking as they are.} 2360 560 0 0 0.2 0.2 {}
+T {RETURNS} 4400 900 0 0 0.3 0.3 {}
+N 4500 1400 4500 1100 {lab=trim_p}
+N 4500 1100 4800 1100 {lab=trim_p}
+N 4800 1100 5100 1100 {lab=trim_p}
+N 4650 1430 4650 1250 {lab=trim_n}
+N 4650 1250 4950 1250 {lab=trim_n}
+N 4950 1250 5100 1250 {lab=trim_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4780 1040 0 0 {name=Mret_p w=5.5u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4800 1010 0 0 {name=l705 lab=vdd}
+C {lab_pin.sym} 4800 1040 0 0 {name=l706 lab=vdd}
+C {lab_pin.sym} 4760 1040 0 1 {name=l707 lab=vbp}
+T {5.5/1 return} 4810 1050 0 0 0.2 0.2 {}
+N 4800 1070 4800 1100 {lab=trim_p}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4930 1190 0 0 {name=Mret_n w=5.5u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4950 1160 0 0 {name=l708 lab=vdd}
+C {lab_pin.sym} 4950 1190 0 0 {name=l709 lab=vdd}
+C {lab_pin.sym} 4910 1190 0 1 {name=l710 lab=vbp}
+T {5.5/1 return} 4960 1200 0 0 0.2 0.2 {}
+N 4950 1220 4950 1250 {lab=trim_n}
 T {STEERING SWITCHES} 160 1340 0 0 0.3 0.3 {}
 T {Every weight is steered to one side or the other, so the fold nodes' common-mode
 current does not move with the code. Both switches of a pair take a full CMOS
 level, so the weight's drain sits at vdd less one switch V_GS in either state.
-0.15/0.13 switches keep 26 drains at about 0.2 fF each on each fold node, and only
+Minimum 0.15/0.13 switches put 13 drains of about 0.2 fF on each fold node, and only
 the switch row, not the array, is routed to trim_p and trim_n.} 160 2000 0 0 0.2 0.2 {}
 T {UNIT ARRAY} 160 1720 0 0 0.3 0.3 {}
-T {Unit 0.3/80 NMOS at about 32 nA, gm/I of 7 to 9.4. Each weight of N units is one
+T {Unit 0.3/80 NMOS at about 41 nA, gm/I of 7 to 9.4. Each weight of N units is one
 instance of N unit fingers, so the kit scales its mismatch by area and every weight
 has the unit's current density.
 Seven segments of 64 units (t8 t7 t6) and binary weights of 32 to 1 (t5 to t0).
 The worst carry sets 64 units against 63: sigma = sigma_u * sqrt(127), with sigma_u
-about 0.75 % of a unit at ss (9.4 * 3.9 mV / sqrt(24 um2), plus 0.1 % of factuo) and
-4 nm of dw on each of the seven weights (1.3 % of a unit each). That is 9 % of a
-unit, so a carry stays positive beyond 10 sigma and the 4-sigma carry
-error (0.37 unit) keeps every step within 1.4 units of nominal.
-L = 80 um halves sigma_u against 40 um, which the largest step needs at the
-fast corner (0.15 mV at its lowest gm allows 1.27 units there).} 160 2200 0 0 0.2 0.2 {}
-T {WIRE LOADS} 4600 60 0 0 0.3 0.3 {}
+about 0.75 % of a unit at ss (9.4 * 3.9 mV / sqrt(24 um2), plus 0.1 % of factuo), and
+4 nm of dw on each of the seven weights (1.3 % of a unit each). That is 9.2 % of a
+unit, so a carry stays positive beyond 10 sigma, and at 4 sigma a step is
+2 * 1.37 units instead of 2.
+L = 80 um halves sigma_u against 40 um. The largest step needs it, because
+0.15 mV leaves about 0.3 unit of carry error (3.5 sigma) at the largest
+current gain over gm.} 160 2200 0 0 0.2 0.2 {}
+T {WIRE LOADS} 5600 60 0 0 0.3 0.3 {}
 T {About 0.1 fF per um of planned route: trim_p and trim_n along the switch row 2f,
 the weights' drains from the array to the switch row 4f, the unit gate line across
-the array 10f, vret 3f, decoder outputs to the switches 2f.} 4600 1400 0 0 0.2 0.2 {}
+the array 10f, vret 3f, decoder outputs to the switches 2f.} 5600 1400 0 0 0.2 0.2 {}
 C {iopin.sym} -200 100 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -200 140 0 1 {name=p2 lab=vss}
 C {iopin.sym} -200 180 0 1 {name=p3 lab=vbn}
 C {iopin.sym} -200 220 0 1 {name=p4 lab=vbp}
-N -200 220 -120 220 {lab=vbp}
-C {noconn.sym} -120 220 0 1 {name=l0}
 C {iopin.sym} -200 300 0 1 {name=p5 lab=t8}
 C {iopin.sym} -200 340 0 1 {name=p6 lab=t7}
 C {iopin.sym} -200 380 0 1 {name=p7 lab=t6}
@@ -59,8 +78,8 @@ C {iopin.sym} -200 500 0 1 {name=p10 lab=t3}
 C {iopin.sym} -200 540 0 1 {name=p11 lab=t2}
 C {iopin.sym} -200 580 0 1 {name=p12 lab=t1}
 C {iopin.sym} -200 620 0 1 {name=p13 lab=t0}
-C {iopin.sym} 4300 1400 0 0 {name=p14 lab=trim_p}
-C {iopin.sym} 4300 1430 0 0 {name=p15 lab=trim_n}
+C {iopin.sym} 5100 1100 0 0 {name=p14 lab=trim_p}
+C {iopin.sym} 5100 1250 0 0 {name=p15 lab=trim_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Mth1pa w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 200 0 0 {name=l2 lab=vdd}
@@ -377,46 +396,49 @@ C {lab_pin.sym} 3780 960 0 1 {name=l277 lab=t0}
 N 3820 930 3820 960 {lab=t0_b}
 N 3820 960 3820 990 {lab=t0_b}
 C {lab_pin.sym} 3820 960 0 0 {name=l278 lab=t0_b}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=Mretdiode w=6.4u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=Mrefdiode w=16u l=4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} 2420 200 0 0 {name=l302 lab=vdd}
-T {6.4/1 diode, 10 uA} 2430 210 0 0 0.2 0.2 {}
+T {16/4 diode, 16 fingers} 2430 210 0 0 0.2 0.2 {}
 N 2380 200 2380 260 {lab=vret}
 N 2380 260 2420 260 {lab=vret}
 N 2420 230 2420 260 {lab=vret}
 N 2420 260 2420 310 {lab=vret}
 C {lab_pin.sym} 2420 260 0 0 {name=l303 lab=vret}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 340 0 0 {name=Mref w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 340 0 1 {name=l304 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 340 0 0 {name=Mrefcasc w=8u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 340 0 1 {name=l304 lab=vstack}
 C {lab_pin.sym} 2420 340 0 0 {name=l305 lab=vss}
-C {lab_pin.sym} 2420 370 0 0 {name=l306 lab=vss}
-T {bias unit} 2430 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=Mfeed w=0.8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8/1 cascode} 2430 350 0 0 0.2 0.2 {}
+N 2420 370 2420 390 {lab=ref_mid}
+N 2420 390 2420 410 {lab=ref_mid}
+C {lab_pin.sym} 2420 390 0 0 {name=l306 lab=ref_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 440 0 0 {name=Mref w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 440 0 1 {name=l319 lab=vbn}
+C {lab_pin.sym} 2420 440 0 0 {name=l320 lab=vss}
+C {lab_pin.sym} 2420 470 0 0 {name=l321 lab=vss}
+T {bias unit, 10 uA} 2430 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=Mfeed w=2u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 170 0 0 {name=l307 lab=vdd}
 C {lab_pin.sym} 2720 200 0 0 {name=l308 lab=vdd}
 C {lab_pin.sym} 2680 200 0 1 {name=l309 lab=vret}
-T {0.8/1, 1.25 uA} 2730 210 0 0 0.2 0.2 {}
-N 2720 230 2720 260 {lab=vunit}
-N 2720 260 2720 310 {lab=vunit}
-N 2680 340 2680 260 {lab=vunit}
-N 2680 260 2720 260 {lab=vunit}
-C {lab_pin.sym} 2720 260 0 0 {name=l310 lab=vunit}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 340 0 0 {name=Mdiode w=13.8u l=80u ng=46 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 340 0 0 {name=l311 lab=vss}
-C {lab_pin.sym} 2720 370 0 0 {name=l312 lab=vss}
-T {46 units, diode} 2730 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1300 0 0 {name=Mret_p w=5.2u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4020 1270 0 0 {name=l313 lab=vdd}
-C {lab_pin.sym} 4020 1300 0 0 {name=l314 lab=vdd}
-C {lab_pin.sym} 3980 1300 0 1 {name=l315 lab=vret}
-T {5.2/1 return} 3930 1230 0 0 0.2 0.2 {}
-N 4020 1330 4020 1400 {lab=trim_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4150 1300 0 0 {name=Mret_n w=5.2u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4170 1270 0 0 {name=l316 lab=vdd}
-C {lab_pin.sym} 4170 1300 0 0 {name=l317 lab=vdd}
-C {lab_pin.sym} 4130 1300 0 1 {name=l318 lab=vret}
-T {5.2/1 return} 4130 1230 0 0 0.2 0.2 {}
-N 4170 1330 4170 1430 {lab=trim_n}
+T {2/4, two fingers, 1.25 uA} 2730 210 0 0 0.2 0.2 {}
+N 2720 230 2720 260 {lab=vstack}
+N 2720 260 2720 310 {lab=vstack}
+N 2680 340 2680 260 {lab=vstack}
+N 2680 260 2720 260 {lab=vstack}
+C {lab_pin.sym} 2720 260 0 0 {name=l322 lab=vstack}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 340 0 0 {name=Mstack w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 340 0 0 {name=l323 lab=vss}
+T {1/1, 1/8 of the cascode} 2730 350 0 0 0.2 0.2 {}
+N 2720 370 2720 390 {lab=vunit}
+N 2720 390 2720 410 {lab=vunit}
+N 2680 440 2680 390 {lab=vunit}
+N 2680 390 2720 390 {lab=vunit}
+C {lab_pin.sym} 2720 390 0 0 {name=l310 lab=vunit}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 440 0 0 {name=Mdiode w=9u l=80u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 440 0 0 {name=l311 lab=vss}
+C {lab_pin.sym} 2720 470 0 0 {name=l312 lab=vss}
+T {30 units, diode} 2730 450 0 0 0.2 0.2 {}
 N 220 1400 520 1400 {lab=trim_p}
 N 520 1400 820 1400 {lab=trim_p}
 N 820 1400 1120 1400 {lab=trim_p}
@@ -429,8 +451,7 @@ N 2620 1400 2920 1400 {lab=trim_p}
 N 2920 1400 3220 1400 {lab=trim_p}
 N 3220 1400 3520 1400 {lab=trim_p}
 N 3520 1400 3820 1400 {lab=trim_p}
-N 3820 1400 4020 1400 {lab=trim_p}
-N 4020 1400 4300 1400 {lab=trim_p}
+N 3820 1400 4500 1400 {lab=trim_p}
 N 370 1430 670 1430 {lab=trim_n}
 N 670 1430 970 1430 {lab=trim_n}
 N 970 1430 1270 1430 {lab=trim_n}
@@ -443,8 +464,7 @@ N 2770 1430 3070 1430 {lab=trim_n}
 N 3070 1430 3370 1430 {lab=trim_n}
 N 3370 1430 3670 1430 {lab=trim_n}
 N 3670 1430 3970 1430 {lab=trim_n}
-N 3970 1430 4170 1430 {lab=trim_n}
-N 4170 1430 4300 1430 {lab=trim_n}
+N 3970 1430 4650 1430 {lab=trim_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=Mswp1 w=0.15u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1500 0 1 {name=l401 lab=th1}
 C {lab_pin.sym} 220 1500 0 0 {name=l402 lab=vss}
@@ -705,111 +725,117 @@ C {lab_pin.sym} 3855 1660 0 1 {name=l526 lab=vunit}
 C {lab_pin.sym} 3895 1660 0 0 {name=l527 lab=vss}
 C {lab_pin.sym} 3895 1690 0 0 {name=l528 lab=vss}
 T {unit, 0.3/80} 3820 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4600 160 0 0 {name=Ctrimp C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 130 0 0 {name=l601 lab=trim_p}
-C {lab_pin.sym} 4600 190 0 0 {name=l602 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 160 0 0 {name=Ctrimn C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 130 0 0 {name=l603 lab=trim_n}
-C {lab_pin.sym} 4750 190 0 0 {name=l604 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 160 0 0 {name=Cvunit C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 130 0 0 {name=l605 lab=vunit}
-C {lab_pin.sym} 4900 190 0 0 {name=l606 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5050 160 0 0 {name=Cvret C=3f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5050 130 0 0 {name=l607 lab=vret}
-C {lab_pin.sym} 5050 190 0 0 {name=l608 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 280 0 0 {name=Cseg1 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 250 0 0 {name=l611 lab=drain_seg1}
-C {lab_pin.sym} 4600 310 0 0 {name=l612 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 280 0 0 {name=Cseg2 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 250 0 0 {name=l613 lab=drain_seg2}
-C {lab_pin.sym} 4750 310 0 0 {name=l614 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 280 0 0 {name=Cseg3 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 250 0 0 {name=l615 lab=drain_seg3}
-C {lab_pin.sym} 4900 310 0 0 {name=l616 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5050 280 0 0 {name=Cseg4 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5050 250 0 0 {name=l617 lab=drain_seg4}
-C {lab_pin.sym} 5050 310 0 0 {name=l618 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 400 0 0 {name=Cseg5 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 370 0 0 {name=l619 lab=drain_seg5}
-C {lab_pin.sym} 4600 430 0 0 {name=l620 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 400 0 0 {name=Cseg6 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 370 0 0 {name=l621 lab=drain_seg6}
-C {lab_pin.sym} 4750 430 0 0 {name=l622 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 400 0 0 {name=Cseg7 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 370 0 0 {name=l623 lab=drain_seg7}
-C {lab_pin.sym} 4900 430 0 0 {name=l624 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5050 400 0 0 {name=Cbit5 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5050 370 0 0 {name=l625 lab=drain_bit5}
-C {lab_pin.sym} 5050 430 0 0 {name=l626 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 520 0 0 {name=Cbit4 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 490 0 0 {name=l627 lab=drain_bit4}
-C {lab_pin.sym} 4600 550 0 0 {name=l628 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 520 0 0 {name=Cbit3 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 490 0 0 {name=l629 lab=drain_bit3}
-C {lab_pin.sym} 4750 550 0 0 {name=l630 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 520 0 0 {name=Cbit2 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 490 0 0 {name=l631 lab=drain_bit2}
-C {lab_pin.sym} 4900 550 0 0 {name=l632 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5050 520 0 0 {name=Cbit1 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5050 490 0 0 {name=l633 lab=drain_bit1}
-C {lab_pin.sym} 5050 550 0 0 {name=l634 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 640 0 0 {name=Cbit0 C=4f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 610 0 0 {name=l635 lab=drain_bit0}
-C {lab_pin.sym} 4600 670 0 0 {name=l636 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 760 0 0 {name=Cth1 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 730 0 0 {name=l641 lab=th1}
-C {lab_pin.sym} 4600 790 0 0 {name=l642 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 760 0 0 {name=Cth2 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 730 0 0 {name=l643 lab=th2}
-C {lab_pin.sym} 4750 790 0 0 {name=l644 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 760 0 0 {name=Cth3 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 730 0 0 {name=l645 lab=th3}
-C {lab_pin.sym} 4900 790 0 0 {name=l646 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5050 760 0 0 {name=Cth5 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5050 730 0 0 {name=l647 lab=th5}
-C {lab_pin.sym} 5050 790 0 0 {name=l648 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 880 0 0 {name=Cth6 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 850 0 0 {name=l649 lab=th6}
-C {lab_pin.sym} 4600 910 0 0 {name=l650 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 880 0 0 {name=Cth7 C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 850 0 0 {name=l651 lab=th7}
-C {lab_pin.sym} 4750 910 0 0 {name=l652 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 880 0 0 {name=Cth1b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 850 0 0 {name=l653 lab=th1_b}
-C {lab_pin.sym} 4900 910 0 0 {name=l654 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5050 880 0 0 {name=Cth2b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5050 850 0 0 {name=l655 lab=th2_b}
-C {lab_pin.sym} 5050 910 0 0 {name=l656 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 1000 0 0 {name=Cth3b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 970 0 0 {name=l657 lab=th3_b}
-C {lab_pin.sym} 4600 1030 0 0 {name=l658 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 1000 0 0 {name=Cth5b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 970 0 0 {name=l659 lab=th5_b}
-C {lab_pin.sym} 4750 1030 0 0 {name=l660 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 1000 0 0 {name=Cth6b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 970 0 0 {name=l661 lab=th6_b}
-C {lab_pin.sym} 4900 1030 0 0 {name=l662 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5050 1000 0 0 {name=Cth7b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5050 970 0 0 {name=l663 lab=th7_b}
-C {lab_pin.sym} 5050 1030 0 0 {name=l664 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 1120 0 0 {name=Ct8b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 1090 0 0 {name=l665 lab=t8_b}
-C {lab_pin.sym} 4600 1150 0 0 {name=l666 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 1120 0 0 {name=Ct5b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 1090 0 0 {name=l667 lab=t5_b}
-C {lab_pin.sym} 4750 1150 0 0 {name=l668 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 1120 0 0 {name=Ct4b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 1090 0 0 {name=l669 lab=t4_b}
-C {lab_pin.sym} 4900 1150 0 0 {name=l670 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 5050 1120 0 0 {name=Ct3b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 5050 1090 0 0 {name=l671 lab=t3_b}
-C {lab_pin.sym} 5050 1150 0 0 {name=l672 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4600 1240 0 0 {name=Ct2b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4600 1210 0 0 {name=l673 lab=t2_b}
-C {lab_pin.sym} 4600 1270 0 0 {name=l674 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4750 1240 0 0 {name=Ct1b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4750 1210 0 0 {name=l675 lab=t1_b}
-C {lab_pin.sym} 4750 1270 0 0 {name=l676 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4900 1240 0 0 {name=Ct0b C=2f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 4900 1210 0 0 {name=l677 lab=t0_b}
-C {lab_pin.sym} 4900 1270 0 0 {name=l678 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 160 0 0 {name=Ctrimp C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 130 0 0 {name=l601 lab=trim_p}
+C {lab_pin.sym} 5600 190 0 0 {name=l602 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 160 0 0 {name=Ctrimn C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 130 0 0 {name=l603 lab=trim_n}
+C {lab_pin.sym} 5750 190 0 0 {name=l604 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 160 0 0 {name=Cvunit C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 130 0 0 {name=l605 lab=vunit}
+C {lab_pin.sym} 5900 190 0 0 {name=l606 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6050 160 0 0 {name=Cvret C=3f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6050 130 0 0 {name=l607 lab=vret}
+C {lab_pin.sym} 6050 190 0 0 {name=l608 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6200 160 0 0 {name=Cw_vstack C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6200 130 0 0 {name=l609 lab=vstack}
+C {lab_pin.sym} 6200 190 0 0 {name=l610 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6200 280 0 0 {name=Cw_ref_mid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6200 250 0 0 {name=l637 lab=ref_mid}
+C {lab_pin.sym} 6200 310 0 0 {name=l638 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 280 0 0 {name=Cseg1 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 250 0 0 {name=l611 lab=drain_seg1}
+C {lab_pin.sym} 5600 310 0 0 {name=l612 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 280 0 0 {name=Cseg2 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 250 0 0 {name=l613 lab=drain_seg2}
+C {lab_pin.sym} 5750 310 0 0 {name=l614 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 280 0 0 {name=Cseg3 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 250 0 0 {name=l615 lab=drain_seg3}
+C {lab_pin.sym} 5900 310 0 0 {name=l616 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6050 280 0 0 {name=Cseg4 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6050 250 0 0 {name=l617 lab=drain_seg4}
+C {lab_pin.sym} 6050 310 0 0 {name=l618 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 400 0 0 {name=Cseg5 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 370 0 0 {name=l619 lab=drain_seg5}
+C {lab_pin.sym} 5600 430 0 0 {name=l620 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 400 0 0 {name=Cseg6 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 370 0 0 {name=l621 lab=drain_seg6}
+C {lab_pin.sym} 5750 430 0 0 {name=l622 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 400 0 0 {name=Cseg7 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 370 0 0 {name=l623 lab=drain_seg7}
+C {lab_pin.sym} 5900 430 0 0 {name=l624 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6050 400 0 0 {name=Cbit5 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6050 370 0 0 {name=l625 lab=drain_bit5}
+C {lab_pin.sym} 6050 430 0 0 {name=l626 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 520 0 0 {name=Cbit4 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 490 0 0 {name=l627 lab=drain_bit4}
+C {lab_pin.sym} 5600 550 0 0 {name=l628 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 520 0 0 {name=Cbit3 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 490 0 0 {name=l629 lab=drain_bit3}
+C {lab_pin.sym} 5750 550 0 0 {name=l630 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 520 0 0 {name=Cbit2 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 490 0 0 {name=l631 lab=drain_bit2}
+C {lab_pin.sym} 5900 550 0 0 {name=l632 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6050 520 0 0 {name=Cbit1 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6050 490 0 0 {name=l633 lab=drain_bit1}
+C {lab_pin.sym} 6050 550 0 0 {name=l634 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 640 0 0 {name=Cbit0 C=4f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 610 0 0 {name=l635 lab=drain_bit0}
+C {lab_pin.sym} 5600 670 0 0 {name=l636 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 760 0 0 {name=Cth1 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 730 0 0 {name=l641 lab=th1}
+C {lab_pin.sym} 5600 790 0 0 {name=l642 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 760 0 0 {name=Cth2 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 730 0 0 {name=l643 lab=th2}
+C {lab_pin.sym} 5750 790 0 0 {name=l644 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 760 0 0 {name=Cth3 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 730 0 0 {name=l645 lab=th3}
+C {lab_pin.sym} 5900 790 0 0 {name=l646 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6050 760 0 0 {name=Cth5 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6050 730 0 0 {name=l647 lab=th5}
+C {lab_pin.sym} 6050 790 0 0 {name=l648 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 880 0 0 {name=Cth6 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 850 0 0 {name=l649 lab=th6}
+C {lab_pin.sym} 5600 910 0 0 {name=l650 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 880 0 0 {name=Cth7 C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 850 0 0 {name=l651 lab=th7}
+C {lab_pin.sym} 5750 910 0 0 {name=l652 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 880 0 0 {name=Cth1b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 850 0 0 {name=l653 lab=th1_b}
+C {lab_pin.sym} 5900 910 0 0 {name=l654 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6050 880 0 0 {name=Cth2b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6050 850 0 0 {name=l655 lab=th2_b}
+C {lab_pin.sym} 6050 910 0 0 {name=l656 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 1000 0 0 {name=Cth3b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 970 0 0 {name=l657 lab=th3_b}
+C {lab_pin.sym} 5600 1030 0 0 {name=l658 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 1000 0 0 {name=Cth5b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 970 0 0 {name=l659 lab=th5_b}
+C {lab_pin.sym} 5750 1030 0 0 {name=l660 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 1000 0 0 {name=Cth6b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 970 0 0 {name=l661 lab=th6_b}
+C {lab_pin.sym} 5900 1030 0 0 {name=l662 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6050 1000 0 0 {name=Cth7b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6050 970 0 0 {name=l663 lab=th7_b}
+C {lab_pin.sym} 6050 1030 0 0 {name=l664 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 1120 0 0 {name=Ct8b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 1090 0 0 {name=l665 lab=t8_b}
+C {lab_pin.sym} 5600 1150 0 0 {name=l666 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 1120 0 0 {name=Ct5b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 1090 0 0 {name=l667 lab=t5_b}
+C {lab_pin.sym} 5750 1150 0 0 {name=l668 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 1120 0 0 {name=Ct4b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 1090 0 0 {name=l669 lab=t4_b}
+C {lab_pin.sym} 5900 1150 0 0 {name=l670 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6050 1120 0 0 {name=Ct3b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6050 1090 0 0 {name=l671 lab=t3_b}
+C {lab_pin.sym} 6050 1150 0 0 {name=l672 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5600 1240 0 0 {name=Ct2b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5600 1210 0 0 {name=l673 lab=t2_b}
+C {lab_pin.sym} 5600 1270 0 0 {name=l674 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5750 1240 0 0 {name=Ct1b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5750 1210 0 0 {name=l675 lab=t1_b}
+C {lab_pin.sym} 5750 1270 0 0 {name=l676 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 5900 1240 0 0 {name=Ct0b C=2f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 5900 1210 0 0 {name=l677 lab=t0_b}
+C {lab_pin.sym} 5900 1270 0 0 {name=l678 lab=vss}

@@ -643,3 +643,159 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
   delay_variation is missed at slow and fast on the extracted core, so the whole circuit keeps the
   schematics of the chain and the comparator. Three recorded attempts to close that gap (link order, input stage, floorplan) are in the section
   on the delay spread. The best kept state gives 1.425, 1.497, 1.526 and 1.684 ns.
+
+Trim DAC
+--------
+
+ec_trim is a signed current-steering DAC of nine bits that sinks from the input stage's upper fold
+nodes, the sources of the PMOS common-gate devices, which ec_input brings out as trim_p and trim_n.
+Nothing of it touches the first receiver. Each weight is steered to one side or the other, so the
+fold nodes' common-mode current does not move with the code. A code c sinks c units from trim_p and
+511 - c from trim_n, so the differential current is (2c - 511) units and mid-code (256) sits one
+unit above zero.
+
+=========  =========  =======================================================================
+Port       Direction  Function
+=========  =========  =======================================================================
+vdd, vss   supply
+vbn, vbp   input      bias lines of ec_bias; Mref copies one NMOS unit, the returns copy vbp
+t8 to t0   input      trim code at CMOS levels, t8 the most significant bit
+trim_p     output     sinks c units, to the fold node of Mcgp_p (fold_up_p)
+trim_n     output     sinks 511 - c units, to the fold node of Mcgp_n (fold_up_n)
+=========  =========  =======================================================================
+
+A higher code sinks more from trim_p, which lowers the current of Mcgp_p into the first receiver, so
+inp must rise further to turn the output high: the trip point rises with the code. We checked the
+sign on the whole circuit at tt, 0.55 V (echo_comp_schematic, DC sweeps of inp read at link 3 as in
+ofs_shift, a design-time deck not kept in the project). Codes 0, 256 and 511 put the trip at 533.19,
+550.03 and 566.76 mV, so codes c and 511 - c shift it by opposite amounts.
+
+Sizes and their reasons
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Unit.** An NMOS of 0.3/80 um at about 41 nA (gm/I of 7 to 9.4). A unit near 35 nA is far from
+  strong inversion in any practical size, so its Vt mismatch is multiplied by a gm/I of 8 to 12, and
+  only area helps. L = 80 um halves the unit's mismatch against 40 um at the same width.
+- **Weights.** Seven thermometer segments of 64 units (t8, t7, t6) and binary weights of 32, 16, 8,
+  4, 2 and 1 units (t5 to t0). Each weight of N units is one instance with N unit fingers, so the
+  kit scales its mismatch by area and every weight runs at the unit's current density. The array
+  holds 511 units (12,260 um2 of gate).
+- **Decoder.** Six complex gates (NOR3, NOR2, AOI21, OAI21, NAND2, NAND3) give the complements of the
+  segment lines from t8, t7 and t6 in one stage, and inverters give the lines and the complements of
+  t8 and t5 to t0. Segment 4 is t8 itself. The logic is 0.3/0.13 NMOS and 0.6/0.13 PMOS, since the
+  code is static.
+- **Switches.** 0.15/0.13 NMOS, a pair for each weight, both driven to a full CMOS level. A weight's
+  drain then sits at vdd less one switch V_GS in either state. Each fold node sees 13 switch drains.
+- **Reference.** One bias unit (Mref, 2/1 on vbn, 10 uA) into a 16/4 PMOS diode of 16 fingers, of
+  which Mfeed (2/4, two fingers) copies 1.25 uA into the array's diode of 30 unit fingers. Mrefcasc
+  (8/1) holds Mref's drain near the bias tree's own diode V_DS, with its gate on the 1/1 stack diode
+  Mstack above the array diode.
+- **Returns.** Mret_p and Mret_n, 5.5/1 on vbp, return about 8.8 uA a side from vdd, at the fold
+  sources' current density, because they work at the same 0.15 to 0.25 V of V_SD. The mid-code sink
+  is 255.5 units (10.4 uA), so the common-gate devices run about 1.6 uA (2 %) short at mid-code. A
+  full return would take the cell past its 30 uA. We put the returns in the cell, rather than
+  widening the fold sources in ec_input, because the fold sources follow the N pair's current through
+  the fold bias, and a wider source would change that tracking by the DAC's share.
+- **Current.** Mref, Mfeed and the returns draw 10 + 1.25 + 17.6 = 28.9 uA from vdd at tt. The
+  sinks take their 20.9 uA from the fold nodes.
+- **Wire loads.** trim_p and trim_n carry 2 fF along the switch row inside the cell and 2 fF of route
+  in echo_comp. Only the switch row is routed to the fold nodes, and the array sits behind it.
+
+Mismatch arithmetic for the carry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The worst carry sets one segment (64 units) against the six binary weights (63 units). With the
+kit's mismatch (3.9 mV um of Vt and 0.5 % um of mobility for NMOS, and 4 nm of width on every
+instance) and the unit's gm/I of 9.4 at ss:
+
+- Vt: 9.4 x 3.9 mV / sqrt(0.3 x 80 um2) = 0.75 % of a unit; mobility: 0.5 % / sqrt(24) = 0.10 %.
+- Width: 4 nm over the total width of each instance, N x 0.3 um, costs 1.33 % of a unit per instance,
+  whatever its N. Seven instances take part in the carry.
+- Carry: sigma = sqrt(127 x (0.75 % ^ 2 + 0.10 % ^ 2) + 7 x 1.33 % ^ 2) = 9.2 % of a unit.
+
+A carry stays positive to beyond 10 sigma, and at 4 sigma the carry step is 2 x 1.37 units in the
+differential current instead of 2, so the DAC is monotonic by construction. The largest step is the
+tighter bound: 0.15 mV at the largest current gain over gm leaves about 0.3 unit of carry error
+(3.5 sigma) at tt.
+
+Corner spread of the unit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first reference had a 6.4/1 PMOS diode on Mref's drain and a 0.8/1 Mfeed. Its unit moved from
+31.2 nA at slow to 37.2 nA at fast (19 %), because vret follows vdd and both L = 1 um mirrors see a
+V_DS that moves with it. At fast the lowest gm (541 uS) and the highest unit left the step limit no
+room for mismatch. With the 4 um PMOS mirror and Mrefcasc, the same design-time deck gave 31.1, 31.9
+and 32.4 nA at slow, tt and fast (4 %). The unit's sample spread is set by Mref against the bias
+tree's diode (2 um2 of NMOS, about 4 % sigma), which moves range and step together.
+
+The trim_dac bench
+~~~~~~~~~~~~~~~~~~
+
+The bench runs ec_bias, ec_input with its receiver as in inp_dc and a DAC of its own at mid-code on
+the fold nodes, and the DAC under test. It takes three DC analyses in one run:
+
+- the input stage's gm at refs 0.15 to 0.95 V, by 1 mV about balance as in inp_dc;
+- the current division at the fold nodes at the same refs: alpha, the change of the output current
+  over a differential test current steered from one fold node to the other;
+- every code of the DAC under test, with its outputs held by sources at the fold nodes' voltage at
+  0.55 V, read from the input stage in the first analysis. The code runs in Gray order, so that one
+  bit changes from point to point, and is put back in code order before the steps are taken.
+
+A code's trip shift is its differential current times alpha over gm. range_mv takes the nearer end of
+the codes at the reference where alpha over gm is smallest, step_max_mv the largest step at the
+reference where it is largest, and step_min_na the smallest step of the differential current itself.
+
+- **Current division.** The first form of the bench divided the DAC's current by gm alone, which
+  counts every nA at the fold node as reaching the output. A check of the sign on the whole circuit
+  gave 0.066 mV a code at tt, 0.55 V, against 0.077 from the bench. At the fold node the fold
+  source, the N pair's drain and the return sit near the edge of saturation, and their output
+  conductance takes 10 to 23 % of the current (alpha of 0.77 to 0.90 at tt, lowest at high refs). The
+  bench now measures alpha, and with it the range at tt fell from 19.7 to 16.7 mV with a unit of
+  31 nA. We raised the unit to about 41 nA (array diode of 39, then 32, then 30 unit fingers).
+- **Outputs on the fold nodes.** With the DAC under test on the fold nodes themselves, the code sweep
+  stopped at code 326, where the transient fallback of the operating point failed, and with itl2 at
+  200 it took 600 s and read a step of -12.9 uA. With held outputs the sweep takes about 10 s.
+- **Output cascodes.** A common-gate NMOS on vdd between each side's switch row and its fold node cut
+  the fold nodes' load from 13 switch drains to one drain and moved inp_step at fast from 0.576 to
+  0.557 ns. It made the code sweep about four times slower (39 s against 8 to 10 s in a design-time
+  copy of the deck), and it was taken out again. The same inp_step without it but with the
+  shorter route reads 0.574 ns.
+- **Convergence of the code sweep.** In binary order one of 30 samples read a point 2.8 uA off at code
+  472, and in Gray order with itl2 at 50 one sample fell back to a transient operating point at one
+  code and read 250 nA off. Both were solver artefacts, since the same sample in another order or with
+  itl2 at 100 is monotonic with steps of 52 to 72 nA. The bench now runs in Gray order with itl2 at
+  100.
+
+DAC in place
+~~~~~~~~~~~~
+
+Every delay row runs with ec_trim in echo_comp at mid-code, and every bench that instantiates
+ec_input directly carries a DAC of its own at mid-code with the 2 fF route. The figures below come
+from ``signoff sim`` on this branch, with the chain and the comparator extracted as in the
+configuration. The README gives the figures without the DAC.
+
+=============================================  ===========  ========  ========  ========
+Figure                                         without DAC  attempt 1 attempt 2 kept
+=============================================  ===========  ========  ========  ========
+inp_step step_variation_ns, fast               0.532        0.576     0.557     0.574
+probe receiver spread, fast (ns)               0.58-0.62    0.61-0.68           0.61-0.68
+probe decide spread, fast (ns)                 1.13-1.22    1.16-1.24           1.16-1.23
+dly variation_ns, fast, 1.14 V                 1.447        1.478               1.476
+dly variation_ns, fast                         1.332                            1.349
+pwr power_mw, tt                               1.063        1.098               1.098
+=============================================  ===========  ========  ========  ========
+
+- Attempt 1 had the switch drains on the fold nodes with 2 fF inside the cell and 4 fF of route,
+  and the first reference.
+- Attempt 2 put a common-gate NMOS on vdd between each switch row and its fold node, with 1 fF inside
+  the cell and 2 fF of route. Only inp_step was run, and the cascodes were taken out for the bench's
+  sake (see the bench notes above).
+- The kept design has the switch drains on the fold nodes, 2 fF inside the cell and 2 fF of route,
+  the 4 um reference and 5.5/1 returns. Its delay runs had an array diode of 32 unit fingers (a unit
+  of 38 nA), and the 30 fingers kept change no node's load.
+
+The DAC costs 0.03 ns of delay spread at fast and 1.14 V, which leaves 0.024 ns of room. The probe
+puts the loss at the first receiver (0.03 to 0.06 ns later at 3 mV), and shortening the route by
+2 fF moved dly by 0.002 ns. What remains comes from the devices on the fold nodes (13 switch drains
+and a 5.5/1 return a side), whose shares we did not separate. The power rose by 0.035 mW (29.3 uA at 1.2 V), within the 30 uA allowed for the DAC and its
+bias.

@@ -26,8 +26,8 @@ xwire_inp inp vss cparasitic c=5f
 xwire_ref ref vss cparasitic c=5f
 xwire_stage_p stage_p vss cparasitic c=3f
 xwire_stage_n stage_n vss cparasitic c=3f
-xwire_trim_p trim_p vss cparasitic c=4f
-xwire_trim_n trim_n vss cparasitic c=4f
+xwire_trim_p trim_p vss cparasitic c=2f
+xwire_trim_n trim_n vss cparasitic c=2f
 xwire_decide_p decide_p vss cparasitic c=3f
 xwire_decide_n decide_n vss cparasitic c=3f
 xwire_cmp cmp vss cparasitic c=2f

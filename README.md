@@ -148,13 +148,15 @@ the core extracted. The datasheet (`doc/datasheet.rst`) has the other curves.
 | ibias | input | 10 uA bench current into the pin, which sits one V_GS (about 0.42 V) above vss |
 | test_en | input | high closes the test loop |
 | out | output | high while inp is above ref, drives 50 fF |
+| t8 to t0 | input | trim code at CMOS levels, t8 the most significant bit; a higher code raises the trip point, and mid-code is 256 |
 
 ## Cells
 
 | Cell | Source | Function |
 |---|---|---|
 | ec_bias | cells/ec_bias.sch | bench current into unit-device gate voltages vbn and vbp, with a cascode branch and its start-up device |
-| ec_input | cells/ec_input.sch | N and P weak-inversion pairs on four-unit tails, Wilson constant-gm compensation, folded summing with common-mode compensation |
+| ec_input | cells/ec_input.sch | N and P weak-inversion pairs on four-unit tails, Wilson constant-gm compensation, folded summing with common-mode compensation; the upper fold nodes are brought out as trim_p and trim_n |
+| ec_trim | cells/ec_trim.sch | nine-bit current-steering trim DAC sinking from the upper fold nodes: seven thermometer segments and six binary weights of a 0.3/80 unit, its own reference from one bias unit, and returns of the mid-code current |
 | ec_limamp_first | cells/ec_limamp_first.sch | first chain stage, small receiver diodes and pair for a fast receiver node |
 | ec_limamp_early | cells/ec_limamp_early.sch | second and third chain stages, larger input devices for offset, sources of four 3/0.5 fingers |
 | ec_limamp | cells/ec_limamp.sch | limiting current amplifier: diode inputs, pair limited by its 30 uA tail, folded cascode outputs from sources of four 3/0.5 fingers, diode-stack limiters between the inputs |
@@ -268,6 +270,7 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 | icomp_decide | decide_ns | ec_icomp behind one ec_limamp held limited and switched both ways; from the crossing of its input currents to cmp at half the supply |
 | seq | failures, unknown_outputs | no corners: the self-checking Icarus bench of `rtl/ec_seq.sv` (`tb/ec_seq_tb.sv`, exact windows at every window length, dead, stuck and runaway loops, half-periods of 13 and 31 ns, a slow loop whose last edge comes after the window, reset and start during a run) and a reset test that counts outputs still unknown after reset (`tb/ec_seq_reset_tb.sv`) |
 | flow | setup_slack_ns, hold_slack_ns, violations | no corners: `make flow`, worst slack of clk and osc over the slow and fast Liberty corners with a 5% derate, and routing DRC, antenna nets, KLayout DRC items and slew, cap and fanout violations of the routed sequencer |
+| trim_dac | range_mv, step_max_mv, step_min_na, gain_055_mv | ec_trim over every code in Gray order with its outputs held at the fold nodes' voltage, referred to the input by the input stage's gm and fold-node current division at refs 0.15 to 0.95 V; 30 mismatch samples at every corner |
 | headroom | margin_mv | operating points of the bias, input stage, stage cells and comparator at balance and limited; worst Vds - Vdsat of every current source and cascode of the input stage and the chain |
 
 ### Analysis time
