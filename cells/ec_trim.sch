@@ -59,8 +59,8 @@ about 0.75 % of a unit at ss (9.4 * 3.9 mV / sqrt(24 um2), plus 0.1 % of factuo)
 unit, so a carry stays positive beyond 10 sigma, and at 4 sigma a step is
 2 * 1.37 units instead of 2.
 L = 80 um halves sigma_u against 40 um. The largest step needs it, because
-0.15 mV leaves about 0.3 unit of carry error (3.5 sigma) at the largest
-current gain over gm.} 160 2200 0 0 0.2 0.2 {}
+0.15 mV leaves only 0.24 unit of carry error (2.6 sigma) at tt and 0.08 unit
+at fast, at the largest current gain over gm.} 160 2200 0 0 0.2 0.2 {}
 T {WIRE LOADS} 5600 60 0 0 0.3 0.3 {}
 T {About 0.1 fF per um of planned route: trim_p and trim_n along the switch row 2f,
 the weights' drains from the array to the switch row 4f, the unit gate line across

@@ -696,8 +696,8 @@ Sizes and their reasons
   full return would take the cell past its 30 uA. We put the returns in the cell, rather than
   widening the fold sources in ec_input, because the fold sources follow the N pair's current through
   the fold bias, and a wider source would change that tracking by the DAC's share.
-- **Current.** Mref, Mfeed and the returns draw 10 + 1.25 + 17.6 = 28.9 uA from vdd at tt. The
-  sinks take their 20.9 uA from the fold nodes.
+- **Current.** Mref, Mfeed and the returns draw about 10 + 1.25 + 17.6 uA from vdd, and the pwr
+  bench puts the rise at 29.3 uA at tt. The sinks take their 20.9 uA from the fold nodes.
 - **Wire loads.** trim_p and trim_n carry 2 fF along the switch row inside the cell and 2 fF of route
   in echo_comp. Only the switch row is routed to the fold nodes, and the array sits behind it.
 
@@ -715,8 +715,8 @@ instance) and the unit's gm/I of 9.4 at ss:
 
 A carry stays positive to beyond 10 sigma, and at 4 sigma the carry step is 2 x 1.37 units in the
 differential current instead of 2, so the DAC is monotonic by construction. The largest step is the
-tighter bound: 0.15 mV at the largest current gain over gm leaves about 0.3 unit of carry error
-(3.5 sigma) at tt.
+tighter bound: against the nominal runs' largest step, 0.15 mV leaves 0.24 unit of carry error
+(2.6 sigma) at tt and 0.08 unit at fast.
 
 Corner spread of the unit
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -799,3 +799,42 @@ puts the loss at the first receiver (0.03 to 0.06 ns later at 3 mV), and shorten
 2 fF moved dly by 0.002 ns. What remains comes from the devices on the fold nodes (13 switch drains
 and a 5.5/1 return a side), whose shares we did not separate. The power rose by 0.035 mW (29.3 uA at 1.2 V), within the 30 uA allowed for the DAC and its
 bias.
+
+Measured range, step and monotonicity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim -j 1 signoff/echo_comp.toml trim_dac --corner C --samples 30`` on this branch with the
+30-finger array diode gave the figures below, smallest to largest over the samples, and the nominal
+run (``--samples 0``) the gain at 0.55 V.
+
+======  =============  ===============  ==============  ===============  ==============
+Corner  range_mv       step_max_mv      step_min_na     gain, 0.55 V     unit (nA)
+======  =============  ===============  ==============  ===============  ==============
+tt      19.44 - 23.32  0.109 - 0.133    42.9 - 67.1     0.0852 mV/code   37.6 - 44.6
+fast    21.82 - 25.38  0.129 - 0.152    49.9 - 68.7     0.0948 mV/code   37.2 - 43.0
+slow    16.87 - 19.89  see below        see below       0.0746 mV/code   39.8 nominal
+======  =============  ===============  ==============  ===============  ==============
+
+- At tt every sample holds all three rows. At fast trim_step is missed by 3 samples of 30 (largest
+  0.152 mV against 0.15). The slow run was stopped after 9 samples of 30. Of those, sample 7 misses
+  trim_range with 16.87 mV on a clean sweep, and five samples read steps of -0.53 to -5.7 uA, each
+  where the code sweep fell back to a transient operating point (two or three times in their logs,
+  against once in the clean ones). Those five fail trim_step and trim_monotonic for a solver
+  reason, and the bench has no way yet to tell such a point from a real one. The four clean samples
+  read 0.092 to 0.119 mV and 46.5 to 54.2 nA, and the nominal run 19.06 mV, 0.099 mV and 58.7 nA.
+- The unit moves by about 4 % sigma over the samples, from Mref against the bias tree's diode, and
+  the current division moves from 0.74 at slow to 0.90 at fast at 0.55 V. Between them, the range
+  at slow and the step at fast leave no common unit with room for the carry error: a unit 3 % smaller
+  would meet the step at fast and leave the range at slow near 17.7 mV. The two levers are a larger
+  reference device against the bias unit and more V_SD on the fold sources, whose output conductance
+  sets the current division.
+- Halving reltol to 5e-5 left every figure of the nominal tt run unchanged to five digits.
+- The model bench at tt (``signoff sim ... model --corner tt``) runs with ec_trim at mid-code in its
+  whole-circuit and input-stage decks: model_agreement 0.112 ns, model_grid_spread 1.148 ns.
+- nse with the DAC in place gave 63.1, 46.7 and 62.2 uV at tt and 72.0, 51.3 and 58.8 uV at fast
+  (refs 0.15, 0.55, 0.95 V), against 69.9 uV at fast, 0.15 V without it.
+
+Not run with the DAC in place on this branch: ofs (the untrimmed offset row, which the returns' and
+the array's mismatch reach), func, rest, tloop, tstart, chatter, bias_start, headroom and
+limamp_rest, dly and probe at tt and slow, and the rest of the slow samples of trim_dac. headroom
+does not list the DAC's devices yet. The returns work at the fold sources' 0.15 to 0.25 V of V_SD.
