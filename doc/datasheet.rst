@@ -19,7 +19,11 @@ Block diagram
     inp ---+->| ec_input |---------->| ec_chain    |----------->| ec_icomp |---->| ec_outbuf |---> out
     ref ---|->| N+P WI   |           | six stages  |            | Traff    |     |           |--+ outb
            |  +----------+           +-------------+            +----------+     +-----------+  |
-           |       ^ vbn/vbp               ^                          ^                         |
+           |       ^ trim_p/n              ^                          ^                         |
+           |  +----------+                 |                          |                         |
+  t8..t0 ---->| ec_trim  |                 |                          |                         |
+           |  +----------+                 |                          |                         |
+           |       ^ vbn/vbp               |                          |                         |
            |  +----------+                 |                          |                         |
     ibias --->| ec_bias  |-----------------+--------------------------+                         |
            |  +----------+                                                                      |
@@ -28,7 +32,8 @@ Block diagram
               | cap_cmim at x, closed while test_en is high                 |
               +-------------------------------------------------------------+
 
-    ec_seq (logic): clk, rst_n, start, win_len, win_lo, win_hi in; osc from out; test_en, done, pass, fail out
+    ec_seq (logic): clk, rst_n, start, win_len, win_lo, win_hi, cal_start in; osc from out;
+                    test_en, done, pass, fail, trim[8:0] to t8..t0, cal_done out
 
 Pins
 ----
@@ -42,6 +47,7 @@ ref          input     reference level, 0.15 to 0.95 V
 ibias        input     10 uA into the pin, which sits about 0.42 V above vss
 test_en      input     high closes the test loop
 out          output    high while inp is above ref; drives 50 fF
+t8 to t0     input     trim code at CMOS levels, t8 the most significant bit; mid-code is 256
 ============ ========= ======================================================================
 
 Operating conditions
@@ -420,6 +426,9 @@ win_hi[9:0]  input     greatest count that passes
 test_en      output    high during the test, closes the loop
 done         output    high once the result stands, until the next start or reset
 pass, fail   output    the result
+cal_start    input     a rising edge starts a calibration
+trim[8:0]    output    trim code for t8 to t0; 256 after reset, held until the next calibration
+cal_done     output    high once a calibration has ended, until the next cal_start or reset
 ============ ========= ================================================================
 
 On a rising edge of start the sequencer raises test_en, lets the loop settle for 8 clk cycles and
@@ -435,6 +444,38 @@ sequencer is synthesised and routed by the stock OpenROAD flow for ihp-sg13g2 (`
 25 ns and osc at 5 ns, against the fastest loop period of 7.7 ns, and is timed at the kit's slow and
 fast Liberty corners with a 5% derate. In the run above the worst setup slack was 2.79 ns (osc domain)
 and the worst hold slack 0.12 ns, with no routing, antenna, DRC, slew, capacitance or fanout violation.
+
+Trim mode
+---------
+
+A slow crossing is timed where the input passes the trip point, so an untrimmed offset moves the
+edge by Vos over the input slope: one sigma (4.7 mV at the worst corner) moves a 30 mV echo at 2 MHz
+by 12.5 ns and a 300 mV echo by 1.25 ns. The trim mode nulls the offset at the reference in use.
+
+ec_trim is a signed current-steering DAC of nine bits that sinks from the input stage's upper fold
+nodes. A code c sinks c units (about 41 nA each) from one fold node and 511 - c from the other, and
+two PMOS returns on vbp carry most of the mid-code current back, so the common-gate devices keep
+their current. A higher code raises the trip point, by about 0.07 to 0.095 mV a code at 0.55 V
+(slow to fast). The upper three bits drive seven thermometer segments of 64 units and the lower six
+are binary, each weight made of the DAC's own unit fingers, so the DAC is monotonic by construction.
+The DAC and its bias take about 29 uA.
+
+The system holds inp at the reference, as the receiver's front end does between echoes, and raises
+cal_start. The sequencer starts from mid-code and decides one bit a step from t8 down, keeping a trial
+bit while out is high. Each trial code is held for 8 clk cycles, t8 to t3 are decided on one
+synchronised sample of out, and t2 to t0 on a majority of 31 samples, because near balance a single
+decision sees about 0.2 to 0.3 mV rms of noise. A calibration takes 165 clk cycles (4.1 us at
+40 MHz). The code holds through test mode until the next cal_start, and reset sets it to mid-code.
+Because the currents derive from the bench's 10 uA, the trim holds at the operating point where it
+was taken, and the system calibrates again when that moves.
+
+TRIM_FIGURES_TABLE
+
+A code at either end of the range cancels an offset of 21 to 33 mV behind the input pairs, which then
+sit that far off their balance at the trip. The delay spread with the code at 0 or 511 and an offset
+source in the reference path is 1.7 to 1.75 ns at fast, over the 1.5 ns that the untrimmed part
+holds, so parts whose offset needs most of the range show a wider spread after the trim. At one
+sigma of offset the pairs sit about 5 mV off balance, and the effect is a few hundredths of a ns.
 
 Model
 -----

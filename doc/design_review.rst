@@ -324,3 +324,131 @@ pending list. D6 to D9 come from the review of the plan that followed.
        costed by a per-device threshold-shift run.
      - Rows ``offset_sigma`` and ``noise``, whose logs name ``echo_comp_schematic``. The design-time
        bench ``ofs_shift`` (``signoff sim signoff/echo_comp.toml ofs_shift``).
+
+Review of the fourth landing
+----------------------------
+
+The fourth landing met every locked row with the core extracted in place. The review then timed it on
+the signals that its users feed it (echo bursts, sines, square waves, steps from other rest levels
+and at references inside the range), with cases that the project did not hold, and found that the
+untrimmed offset, not the delay spread, is the largest timing error of a real part. E3 to E5 come
+from the review of the first draft of the plan, which raised the chain's gain, and E9 to E13 from
+the review of the trim plan that replaced it. Figures in the last column name the run that made
+them; a design-time run is ``signoff sim`` on one bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - One sigma of untrimmed offset (4.7 mV, slow, 0.95 V) moves a 30 mV echo at 2 MHz by 12.5 ns
+       and a 300 mV echo by 1.25 ns, an amplitude walk of 11 ns, eight times the delay row.
+     - high
+     - A trim mode beside the untrimmed offset row: ec_trim, a nine-bit signed current-steering DAC
+       on the input stage's upper fold nodes, and a successive-approximation calibration in ec_seq
+       with the input held at the reference.
+     - Row ``trimmed_offset`` (bench ``ofs``, 30 samples at three references and three corners, at
+       most 0.3 mV) and the ``cal`` rows on the whole circuit. The untrimmed ``offset_sigma`` row is
+       unchanged.
+   * - E2
+     - Sines of 30 to 300 mV at 0.5 to 10 MHz span 1.6 to 2.3 ns, against the reference paper's
+       under 1 ns, and the delay rows' steps see neither the chain's switching threshold nor the
+       systematic offset.
+     - high
+     - The trim removes the systematic offset with the random one. A sine bench of the two extreme
+       cases, timed from the reference and from the circuit's own DC trip level, prints stretch rows;
+       the model runs the same cases and longer records (``make sine-record``).
+     - Bench ``sine`` at every corner (stretch rows ``sine_spread`` and ``sine_reference_spread``,
+       1.0 ns target, missed: 1.35 ns at tt, 1.89 ns at slow, 1.07 ns at fast from the trip level in
+       the design-time runs). A probe of the same deck puts the extra time of the slow sine in
+       ec_icomp, and the model meets the circuit on the fast sine but is 1.2 to 1.3 ns early on the
+       slow one, which is recorded in the model notes.
+   * - E3
+     - One more ec_limamp draws 74 uA (0.089 mW of the 0.137 mW left) and only doubles the gain;
+       higher mirror ratios lift the receiver's V_GS into the previous stage's headroom; gain ahead of
+       link 2 slows the nodes that make the spread.
+     - high
+     - None this round. Later gain goes behind link 2, gated on the probe's receiver and link-1
+       columns and on the fast, 1.14 V spread.
+     - None yet.
+   * - E4
+     - tloop stopped at 420 ns and needed the 13th edge, so a delay a third longer at slow would have
+       left the tracking goals without a figure.
+     - high
+     - The window is test_en plus 30 half-periods at 1.5 times the slower 10 mV delay measured in the
+       same run.
+     - Bench ``tloop`` at every corner (windows of 150.8, 165.0 and 148.3 ns at tt, slow, fast,
+       ratios unchanged) and the window arithmetic's test in ``tests/``.
+   * - E5
+     - 70 uVrms over 0.094 mV/ns is about 0.75 ns rms of timing jitter on the slowest sine, which no
+       noiseless transient shows.
+     - medium
+     - The datasheet gives jitter against input slope, noise over slope from ``.noise``, as an
+       estimate, and says that the noise over the chain's whole bandwidth is several times the
+       in-band figure.
+     - Table "Timing jitter" of the datasheet (``tools/jitter_table.py`` and its test).
+   * - E6
+     - The headroom row is worst at the input tails' cascodes, which no attempt had changed.
+     - medium
+     - A fourth attempt took the tail cascodes out: the row moved from -242 to -346 mV to -79 to
+       -96 mV, with overlap and gm ratio held, and still misses 50 mV at the tails, the Wilson outputs
+       and the fold sources. Not kept, so offset and noise were not run on it.
+     - ``doc/attempts/headroom_4.rst``; rows ``headroom`` and ``headroom_fast_low_supply``, pending.
+   * - E7
+     - limamp_rest ended each limited stage on a fixed 0.7 V source.
+     - low
+     - Each limited stage drives its next receiver and the rest of the chain.
+     - Bench ``limamp_rest`` at every corner (common-mode ratios 1.36 to 1.44, limiter rows met).
+   * - E8
+     - CI took 44 to 54 minutes; dly's 25 ns transients spent most of their time after the decision.
+     - medium
+     - dly, probe and rest stop 10 ns after the step (dly at tt gave 1.2262 ns in 262 s of analysis,
+       the same figure as the 25 ns runs); the new faults aim at the seq bench; the trim search rides
+       in each ofs run; the bench-time table stays in CI's output.
+     - CI's wall time on a clean clone, in the README.
+   * - E9
+     - A DAC on stage_p/stage_n adds 4 to 6 fF a side where the fast, 1.14 V delay row has 0.053 ns of
+       room.
+     - high
+     - ec_trim sinks from the upper fold nodes, 13 switch drains and 2 fF of route a side; the returns
+       carry most of its mid-code current back; every delay row runs with it at mid-code.
+     - Rows ``delay_variation`` and ``delay_variation_fast_low_supply`` with ec_trim in place (1.349 and
+       1.476 ns at fast in design-time runs). Row ``delay_variation_trimmed`` (bench ``dly_trim``, the
+       code at 0 and 511 with an offset source in the reference path): 1.75 ns, out of reach after
+       three attempts, because a trim behind the pairs leaves them off balance at the trip.
+   * - E10
+     - Eight bits cannot give both +-18 mV at the highest gm and 0.15 mV steps at the lowest.
+     - high
+     - Nine bits and a unit near 41 nA, the current division at the fold node included.
+     - Rows ``trim_range`` and ``trim_step`` (bench ``trim_dac``, 30 samples at every corner).
+   * - E11
+     - Binary weights from the bias units cannot hold the carry within a step, and a search cannot
+       see a gap.
+     - high
+     - A unit cell of the DAC's own (0.3/80 um NMOS), seven thermometer segments of 64 units and
+       binary weights of 32 to 1, each weight one instance of unit fingers; the worst carry's sigma
+       is 9.2 % of a unit.
+     - Row ``trim_monotonic`` (every code of 30 samples at every corner, smallest step above zero).
+   * - E12
+     - Near balance a single decision sees 0.15 to 0.3 mV rms of noise, and a noiseless transient
+       rests mid-rail inside the switching band.
+     - medium
+     - The logic decides t2 to t0 by a majority of 31 synchronised samples; the benches decide at DC
+       on out against vdd/2, or on a slow ramp; the trimmed-offset row prints the noise of a single
+       and of a majority decision.
+     - Stretch rows ``decision_noise`` and ``majority_noise`` (bench ``nse``: 227 to 311 uV and 46 to
+       63 uV at tt in a design-time run); row ``cal_time`` (4.11 us against 5 us).
+   * - E13
+     - 270 searches of transient steps would cost hours of CPU, and a search checked at +5 mV alone
+       passes an MSB stuck high.
+     - medium
+     - The trim rides in each ofs run (two operating points of the trim gain, a bracket check and
+       one residual sweep); the cal bench runs at +5 mV at every corner and at -5 mV at tt; the
+       sequencer's bench sweeps offsets over the whole range and past it around the model.
+     - Rows ``trimmed_offset``, ``cal_residual``, ``cal_residual_below``, ``cal_code_held`` and
+       ``seq_bench``, and the planted fault ``fault_cal_votes``.

@@ -17,7 +17,11 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
  inp ---+->| ec_input |---------->| ec_chain        |----------->| ec_icomp |---->| ec_outbuf |----> out
  ref ---|->|  N+P WI  |           | six stages      |            |  Traff   |     |           |--+ outb
         |  +----------+           +-----------------+            +----------+     +-----------+  |
-        |       ^ vbn/vbp                ^                             ^                         |
+        |       ^ trim_p/n               ^                             ^                         |
+        |  +----------+                  |                             |                         |
+ t8..t0 -->| ec_trim  | nine-bit DAC     |                             |                         |
+        |  +----------+                  |                             |                         |
+        |       ^ vbn/vbp                |                             |                         |
         |  +----------+                  |                             |                         |
  ibias --->| ec_bias  |------------------+-----------------------------+                         |
         |  +----------+                                                                          |
@@ -25,6 +29,9 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
         +--| ec_tloop: gate x->inp, gate outb->R1, R1/R2 rsil to ref,  |<------------------------+
            | cap_cmim at x, closed while test_en is high               |
            +-----------------------------------------------------------+
+
+ ec_seq (logic): counts the loop's edges in test mode, and on cal_start sets t8..t0 by
+ successive approximation on out with inp held at the reference
 ```
 
 ## Results
