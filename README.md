@@ -261,10 +261,11 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 | Bench | Figures | What it runs |
 |---|---|---|
 | func | errors | steps of 3 and 100 mV both ways at refs 0.15, 0.55 and 0.95 V; missed, wrong and extra decisions. Then the sequencer (Verilator through d_cosim, 40 MHz bench clock, 16-clock window) runs the test mode at 0.55 V with the tester's switch open: first with a wide window, then with windows one edge either side of the count. A wrong verdict, a missing done, a missing run, or a count more than one edge from the bench's own count of out edges in the window adds errors or fails the figure. The sequencer runs at a 100 ps step |
-| dly | variation_ns, delay_10mv_ns, rise_spread_ns, fall_spread_ns | 3, 5, 10, 30 and 100 mV both ways at refs 0.15 to 0.95 V in 0.1 V steps, each crossing a 25 ns transient of its own from the operating point with the input 100 mV on the other side, 20 ps maximum step |
+| dly | variation_ns, delay_10mv_ns, rise_spread_ns, fall_spread_ns | 3, 5, 10, 30 and 100 mV both ways at refs 0.15 to 0.95 V in 0.1 V steps, each crossing a transient of its own from the operating point with the input 100 mV on the other side, ending 10 ns after the step, 20 ps maximum step |
+| dly_trim | variation_ns, delay_10mv_ns | the steps of dly at refs 0.15, 0.55 and 0.95 V with the trim code at 0 and at 511; at each code and ref a source in the reference path cancels the code's shift, set from a coarse sweep and corrected by two fine sweeps with it in place, and the steps are taken about the trip |
 | pwr | power_mw | supply current with the bench current, times 1.2 V, 10 MHz steps at 0.55 V |
-| ofs | offset_mv | a coarse DC sweep to find the trip point, then sweeps up and down over 8 mV around it in 0.1 mV steps, one mismatch sample a run |
-| nse | noise_uv | `.noise` at the trip point, 0.5 to 10 MHz, referred to inp |
+| ofs | offset_mv, residual_mv, trim_code | a coarse DC sweep to find the trip point at mid-code, then sweeps up and down over 8 mV around it in 0.1 mV steps, one mismatch sample a run. Then the same run trims: the trim gain from the first receiver at two codes and two input levels, the code pair that brackets the reference at DC, the nearer code, and sweeps up and down over 1 mV in 10 uV steps for the residual |
+| nse | noise_uv, decision_noise_uv, majority_noise_uv | `.noise` at the trip point, 0.5 to 10 MHz, referred to inp; then the output noise at the comparator's input from 1 kHz to 10 GHz over the low-frequency gain, for one decision of the trim search, and over the root of the 31 samples of its majority |
 | inp_dc | overlap_mv, gm_ratio, gm at each ref, gm/I and V_GS of each input device | input stage and bias alone, common mode swept from 0 to vdd, and the transconductance from inp to the output current at refs 0.15 to 0.95 V |
 | chatter | extra_edges, noisy_extra_edges | 2 us at the trip point, two periods of a 3 mV sine at 0.5 MHz, then inp and ref stepped together through the pair hand-over and back while the Wilson currents and the comparator's follower node are watched for ringing; then the same with a seeded random input of the `.noise` rms |
 | tstart | start_ns | test_en raised and inp released, time to the third out edge |
@@ -279,7 +280,7 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 | chain_step | delay_3mv_ns, spread_ns | ec_chain alone, fed 25 uA +- 17.7 uA by bench sources and stepped by 0.9 and 17.7 uA both ways, into ec_icomp; to the zero crossing of its output currents |
 | icomp_decide | decide_ns | ec_icomp behind one ec_limamp held limited and switched both ways; from the crossing of its input currents to cmp at half the supply |
 | seq | failures, unknown_outputs | no corners: the self-checking Icarus bench of `rtl/ec_seq.sv` (`tb/ec_seq_tb.sv`, exact windows at every window length, dead, stuck and runaway loops, half-periods of 13 and 31 ns, a slow loop whose last edge comes after the window, reset and start during a run), the calibration around the real-number model (`tb/ec_seq_cal_tb.sv`, offsets over the trim range and past both ends, every trial code, its hold time and its decision, the final code against the ideal one, the code through a test-mode run and after reset, once noiseless and once with 0.2 mV rms of seeded noise) and a reset test that counts outputs still unknown after reset, the trim code included (`tb/ec_seq_reset_tb.sv`) |
-| cal | residual_mv, cal_us, code_changed, code | the whole circuit with the sequencer through d_cosim at a 40 MHz clock: inp held at cal_offset (5 mV) from a 0.55 V reference through a calibration, a 16-clock test-mode window, then a ramp 2 mV either side of the held level at 4 uV/ns, up and down; the trip is the mean of the two inp levels where out passes vdd/2 (`benches/cal.py`). Waits for the trim pins of echo_comp |
+| cal | residual_mv, cal_us, code_changed, code | the whole circuit with the sequencer through d_cosim at a 40 MHz clock: inp held at cal_offset (5 mV) from a 0.55 V reference through a calibration, a 16-clock test-mode window, then a ramp 2 mV either side of the held level at 4 uV/ns, up and down; the trip is the mean of the two inp levels where out passes vdd/2 (`benches/cal.py`) |
 | flow | setup_slack_ns, hold_slack_ns, violations | no corners: `make flow`, worst slack of clk and osc over the slow and fast Liberty corners with a 5% derate, and routing DRC, antenna nets, KLayout DRC items and slew, cap and fanout violations of the routed sequencer |
 | trim_dac | range_mv, step_max_mv, step_min_na, gain_055_mv | ec_trim over every code in Gray order with its outputs held at the fold nodes' voltage, referred to the input by the input stage's gm and fold-node current division at refs 0.15 to 0.95 V; 30 mismatch samples at every corner |
 | headroom | margin_mv | operating points of the bias, input stage, stage cells and comparator at balance and limited; worst Vds - Vdsat of every current source and cascode of the input stage and the chain |
