@@ -1107,3 +1107,46 @@ Not run with the DAC in place on this branch: ofs (the untrimmed offset row, whi
 the array's mismatch reach), func, rest, tloop, tstart, chatter, bias_start, headroom and
 limamp_rest, dly and probe at tt and slow, and the rest of the slow samples of trim_dac. headroom
 does not list the DAC's devices yet. The returns work at the fold sources' 0.15 to 0.25 V of V_SD.
+
+Trimmed offset, trimmed delay and the shorter delay benches
+-----------------------------------------------------------
+
+**Shorter transients.** dly, probe and rest ran 25 ns transients of which the last 15 to 20 ns
+follow the decision. They now stop 10 ns after the step, which still holds the slowest decision
+(under 5 ns) and the 5 ns after the crossing over which ``edges.py`` reads the overdrive. dly at tt
+on the extracted core (before the DAC) gave variation_ns 1.2262 and delay_10mv_ns 3.4646, the
+figures of the 25 ns runs to the last digit, in 262 s of analysis against about 1000 s.
+
+**Trim in ofs.** After its untrimmed sweeps each ofs run trims. The first receiver is linear over a
+few mV about balance, so its differential voltage at codes 272 and 240 (at the mid-code trip) over
+its voltage at -0.5 and +0.5 mV (at mid-code) gives the trip's shift per code. The nearest code to
+the reference is then checked at DC: out must be high at the lower code of a pair and low at the
+next one, or the pair moves by one code, six times at most, before the nearer code is kept and swept
+up and down in 10 uV steps. In the first form every figure was kept as a vector, and each analysis
+opens a plot of its own, so the vectors of the earlier analyses were gone by the time they were
+used. They are ngspice variables now. A design-time run at tt, 0.55 V gave trim steps of 0.070 mV
+(first DAC) and 0.086 mV (kept DAC) a code and residuals of 0.005 to 0.095 mV.
+
+**Decision noise.** nse now runs a second ``.noise`` at the comparator's input (decide_p, decide_n)
+from 1 kHz to 10 GHz and divides the output noise by the gain at 1 kHz, which is the noise that one
+decision of the search sees over the chain's own bandwidth. At tt it gave 227 to 311 uV for a single
+decision and 46 to 63 uV for the majority of 31. The check that the chain nodes make noise compared
+with ``<=``, which ngspice can read as a redirection. It compares with ``le`` now, and fails the run.
+
+**Cal on the whole circuit.** With the trim pins in place the cal bench ran at every corner
+(design-time ``signoff sim``, first DAC): codes 327 (tt), 313 (fast) and the -5 mV runs 183 (tt),
+168 (slow) and 196 (fast), residuals 0.001 to 0.045 mV, 4.11 us, no code change through the test
+window. At tt the two codes differ in t8 to t3 and not in t2 to t0, which are set in both (327 and
+183, against the complement 184 of a part without systematic offset), so on the whole circuit the
+last three bits are decided only one way. The sequencer's bench in Icarus decides every bit both
+ways.
+
+**Trimmed delay.** dly_trim runs the steps of dly at 0.15, 0.55 and 0.95 V with the code at 0 and
+511. At each code and reference a source in the reference path cancels the code's shift. Its first
+form set the source from a sweep with the source at zero, which missed the trip by about 1 mV,
+because the code's shift follows the common mode that the source moves. The source is now corrected
+by two fine sweeps with it in place. The row stands out of reach after three attempts
+(``doc/attempts/delay_variation_trimmed_*.rst``): the ends of the code cancel offsets of 21 to
+33 mV behind the input pairs, and the pairs then sit that far off their balance at the trip, so the
+100 mV pre-step lands unevenly on the two sides of their tanh. A trim that moves the pairs' own
+balance is the topology that the row needs.
