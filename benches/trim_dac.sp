@@ -106,12 +106,23 @@ set referred_plot = $curplot
 * The DAC's differential current is what it sinks from trim_p over trim_n, which a higher code
 * raises, so the trip point rises with it. It is referred to the input by alpha over gm, the
 * smallest of the nine references for the range and the largest for the step.
+* A point whose Newton iteration fails falls back silently to a transient operating point, which
+* can land microamps off, so the codes are swept from both ends and every doubtful point is solved
+* again with a fresh op below.
 alter vhold_p dc = $fold_held
 alter vhold_n dc = $fold_held
-dc vcode 0 511 1
+dc vcode 511 0 -1
+set downward_plot = $curplot
 let swept = i(vhold_n) - i(vhold_p)
 if length(swept) ne 512
-  echo Error: the code sweep has no 512 points
+  echo Error: the downward code sweep has no 512 points
+  quit 1
+end
+dc vcode 0 511 1
+set upward_plot = $curplot
+let swept = i(vhold_n) - i(vhold_p)
+if length(swept) ne 512
+  echo Error: the upward code sweep has no 512 points
   quit 1
 end
 
@@ -124,16 +135,65 @@ repeat 9
   let weight = 2 * weight
 end
 let dac = 0 * swept - 1
+let downward = 0 * swept - 1
+let setting = 0 * swept - 1
 let index = 0
 repeat 512
   let position = gray[index]
   let dac[position] = swept[index]
+  let downward[position] = {$downward_plot}.swept[511 - index]
+  let setting[position] = count[index]
   let index = index + 1
 end
 if vecmin(dac) eq -1
   echo Error: a code was not swept
   quit 1
 end
+
+* DOUBTFUL POINTS
+* A point is doubtful where the two sweeps differ by more than 5 nA (a tenth of a unit, against
+* about 2 nA of solver tolerance), or where a step next to it is off the mean step by more than
+* a quarter, which only a carry can reach. A fresh op must agree with one of the sweeps within
+* 5 nA. A point that agrees with neither has no trusted solution and fails the run.
+let mean_step = (dac[511] - dac[0]) / 511
+let doubtful = 0 * dac
+let index = 0
+repeat 512
+  if abs(dac[index] - downward[index]) gt 5n
+    let doubtful[index] = 1
+  end
+  if index gt 0
+    if abs(dac[index] - dac[index - 1] - mean_step) gt 0.25 * mean_step
+      let doubtful[index] = 1
+      let doubtful[index - 1] = 1
+    end
+  end
+  let index = index + 1
+end
+let resolved_codes = 0
+let index = 0
+repeat 512
+  if doubtful[index] gt 0.5
+    let value = setting[index]
+    alter vcode dc = $&value
+    op
+    let fresh = i(vhold_n) - i(vhold_p)
+    set fresh_value = $&fresh
+    destroy $curplot
+    setplot $upward_plot
+    let fresh = $fresh_value
+    if abs(fresh - dac[index]) gt 5n
+      if abs(fresh - downward[index]) gt 5n
+        echo Error: code $&index has no solution that two solves agree on
+        quit 1
+      end
+    end
+    let dac[index] = fresh
+    let resolved_codes = resolved_codes + 1
+  end
+  let index = index + 1
+end
+
 let step = dac[1,511] - dac[0,510]
 let range_mv = dac[511]
 if -dac[0] lt range_mv
@@ -144,7 +204,7 @@ let step_max_mv = vecmax(step) * vecmax({$referred_plot}.referred) * 1000
 let step_min_na = vecmin(step) * 1e9
 let unit_na = (dac[511] - dac[0]) / 1022 * 1e9
 let gain_055_mv = (dac[511] - dac[0]) / 511 * {$referred_plot}.referred[4] * 1000
-print unit_na gain_055_mv range_mv step_max_mv step_min_na
+print unit_na gain_055_mv range_mv step_max_mv step_min_na resolved_codes
 rusage time
 .endc
 .end
