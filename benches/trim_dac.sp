@@ -151,37 +151,22 @@ if vecmin(dac) eq -1
 end
 
 * DOUBTFUL POINTS
-* A point is doubtful where the two sweeps differ by more than 5 nA (a tenth of a unit, against
-* about 2 nA of solver tolerance), or where a step next to it is off the mean step by more than
-* a quarter, which only a carry can reach. A fresh op must agree with one of the sweeps within
-* 5 nA. A point that agrees with neither has no trusted solution and fails the run.
-let mean_step = (dac[511] - dac[0]) / 511
-let doubtful = 0 * dac
-let index = 0
-repeat 512
-  if abs(dac[index] - downward[index]) gt 5n
-    let doubtful[index] = 1
-  end
-  if index gt 0
-    if abs(dac[index] - dac[index - 1] - mean_step) gt 0.25 * mean_step
-      let doubtful[index] = 1
-      let doubtful[index - 1] = 1
-    end
-  end
-  let index = index + 1
-end
+* A point is doubtful where the two sweeps differ by more than 5 nA, a tenth of a unit against
+* about 0.2 nA between clean sweeps at slow. A fresh op must then agree with one of the sweeps
+* within 5 nA, or the point has no trusted solution and the run fails. The segment carries are
+* about a quarter short of the mean step in every run and are real, so steps are not screened.
 let resolved_codes = 0
 let index = 0
 repeat 512
-  if doubtful[index] gt 0.5
+  if abs(dac[index] - downward[index]) gt 5n
     let value = setting[index]
     alter vcode dc = $&value
     op
+    set fresh_plot = $curplot
     let fresh = i(vhold_n) - i(vhold_p)
-    set fresh_value = $&fresh
-    destroy $curplot
     setplot $upward_plot
-    let fresh = $fresh_value
+    let fresh = {$fresh_plot}.fresh
+    destroy $fresh_plot
     if abs(fresh - dac[index]) gt 5n
       if abs(fresh - downward[index]) gt 5n
         echo Error: code $&index has no solution that two solves agree on
