@@ -13,8 +13,12 @@ T {INVERTERS} 160 820 0 0 0.3 0.3 {}
 T {REFERENCE} 2360 60 0 0 0.3 0.3 {}
 T {One bias unit (2/1 on vbn, 10 uA) sets vret, and Mfeed takes 1/8 of it, finger for
 finger, into the array diode of 30 unit fingers, so the unit is about 41 nA. The PMOS pair
-is 4 um long and Mrefcasc holds Mref's drain near vunit, close to the V_DS of the bias
-tree's own diode. Without them the unit moved by 19 % from slow to fast, as vret follows
+is 4 um long and Mrefcasc holds Mref's drain near vbn plus a little, close to the V_DS of
+the bias tree's own diode. Mrefcasc's gate, vcasc, comes from a branch of its own on vbp
+(Mcascsrc, about 0.6 uA, into two stacked diodes that copy vbn and a V_GS above it). Its
+gate was vstack, which only Mfeed feeds, and Mfeed only draws what Mrefcasc passes: that
+loop had a state with no current in the cell, and every operating point fell back to
+source stepping. Without them the unit moved by 19 % from slow to fast, as vret follows
 vdd, and the step limit at fast had no room left for mismatch. Now it moves by 4 %.
 The unit's gain error scales range and step together, so the ratios need a few percent.
 Mret_p and Mret_n return most of the mid-code current (255.5 units, 10.4 uA a side)
@@ -406,7 +410,7 @@ N 2420 230 2420 260 {lab=vret}
 N 2420 260 2420 310 {lab=vret}
 C {lab_pin.sym} 2420 260 0 0 {name=l303 lab=vret}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 340 0 0 {name=Mrefcasc w=8u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2380 340 0 1 {name=l304 lab=vstack}
+C {lab_pin.sym} 2380 340 0 1 {name=l304 lab=vcasc}
 C {lab_pin.sym} 2420 340 0 0 {name=l305 lab=vss}
 T {8/1 cascode} 2430 350 0 0 0.2 0.2 {}
 N 2420 370 2420 390 {lab=ref_mid}
@@ -839,3 +843,31 @@ C {lab_pin.sym} 5750 1270 0 0 {name=l676 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 5900 1240 0 0 {name=Ct0b C=2f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 5900 1210 0 0 {name=l677 lab=t0_b}
 C {lab_pin.sym} 5900 1270 0 0 {name=l678 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=Mcascsrc w=0.75u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 170 0 0 {name=l711 lab=vdd}
+C {lab_pin.sym} 3020 200 0 0 {name=l712 lab=vdd}
+C {lab_pin.sym} 2980 200 0 1 {name=l713 lab=vbp}
+T {0.75/2 on vbp, about 0.6 uA: a sixteenth of a unit's density keeps the budget} 3030 210 0 0 0.2 0.2 {}
+N 3020 230 3020 260 {lab=vcasc}
+N 3020 260 3020 310 {lab=vcasc}
+N 2980 340 2980 260 {lab=vcasc}
+N 2980 260 3020 260 {lab=vcasc}
+C {lab_pin.sym} 3020 260 0 0 {name=l714 lab=vcasc}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 340 0 0 {name=Mcasctop w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 340 0 0 {name=l715 lab=vss}
+T {0.5/1 diode, Mrefcasc's density: one V_GS above vcasc_mid} 3030 350 0 0 0.2 0.2 {}
+N 3020 370 3020 390 {lab=vcasc_mid}
+N 3020 390 3020 410 {lab=vcasc_mid}
+N 2980 440 2980 390 {lab=vcasc_mid}
+N 2980 390 3020 390 {lab=vcasc_mid}
+C {lab_pin.sym} 3020 390 0 0 {name=l716 lab=vcasc_mid}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 440 0 0 {name=Mcascbot w=0.15u l=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 440 0 0 {name=l717 lab=vss}
+C {lab_pin.sym} 3020 470 0 0 {name=l718 lab=vss}
+T {0.15/1.25 diode at Mref's density: copies vbn} 3030 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6350 160 0 0 {name=Cw_vcasc C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6350 130 0 0 {name=l719 lab=vcasc}
+C {lab_pin.sym} 6350 190 0 0 {name=l720 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 6350 280 0 0 {name=Cw_vcasc_mid C=1f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 6350 250 0 0 {name=l721 lab=vcasc_mid}
+C {lab_pin.sym} 6350 310 0 0 {name=l722 lab=vss}
