@@ -36,7 +36,8 @@ xcompare vdd 0 vbn vbp decide_p decide_n cmp ec_icomp
 * to either side, which drives every stage into limiting. The tail, tail cascode and Wilson
 * output of an input pair that the level has switched off are left out. A pair counts as off
 * when its two devices carry less than 5 uA, a quarter of its own two-unit tail. The comparator's
-* starved inverter devices are switches and are not listed.
+* starved inverter devices are switches and are not listed. The trim DAC's returns and its
+* thirteen weights (sinks) are listed; its switches are switches.
 .option method=gear reltol=1e-4
 .control
 let worst = 10
@@ -61,6 +62,11 @@ foreach level 0.15 0.35 0.55 0.75 0.95
     + xstage6.xmcasn.nsg13_lv_pmos xinput.xmfoldup_p.nsg13_lv_pmos xinput.xmfoldup_n.nsg13_lv_pmos
     + xinput.xmfolddn_p.nsg13_lv_nmos xinput.xmfolddn_n.nsg13_lv_nmos xinput.xmcgp_p.nsg13_lv_pmos
     + xinput.xmcgp_n.nsg13_lv_pmos xinput.xmcgn_p.nsg13_lv_nmos xinput.xmcgn_n.nsg13_lv_nmos
+    + xtrim.xmret_p.nsg13_lv_pmos xtrim.xmret_n.nsg13_lv_pmos xtrim.xmseg1.nsg13_lv_nmos
+    + xtrim.xmseg2.nsg13_lv_nmos xtrim.xmseg3.nsg13_lv_nmos xtrim.xmseg4.nsg13_lv_nmos
+    + xtrim.xmseg5.nsg13_lv_nmos xtrim.xmseg6.nsg13_lv_nmos xtrim.xmseg7.nsg13_lv_nmos
+    + xtrim.xmbit0.nsg13_lv_nmos xtrim.xmbit1.nsg13_lv_nmos xtrim.xmbit2.nsg13_lv_nmos
+    + xtrim.xmbit3.nsg13_lv_nmos xtrim.xmbit4.nsg13_lv_nmos xtrim.xmbit5.nsg13_lv_nmos
       let margin = @n.{$device}[vds] - @n.{$device}[vdss]
       echo margin of $device at $level V $step V: $&margin
       if margin < worst

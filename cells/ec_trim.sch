@@ -433,7 +433,9 @@ N 2680 260 2720 260 {lab=vstack}
 C {lab_pin.sym} 2720 260 0 0 {name=l322 lab=vstack}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 340 0 0 {name=Mstack w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 340 0 0 {name=l323 lab=vss}
-T {1/1, 1/8 of the cascode} 2730 350 0 0 0.2 0.2 {}
+T {1/1 diode: Mfeed's V_SD 0.41 V
+against the PMOS diode's 0.57 V
+(0.78 V without it, tt)} 2730 350 0 0 0.2 0.2 {}
 N 2720 370 2720 390 {lab=vunit}
 N 2720 390 2720 410 {lab=vunit}
 N 2680 440 2680 390 {lab=vunit}

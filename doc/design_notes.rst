@@ -957,16 +957,20 @@ Sizes and their reasons
   drain then sits at vdd less one switch V_GS in either state. Each fold node sees 13 switch drains.
 - **Reference.** One bias unit (Mref, 2/1 on vbn, 10 uA) into a 16/4 PMOS diode of 16 fingers, of
   which Mfeed (2/4, two fingers) copies 1.25 uA into the array's diode of 30 unit fingers. Mrefcasc
-  (8/1) holds Mref's drain near the bias tree's own diode V_DS, with its gate on the 1/1 stack diode
-  Mstack above the array diode.
+  (8/1) holds Mref's drain near the bias tree's own diode V_DS. Its gate, vcasc, comes from a branch
+  of its own: Mcascsrc (0.75/2 PMOS on vbp, about 0.6 uA) into two stacked NMOS diodes, Mcasctop
+  (0.5/1, Mrefcasc's current density, one V_GS above) on Mcascbot (0.15/1.25, which copies vbn).
 - **Returns.** Mret_p and Mret_n, 5.5/1 on vbp, return about 8.8 uA a side from vdd, at the fold
   sources' current density, because they work at the same 0.15 to 0.25 V of V_SD. The mid-code sink
   is 255.5 units (10.4 uA), so the common-gate devices run about 1.6 uA (2 %) short at mid-code. A
   full return would take the cell past its 30 uA. We put the returns in the cell, rather than
   widening the fold sources in ec_input, because the fold sources follow the N pair's current through
   the fold bias, and a wider source would change that tracking by the DAC's share.
-- **Current.** Mref, Mfeed and the returns draw about 10 + 1.25 + 17.6 uA from vdd, and the pwr
-  bench puts the rise at 29.3 uA at tt. The sinks take their 20.9 uA from the fold nodes.
+- **Current.** Mref, Mfeed, the cascode branch and the returns draw about 10 + 1.25 + 0.6 + 17.6 uA
+  from vdd. A 0 V source in series with the cell's vdd in a design-time copy of the pwr deck
+  (operating point, inp at its low level, code 256, not kept) read 29.74 uA with the tt models,
+  30.17 uA with ff and 29.23 uA with ss, all at 1.2 V and 27 C: within the 30 uA allowed at tt, and
+  0.17 uA over it with the ff models. The sinks take their 20.9 uA from the fold nodes.
 - **Wire loads.** trim_p and trim_n carry 2 fF along the switch row inside the cell and 2 fF of route
   in echo_comp. Only the switch row is routed to the fold nodes, and the array sits behind it.
 
@@ -996,6 +1000,22 @@ V_DS that moves with it. At fast the lowest gm (541 uS) and the highest unit lef
 room for mismatch. With the 4 um PMOS mirror and Mrefcasc, the same design-time deck gave 31.1, 31.9
 and 32.4 nA at slow, tt and fast (4 %). The unit's sample spread is set by Mref against the bias
 tree's diode (2 um2 of NMOS, about 4 % sigma), which moves range and step together.
+
+A zero-current state of the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failure.** Mrefcasc's gate first sat on vstack, the 1/1 diode stacked on the array diode, which
+only Mfeed feeds. Mfeed copies the PMOS diode's current, and that diode only carries what Mrefcasc
+passes, so the loop through Mref, Mrefcasc, the PMOS mirror and the stack also solves with no
+current at all. The operating point then depends on where the solver starts. In the slow run of
+trim_dac five of nine samples read negative steps of 0.53 to 5.7 uA, each at a code where the sweep
+fell back to a transient operating point.
+
+**Fix.** Mrefcasc's gate, vcasc, has a branch of its own that vbp starts with the bias tree:
+Mcascsrc (0.75/2 PMOS, about 0.6 uA) into Mcasctop (0.5/1, at Mrefcasc's current density, so one
+V_GS above) on Mcascbot (0.15/1.25, which copies vbn at that current). Mref's drain still sits near
+vbn plus a little, as before. With it the trim_dac runs below needed the second look at no code
+(resolved_codes 0 on all 90 samples), and every slow sample is monotonic.
 
 The trim_dac bench
 ~~~~~~~~~~~~~~~~~~
@@ -1072,41 +1092,49 @@ bias.
 Measured range, step and monotonicity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim -j 1 signoff/echo_comp.toml trim_dac --corner C --samples 30`` on this branch with the
-30-finger array diode gave the figures below, smallest to largest over the samples, and the nominal
-run (``--samples 0``) the gain at 0.55 V.
+``signoff sim signoff/echo_comp.toml trim_dac --corner C -j 5`` (30 samples a corner, schematic of
+ec_bias, ec_input, ec_trim and ec_limamp_first) at the commit that gave Mrefcasc its own gate branch
+read the figures below, smallest to largest over the samples.
 
 ======  =============  ===============  ==============  ===============  ==============
 Corner  range_mv       step_max_mv      step_min_na     gain, 0.55 V     unit (nA)
 ======  =============  ===============  ==============  ===============  ==============
-tt      19.44 - 23.32  0.109 - 0.133    42.9 - 67.1     0.0852 mV/code   37.6 - 44.6
-fast    21.82 - 25.38  0.129 - 0.152    49.9 - 68.7     0.0948 mV/code   37.2 - 43.0
-slow    16.87 - 19.89  see below        see below       0.0746 mV/code   39.8 nominal
+tt      20.47 - 23.12  0.115 - 0.140    39.7 - 70.4     0.081 - 0.091    37.7 - 43.0
+fast    22.39 - 24.97  0.131 - 0.156    46.5 - 70.3     0.089 - 0.099    36.6 - 41.0
+slow    17.84 - 20.55  0.096 - 0.114    30.5 - 66.5     0.070 - 0.080    37.0 - 42.4
 ======  =============  ===============  ==============  ===============  ==============
 
-- At tt every sample holds all three rows. At fast trim_step is missed by 3 samples of 30 (largest
-  0.152 mV against 0.15). The slow run was stopped after 9 samples of 30. Of those, sample 7 misses
-  trim_range with 16.87 mV on a clean sweep, and five samples read steps of -0.53 to -5.7 uA, each
-  where the code sweep fell back to a transient operating point (two or three times in their logs,
-  against once in the clean ones). Those five fail trim_step and trim_monotonic for a solver
-  reason, and the bench has no way yet to tell such a point from a real one. The four clean samples
-  read 0.092 to 0.119 mV and 46.5 to 54.2 nA, and the nominal run 19.06 mV, 0.099 mV and 58.7 nA.
-- The unit moves by about 4 % sigma over the samples, from Mref against the bias tree's diode, and
-  the current division moves from 0.74 at slow to 0.90 at fast at 0.55 V. Between them, the range
-  at slow and the step at fast leave no common unit with room for the carry error: a unit 3 % smaller
-  would meet the step at fast and leave the range at slow near 17.7 mV. The two levers are a larger
-  reference device against the bias unit and more V_SD on the fold sources, whose output conductance
-  sets the current division.
+(gain in mV a code.) Every sample of every corner is monotonic, and no code of any sweep needed the
+bench's second look (resolved_codes 0). trim_range is missed by slow sample 17 (17.84 mV) and
+trim_step by fast sample 23 (0.156 mV); the other 59 samples of each row meet them.
+
+- **Where the two misses come from.** A code's step is 2 units times alpha over gm. The step is
+  largest at fast, 0.15 V, where gm is lowest (512 to 566 uS) and alpha highest (0.92 to 0.94); the
+  range is least at slow, 0.55 V, where alpha over gm is least (alpha 0.68 to 0.81, gm 762 to
+  832 uS). Between them alpha over gm moves by a factor of 1.86 (1.52 from gm and 1.26 from alpha,
+  against the 1.52 of gm alone that the unit was first chosen for), so with a perfect DAC and no
+  sample spread the range over the largest step is 255.5 / 1.86 = 137 against the 120 that 18 mV over
+  0.15 mV needs. The unit's sample spread (4 % sigma at every corner) and the carry error (the largest
+  step of fast sample 23 is 7.7 % above its mean step of 0.145 mV) take the rest, each in its own
+  sample, so no unit meets both rows: 4 % less unit would bring sample 23 to 0.150 mV and slow
+  sample 17 to 17.1 mV.
+- **Attempts.** The array diode of 39, 32 and 30 unit fingers (units of 31, 38 and 41 nA), the 4 um
+  reference mirror with Mrefcasc that cut the unit's corner spread from 19 % to 4 %, and the cascode
+  gate branch below. The levers left are the unit's sample spread (Mref, 2/1 against the bias
+  tree's 2/1 diode, is its larger part by Pelgrom's rule) and the current division at slow, set by
+  the conductance at the fold node of the N pair's 0.25 um drains and the fold source, both in the
+  signal path. The headroom bench at tt (``signoff sim ... headroom --corner tt`` at this commit)
+  puts the fold sources 54 mV and the DAC's returns 43 mV below their vdss at the worst level, so
+  both sit at the edge of triode, and the weights 0.33 V or more above theirs. A DAC whose weights
+  follow alpha over gm of the stage itself is the topology the two rows need together.
 - Halving reltol to 5e-5 left every figure of the nominal tt run unchanged to five digits.
 - The model bench at tt (``signoff sim ... model --corner tt``) runs with ec_trim at mid-code in its
   whole-circuit and input-stage decks: model_agreement 0.112 ns, model_grid_spread 1.148 ns.
 - nse with the DAC in place gave 63.1, 46.7 and 62.2 uV at tt and 72.0, 51.3 and 58.8 uV at fast
   (refs 0.15, 0.55, 0.95 V), against 69.9 uV at fast, 0.15 V without it.
 
-Not run with the DAC in place on this branch: ofs (the untrimmed offset row, which the returns' and
-the array's mismatch reach), func, rest, tloop, tstart, chatter, bias_start, headroom and
-limamp_rest, dly and probe at tt and slow, and the rest of the slow samples of trim_dac. headroom
-does not list the DAC's devices yet. The returns work at the fold sources' 0.15 to 0.25 V of V_SD.
+Every bench of ``make test`` runs with ec_trim in place, at mid-code unless it trims; the README's
+table gives that run's figures. headroom lists the DAC's returns and weights with the other sources.
 
 Trimmed offset, trimmed delay and the shorter delay benches
 -----------------------------------------------------------
