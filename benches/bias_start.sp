@@ -26,7 +26,12 @@ xdead vdd_dead 0 inp_dead ref ibias_dead test_en out_dead vdd_dead 0 0 0 0 0 0 0
 cload_dead out_dead 0 50f
 .ic v(xdead.vbp)={vdd} v(xdead.xbias.casc_bias)=0
 
-.option method=gear reltol=1e-4
+* With the trim DAC in place, the operating point of a comparator without its start-up device found
+* no solution at slow (a design-time copy without the DAC did). rshunt puts 1 pA/V of leakage from
+* every node to ground, far below what any branch carries once running. Design-time runs with and
+* without it at tt and fast, with and without the start-up device, gave settling times within 1 %
+* and vbp drops within 0.5 mV of each other.
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vdd) v(xdut.vbp) i(vsupply) v(xdead.vbp) i(vsupply_dead)
 tran 1n 4u

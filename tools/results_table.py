@@ -3,6 +3,7 @@
 
     results_table.py build/signoff/echo_comp          Markdown, for the README
     results_table.py build/signoff/echo_comp --rst    reStructuredText, for the datasheet
+    results_table.py build/signoff/echo_comp --rst trim_range,cal_time   those rows only, in that order
 
 Takes the rows of spec/table.md and the row names of report.json, which list the
 rows in the same order.
@@ -27,7 +28,14 @@ SOURCES = {
     "seq_setup_slack": "routed sequencer",
     "seq_hold_slack": "routed sequencer",
     "seq_violations": "routed sequencer",
+    "delay_variation_trimmed": EXTRACTED, "rest_level_spread": EXTRACTED,
+    "cal_residual": "whole circuit and sequencer, core extracted",
+    "cal_residual_below": "whole circuit and sequencer, core extracted",
+    "cal_time": "whole circuit and sequencer, core extracted",
+    "cal_code_held": "whole circuit and sequencer, core extracted",
 }
+SOURCES.update({f"probe_{node}_{kind}": EXTRACTED
+                for node in ("receiver", "link1", "link2", "link3") for kind in ("spread", "ratio")})
 
 
 def source(name):
@@ -60,11 +68,18 @@ def table(folder):
     return "\n".join(out)
 
 
-def rst_table(folder):
+def rst_table(folder, only=None):
     names, binding, stretch = rows(folder)
+    pairs = list(zip(names, binding))
+    if only is not None:
+        found = dict(pairs)
+        missing = [name for name in only if name not in found]
+        if missing:
+            raise ValueError(f"no row {', '.join(missing)} in report.json")
+        pairs = [(name, found[name]) for name in only]
     out = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Worst",
            "     - Unit", "     - Where", "     - Source", "     - Status"]
-    for name, (about, limit, worst, unit, where, least, greatest, status) in zip(names, binding):
+    for name, (about, limit, worst, unit, where, least, greatest, status) in pairs:
         cells = (name, limit, worst or "-", unit or "-", where or "-", source(name), verdict(status))
         out.extend(("   * - " if index == 0 else "     - ") + cell for index, cell in enumerate(cells))
     return "\n".join(out)
@@ -73,6 +88,8 @@ def rst_table(folder):
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[2] == "--rst":
         print(rst_table(sys.argv[1]))
+    elif len(sys.argv) == 4 and sys.argv[2] == "--rst":
+        print(rst_table(sys.argv[1], sys.argv[3].split(",")))
     elif len(sys.argv) == 2:
         print(table(sys.argv[1]))
     else:
