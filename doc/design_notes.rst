@@ -1136,6 +1136,44 @@ trim_step by fast sample 23 (0.156 mV); the other 59 samples of each row meet th
 Every bench of ``make test`` runs with ec_trim in place, at mid-code unless it trims; the README's
 table gives that run's figures. headroom lists the DAC's returns and weights with the other sources.
 
+Offset with the DAC in place
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failure.** The first ``make test`` with ec_trim in echo_comp (``.ci/run`` on a clean clone of
+commit 115f9cf) read offset_sigma 6.19 mV at slow, 0.95 V against 6 mV, and 5.87 mV at tt, 0.95 V.
+The run before the DAC read 4.66 mV at worst.
+
+**Where it comes from.** Each instance draws its mismatch from the kit's sections in the order the
+netlist expands, so the DAC's devices give every sample new random values for every device. Design-time
+copies of the 30 ofs decks at slow, 0.95 V (not kept) separate the two effects:
+
+- without the DAC, the 30 samples read 4.655 mV, the earlier figure to four digits;
+- with the DAC in place but its outputs held at 1.0 V by sources instead of the fold nodes, so the
+  draws are those of the failing run, they read 6.22 mV against 6.19 mV with the DAC connected.
+  The DAC's mismatch and its load move the offsets by 0.13 mV rms, sample against sample;
+- seeds 31 to 60 and 61 to 90 of the same deck read 4.92 and 4.35 mV, and all 90 seeds 5.20 mV.
+
+A threshold-shift budget at slow, 0.95 V (nominal models, each device's delvto raised by its own
+Pelgrom sigma in turn, the trip found by a 0.05 mV DC sweep, not kept) puts 4.71 mV on Vt mismatch:
+the first receiver 3.03 mV (its 2/0.75 diodes 1.55 mV each, its 8/0.25 pair 1.45 mV each), the
+input stage 2.53 mV (the N pair 1.55 mV each, the PMOS common-gate devices 0.7 mV each), the second
+stage 2.21 mV, the third 1.06 mV and the rest under 0.7 mV. The DAC's returns give 0.1 mV each.
+Current-factor and size mismatch are not in the budget.
+
+The offset is the circuit's own, and the seeds of the row fall at the high end of its spread. The
+row stands in ``signoff/pending`` with its figure. The lever is the receivers' inputs: at 0.95 V only
+the N pair drives the first receiver, and each receiver device's Vt error reaches the input at about
+half its size. Receiver inputs of the same area at lower gm cut that share without more capacitance,
+and any change there must keep the 0.024 ns that delay_variation_fast_low_supply has left. It has
+not been tried yet.
+
+**Dead-state operating point.** In the same run the planted fault bias_start_device was not caught:
+with the start-up device left out, bias_start at slow found no operating point, and signoff counts a
+run with no value as no catch. A design-time copy without ec_trim solved it. The bench now puts
+1 pA/V of leakage on every node (``rshunt``); with it the faulted copy stays dead at tt and slow (vbp
+drops 4.8 and 0.6 mV against the 0.3 V that bias_running needs), starts by itself at fast in 3.3 us
+as it did without rshunt, and the unfaulted runs give the same settling times within 1 %.
+
 Trimmed offset, trimmed delay and the shorter delay benches
 -----------------------------------------------------------
 
