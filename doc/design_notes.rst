@@ -1167,6 +1167,18 @@ half its size. Receiver inputs of the same area at lower gm cut that share witho
 and any change there must keep the 0.024 ns that delay_variation_fast_low_supply has left. It has
 not been tried yet.
 
+**Attempt 1: the upper fold sources out of triode.** At slow, 0.95 V the fold sources sit 37 mV
+below their vdss, and their output conductance (0.20 mS against the common-gate device's 0.53 mS of
+gm) takes about a third of the N pair's signal current, so every error behind the fold node reaches
+the input about 1.4 times larger. A 2/3 um drop under the vcg_p replica (2/2 before) lowers the fold
+nodes by about 30 to 45 mV. In design-time runs on a branch (``signoff sim``, schematic, not kept)
+the current division at 0.95 V rose from about 0.69 to 0.81 at slow, offset_sigma at slow, 0.95 V
+fell from 6.19 to 5.75 mV on the same seeds, and trim_dac's nominal range at slow rose from 19.06 to
+20.56 mV. But delay_variation_fast_low_supply rose from 1.476 to 1.513 ns against 1.5 ns: the fold
+node's pole slows once its source stops loading it. A drop between the two would need about two
+thirds of the change to leave 0.1 mV on the offset, and that costs the whole 0.024 ns of the delay
+row, so the fold node trades the offset's margin against the delay's. Not kept.
+
 **Dead-state operating point.** In the same run the planted fault bias_start_device was not caught:
 with the start-up device left out, bias_start at slow found no operating point, and signoff counts a
 run with no value as no catch. A design-time copy without ec_trim solved it. The bench now puts
