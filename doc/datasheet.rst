@@ -67,8 +67,8 @@ The signed-off corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passiv
 Characteristics
 ---------------
 
-Every figure in the table comes from ``make test`` run by ``.ci/run`` on a clean clone of commit 9e98524 on
-2026-12-23 with an empty HOME. Worst is the worst figure over every corner that the row names, and
+Every figure in the table comes from ``make test`` run by ``.ci/run`` on a clean clone of commit 2c3028b on
+2026-12-24 with an empty HOME, with ec_trim at mid-code unless a bench trims. Worst is the worst figure over every corner that the row names, and
 Where is the corner that gave it. Source says whether the figure comes from the whole circuit with the
 drawn chain and comparator extracted (capacitance only) and every other cell as its schematic with
 estimated wire loads, from a block bench or the offset and noise benches on the schematic, from the
@@ -101,42 +101,42 @@ that run's report.
      - met
    * - delay_variation
      - at most 1.5
-     - 1.3316
+     - 1.3513
      - ns
      - fast
      - whole circuit, core extracted
      - met
    * - delay_10mv
      - at most 30
-     - 3.7746
+     - 3.8121
      - ns
      - slow
      - whole circuit, core extracted
      - met
    * - power
      - at most 1.2
-     - 1.0631
+     - 1.0993
      - mW
      - tt
      - whole circuit, core extracted
      - met
    * - offset_sigma
      - at most 6
-     - 4.6553
+     - 6.1916
      - mV
      - slow vref=0.95, sigma of 30 samples
      - schematic
-     - met
+     - missed
    * - noise
      - at most 300
-     - 69.893
+     - 72.021
      - uV
      - fast vref=0.15
      - schematic
      - met
    * - overlap
      - at least 1
-     - 169.53
+     - 169.47
      - mV
      - slow
      - schematic
@@ -150,14 +150,14 @@ that run's report.
      - met
    * - startup
      - at most 500
-     - 14.214
+     - 14.243
      - ns
      - slow
      - whole circuit, core extracted
      - met
    * - model_agreement
      - at most 0.5
-     - 0.10713
+     - 0.11492
      - ns
      - tt
      - model against the whole circuit, core extracted
@@ -178,14 +178,14 @@ that run's report.
      - met
    * - seq_setup_slack
      - at least 0
-     - 2.7933
+     - 2.7855
      - ns
      - tt
      - routed sequencer
      - met
    * - seq_hold_slack
      - at least 0
-     - 0.1201
+     - 0.1087
      - ns
      - tt
      - routed sequencer
@@ -197,9 +197,58 @@ that run's report.
      - tt
      - routed sequencer
      - met
+   * - delay_variation_fast_low_supply
+     - at most 1.5
+     - 1.4762
+     - ns
+     - fast vdd=1.14
+     - whole circuit, core extracted
+     - met
+   * - headroom_fast_low_supply
+     - at least 50
+     - -332.29
+     - mV
+     - fast vdd=1.14
+     - schematic
+     - missed
+   * - cal_residual
+     - at most 0.3
+     - 0.055474
+     - mV
+     - slow
+     - whole circuit and sequencer, core extracted
+     - met
+   * - cal_residual_below
+     - at most 0.3
+     - 0.07283
+     - mV
+     - tt cal_offset=-0.005
+     - whole circuit and sequencer, core extracted
+     - met
+   * - cal_time
+     - at most 5
+     - 4.1101
+     - us
+     - tt
+     - whole circuit and sequencer, core extracted
+     - met
+   * - cal_code_held
+     - at most 0
+     - 0
+     - -
+     - tt
+     - whole circuit and sequencer, core extracted
+     - met
+   * - delay_variation_trimmed
+     - at most 1.5
+     - 1.7458
+     - ns
+     - fast vdd=1.32
+     - whole circuit, core extracted
+     - missed
    * - input_step_spread
      - at most 0.45
-     - 0.53202
+     - 0.57763
      - ns
      - fast
      - schematic
@@ -227,21 +276,21 @@ that run's report.
      - met
    * - early_stage_common_mode
      - at least 1.25
-     - 1.425
+     - 1.437
      - -
      - slow
      - schematic
      - met
    * - gain_stage_common_mode
      - at least 1.25
-     - 1.3488
+     - 1.3628
      - -
      - slow
      - schematic
      - met
    * - bias_startup
      - at most 2
-     - 0.99712
+     - 0.99734
      - us
      - fast
      - whole circuit, core extracted
@@ -253,26 +302,40 @@ that run's report.
      - fast
      - whole circuit, core extracted
      - met
-   * - delay_variation_fast_low_supply
-     - at most 1.5
-     - 1.4465
-     - ns
-     - fast vdd=1.14
-     - whole circuit, core extracted
-     - met
-   * - headroom_fast_low_supply
-     - at least 50
-     - -332.29
-     - mV
-     - fast vdd=1.14
-     - schematic
-     - missed
    * - model_grid_spread
      - at most 1.5
-     - 1.2185
+     - 1.2443
      - ns
      - fast
      - model fitted to block benches
+     - met
+   * - trim_range
+     - at least 18
+     - 17.838
+     - mV
+     - slow sample 17
+     - schematic
+     - missed
+   * - trim_step
+     - at most 0.15
+     - 0.15619
+     - mV
+     - fast sample 23
+     - schematic
+     - missed
+   * - trim_monotonic
+     - at least 0.001
+     - 30.507
+     - nA
+     - slow sample 10
+     - schematic
+     - met
+   * - trimmed_offset
+     - at most 0.3
+     - 0.145
+     - mV
+     - fast vref=0.15 sample 4
+     - schematic
      - met
 
 The delay rows are met on the extracted core at every corner. In the same run the dly bench gave these
@@ -281,8 +344,8 @@ figures.
 ============================== ======== ======== ======== ================== ======
 Figure                         tt       slow     fast     fast, 1.14 V       Unit
 ============================== ======== ======== ======== ================== ======
-delay spread (delay_variation) 1.226    1.216    1.332    1.447              ns
-delay at 10 mV (delay_10mv)    3.465    3.775    3.392    3.656              ns
+delay spread (delay_variation) 1.270    1.261    1.351    1.476              ns
+delay at 10 mV (delay_10mv)    3.492    3.812    3.411    3.680              ns
 ============================== ======== ======== ======== ================== ======
 
 Sine crossings
@@ -292,18 +355,19 @@ An echo crosses the reference as a sine, not as a step. The sine bench runs the 
 about a 0.55 V reference, 30 mV at 0.5 MHz (0.094 mV/ns at the crossing) and 300 mV at 10 MHz
 (18.8 mV/ns), each from rest at a peak and in both directions, on the whole circuit with the core
 extracted. Each delay is timed to the output edge from the input's crossing of the reference and from
-its crossing of the circuit's own DC trip level, found by a DC sweep in the same run.
+its crossing of the circuit's own DC trip level, found by a DC sweep in the same run. The figures
+below come from the sine bench of the run above, with the core extracted and ec_trim at mid-code.
 
 ============================== ========== ========== ========== ======
 Figure                         tt         slow       fast       Unit
 ============================== ========== ========== ========== ======
-30 mV, 0.5 MHz, from trip      4.26-4.29  5.15-5.16  3.79-3.89  ns
-300 mV, 10 MHz, from trip      2.95       3.27-3.29  2.83-2.85  ns
-spread from trip level         1.347      1.890      1.065      ns
-30 mV, 0.5 MHz, from ref       4.02-4.58  5.06-5.24  3.27-4.44  ns
-300 mV, 10 MHz, from ref       2.94-2.95  3.26-3.29  2.82-2.85  ns
-spread from reference          1.631      1.975      1.617      ns
-DC trip level above ref        23-27      -8         42-52      uV
+30 mV, 0.5 MHz, from trip      4.28-4.33  5.12-5.19  3.84-3.94  ns
+300 mV, 10 MHz, from trip      2.96-2.97  3.28-3.30  2.84-2.86  ns
+spread from trip level         1.372      1.912      1.098      ns
+30 mV, 0.5 MHz, from ref       3.67-4.93  4.94-5.36  2.87-4.86  ns
+300 mV, 10 MHz, from ref       2.96       3.28-3.30  2.83-2.86  ns
+spread from reference          1.972      2.079      2.023      ns
+DC trip level above ref        57         23         83-87      uV
 ============================== ========== ========== ========== ======
 
 The slow sine arrives last at every corner. Timed from the reference, its rising and falling delays
@@ -315,26 +379,27 @@ Timing jitter
 
 ngspice's devices make no noise in a transient, so the timing jitter of a crossing is estimated as
 the input-referred noise over the input's slope at the crossing. The noise is the largest of the nse
-bench's figures at refs 0.15, 0.55 and 0.95 V at each corner (61.8, 59.4 and 69.9 uVrms at tt, slow
-and fast over 0.5 to 10 MHz, on the schematic), from ``signoff sim signoff/echo_comp.toml nse`` at
-commit 4f4770b. ``tools/jitter_table.py`` writes the table from that run's folder.
+bench's figures at refs 0.15, 0.55 and 0.95 V at each corner (63.1, 60.4 and 72.0 uVrms at tt, slow
+and fast over 0.5 to 10 MHz, on the schematic with ec_trim at mid-code), from the nse bench of the run
+above. ``tools/jitter_table.py`` writes the table from that run's nse folder.
 
 =========== =========== ============= ============ ============ ============
 Amplitude   Frequency   Slope         tt (ns)      slow (ns)    fast (ns)
 =========== =========== ============= ============ ============ ============
-30 mV       0.5 MHz     0.0942 mV/ns  0.655        0.63         0.742
-30 mV       2 MHz       0.377 mV/ns   0.164        0.158        0.185
-100 mV      2 MHz       1.26 mV/ns    0.0491       0.0473       0.0556
-30 mV       10 MHz      1.88 mV/ns    0.0328       0.0315       0.0371
-300 mV      2 MHz       3.77 mV/ns    0.0164       0.0158       0.0185
-300 mV      10 MHz      18.8 mV/ns    0.00328      0.00315      0.00371
+30 mV       0.5 MHz     0.0942 mV/ns  0.67         0.641        0.764
+30 mV       2 MHz       0.377 mV/ns   0.167        0.16         0.191
+100 mV      2 MHz       1.26 mV/ns    0.0502       0.048        0.0573
+30 mV       10 MHz      1.88 mV/ns    0.0335       0.032        0.0382
+300 mV      2 MHz       3.77 mV/ns    0.0167       0.016        0.0191
+300 mV      10 MHz      18.8 mV/ns    0.00335      0.0032       0.00382
 =========== =========== ============= ============ ============ ============
 
 The figures are rms and are estimates. The nse bench counts only the noise from 0.5 to 10 MHz, and
-the chain passes noise far above 10 MHz. Carried to 2 GHz at the third stage's input and divided by
-the gain at 0.5 MHz, the same ``.noise`` gives 285 uVrms at tt and 0.55 V and 431 uVrms at fast and
-0.15 V, so the jitter can be up to about six times the table where the chain's own bandwidth
-does not filter that noise before the decision.
+the chain passes noise far above 10 MHz. Its second ``.noise``, the output noise at the comparator's
+input from 1 kHz to 10 GHz over the gain at 1 kHz, gave 227 to 312 uVrms at tt, 214 to 277 uVrms at
+slow and 255 to 352 uVrms at fast in the run above (row decision_noise), so the jitter can be up to
+about five times the table where the chain's own bandwidth does not filter that noise before the
+decision.
 
 Curves
 ------
@@ -358,17 +423,17 @@ extracted. The specification's rows start every step 100 mV away.
 =============== ======== ======== ======== ======
 Rest distance   tt       slow     fast     Unit
 =============== ======== ======== ======== ======
-5 mV            2.745    3.078    2.629    ns
-10 mV           2.903    3.234    2.795    ns
-20 mV           3.060    3.390    2.963    ns
-50 mV           3.239    3.569    3.165    ns
-100 mV          3.350    3.665    3.294    ns
-200 mV          3.450    3.752    3.408    ns
-400 mV          3.608    3.920    3.553    ns
+5 mV            2.753    3.085    2.643    ns
+10 mV           2.913    3.244    2.810    ns
+20 mV           3.073    3.403    2.981    ns
+50 mV           3.259    3.590    3.191    ns
+100 mV          3.379    3.691    3.327    ns
+200 mV          3.483    3.778    3.447    ns
+400 mV          3.642    3.949    3.594    ns
 =============== ======== ======== ======== ======
 
 Each figure is the later of the rising and falling crossings. From 5 to 400 mV of rest distance the
-delay moves by 0.87 ns at tt, 0.88 ns at slow and 0.95 ns at fast. An echo burst whose first crossing
+delay moves by 0.90 ns at tt, 0.89 ns at slow and 0.98 ns at fast. An echo burst whose first crossing
 starts close to the reference therefore arrives earlier than the step rows suggest.
 
 .. image:: offset_histogram.png
@@ -439,18 +504,18 @@ count is stable, and compares it with win_lo and win_hi. A count of 0 or 1023 fa
 say, and a loop that never answers the enable fails after 64 clk cycles. test_en then falls and done
 holds pass or fail. A start during a test is ignored.
 
-At 40 MHz a 16-clock window counts about 45 edges at tt (func bench, core extracted). The
+At 40 MHz a 16-clock window counted 46 edges at tt in the func bench of the run above (core extracted). The
 sequencer is synthesised and routed by the stock OpenROAD flow for ihp-sg13g2 (``make flow``) with clk at
 25 ns and osc at 5 ns, against the fastest loop period of 7.7 ns, and is timed at the kit's slow and
 fast Liberty corners with a 5% derate. In the run above the worst setup slack was 2.79 ns (osc domain)
-and the worst hold slack 0.12 ns, with no routing, antenna, DRC, slew, capacitance or fanout violation.
+and the worst hold slack 0.11 ns, with no routing, antenna, DRC, slew, capacitance or fanout violation.
 
 Trim mode
 ---------
 
 A slow crossing is timed where the input passes the trip point, so an untrimmed offset moves the
-edge by Vos over the input slope: one sigma (4.7 mV at the worst corner) moves a 30 mV echo at 2 MHz
-by 12.5 ns and a 300 mV echo by 1.25 ns. The trim mode nulls the offset at the reference in use.
+edge by Vos over the input slope: one sigma (6.2 mV at the worst corner and reference in the run
+above) moves a 30 mV echo at 2 MHz by 16 ns and a 300 mV echo by 1.6 ns. The trim mode nulls the offset at the reference in use.
 
 ec_trim is a signed current-steering DAC of nine bits that sinks from the input stage's upper fold
 nodes. A code c sinks c units (about 41 nA each) from one fold node and 511 - c from the other, and
@@ -458,18 +523,105 @@ two PMOS returns on vbp carry most of the mid-code current back, so the common-g
 their current. A higher code raises the trip point, by about 0.07 to 0.095 mV a code at 0.55 V
 (slow to fast). The upper three bits drive seven thermometer segments of 64 units and the lower six
 are binary, each weight made of the DAC's own unit fingers, so the DAC is monotonic by construction.
-The DAC and its bias take about 29 uA.
+The DAC and its bias take 29.7 uA at tt (a design-time operating point of the pwr deck, see the
+design notes).
 
 The system holds inp at the reference, as the receiver's front end does between echoes, and raises
 cal_start. The sequencer starts from mid-code and decides one bit a step from t8 down, keeping a trial
 bit while out is high. Each trial code is held for 8 clk cycles, t8 to t3 are decided on one
 synchronised sample of out, and t2 to t0 on a majority of 31 samples, because near balance a single
-decision sees about 0.2 to 0.3 mV rms of noise. A calibration takes 165 clk cycles (4.1 us at
+decision sees 0.21 to 0.35 mV rms of noise (row decision_noise in the run above). A calibration takes 165 clk cycles (4.1 us at
 40 MHz). The code holds through test mode until the next cal_start, and reset sets it to mid-code.
 Because the currents derive from the bench's 10 uA, the trim holds at the operating point where it
 was taken, and the system calibrates again when that moves.
 
-TRIM_FIGURES_TABLE
+The table gives the trim rows of the run above: trim_range, trim_step and trim_monotonic from the
+trim_dac bench (ec_bias, ec_input, ec_trim and the first receiver as schematics, 30 mismatch samples
+at every corner), trimmed_offset from the ofs bench (the schematic, every sample at refs 0.15, 0.55
+and 0.95 V at every corner), the cal rows from the whole circuit with the sequencer in d_cosim and the
+core extracted, and delay_variation_trimmed from dly_trim on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Source
+     - Status
+   * - trim_range
+     - at least 18
+     - 17.838
+     - mV
+     - slow sample 17
+     - schematic
+     - missed
+   * - trim_step
+     - at most 0.15
+     - 0.15619
+     - mV
+     - fast sample 23
+     - schematic
+     - missed
+   * - trim_monotonic
+     - at least 0.001
+     - 30.507
+     - nA
+     - slow sample 10
+     - schematic
+     - met
+   * - trimmed_offset
+     - at most 0.3
+     - 0.145
+     - mV
+     - fast vref=0.15 sample 4
+     - schematic
+     - met
+   * - cal_residual
+     - at most 0.3
+     - 0.055474
+     - mV
+     - slow
+     - whole circuit and sequencer, core extracted
+     - met
+   * - cal_residual_below
+     - at most 0.3
+     - 0.07283
+     - mV
+     - tt cal_offset=-0.005
+     - whole circuit and sequencer, core extracted
+     - met
+   * - cal_time
+     - at most 5
+     - 4.1101
+     - us
+     - tt
+     - whole circuit and sequencer, core extracted
+     - met
+   * - cal_code_held
+     - at most 0
+     - 0
+     - -
+     - tt
+     - whole circuit and sequencer, core extracted
+     - met
+   * - delay_variation_trimmed
+     - at most 1.5
+     - 1.7458
+     - ns
+     - fast vdd=1.32
+     - whole circuit, core extracted
+     - missed
+
+In the same run the DAC's range at its nearer end was 20.47 to 23.12 mV at tt, 22.39 to 24.97 mV at
+fast and 17.84 to 20.55 mV at slow, and its largest step 0.115 to 0.140, 0.131 to 0.156 and 0.096 to
+0.114 mV; one slow sample misses the 18 mV range and one fast sample the 0.15 mV step. Every sample
+was monotonic (smallest step 30.5 nA). The trimmed offset was at most 0.145 mV (3 of 270 runs above
+the 0.1 mV stretch limit), and its noise for the logic's majority of 31 samples is 38 to 63 uV rms
+(row majority_noise). The cal bench found codes whose trip lay 0.024 to 0.055 mV from the held level
+at +5 mV and 0.073 mV at -5 mV (tt), in 4.11 us, with the code unchanged through test mode.
 
 A code at either end of the range cancels an offset of 21 to 33 mV behind the input pairs, which then
 sit that far off their balance at the trip. The delay spread with the code at 0 or 511 and an offset
@@ -483,8 +635,9 @@ Model
 ``model/ec_model.sv`` is a real-number SystemVerilog model with ports inp, reference (real, V),
 test_en and out. Its parameters come from block benches at the same corner (``doc/model.rst``), and
 with test_en high it oscillates through its own test loop. In the run above it agreed with the
-whole circuit with the core extracted at 10 mV within 0.087 to 0.107 ns over the corners, and its own
-delay spread over 12 overdrives, 33 references and both directions was 1.100 to 1.219 ns.
+whole circuit with the core extracted at 10 mV within 0.096 to 0.115 ns over the corners, and its own
+delay spread over 12 overdrives, 33 references and both directions was 1.148 to 1.244 ns. The model
+bench runs ec_trim at mid-code in its whole-circuit and input-stage decks.
 
 Not measured and open
 ---------------------
@@ -496,11 +649,18 @@ Not measured and open
   schematics with estimated wire loads in every bench.
 - The sequencer's density items (global and 800 um window density rules of the whole chip) are not
   counted as violations. Its flow ran 12 of them on a 140 um block.
-- Open rows, each on ``signoff/pending`` and out of reach after three recorded attempts: input_step_spread
-  (0.53 ns at fast against 0.45 ns), headroom (-346 mV at fast against 50 mV) and
-  headroom_fast_low_supply (-332 mV). All three are the project's own rows.
-- The stretch row delay_variation_stretch (0.7 ns) is missed at 1.33 ns.
+- The locked row offset_sigma is missed in the run above: 6.19 mV at slow, 0.95 V against 6 mV, on
+  the 30 samples of seeds 1 to 30. Over seeds 1 to 90 the same deck gives 5.20 mV, and the DAC's own
+  mismatch adds about 0.13 mV (design notes, "Offset with the DAC in place"). It is on
+  ``signoff/pending`` with one recorded attempt.
+- Open rows of the project's own, each on ``signoff/pending``: input_step_spread (0.58 ns at fast
+  against 0.45 ns), headroom (-346 mV at fast against 50 mV), headroom_fast_low_supply (-332 mV) and
+  delay_variation_trimmed (1.75 ns at fast against 1.5 ns), out of reach after three recorded
+  attempts each; trim_range (17.84 mV in one slow sample against 18 mV) and trim_step (0.156 mV in
+  one fast sample against 0.15 mV), which no unit meets together with the present current division.
+- The stretch row delay_variation_stretch (0.7 ns) is missed at 1.35 ns, and trimmed_offset_stretch
+  (0.1 mV) in 3 of 270 runs, at up to 0.145 mV.
 - The sine rows sine_spread and sine_reference_spread (1.0 ns, stretch) are missed at every corner,
-  at up to 1.89 and 1.98 ns (slow).
+  at up to 1.91 and 2.08 ns (slow).
 - Timing jitter is an estimate from ``.noise`` over 0.5 to 10 MHz, not a transient with noise.
 - The model does not fit slow sines yet. It comes 1.2 to 1.3 ns early on 30 mV at 0.5 MHz at tt.

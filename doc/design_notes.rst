@@ -1060,8 +1060,10 @@ DAC in place
 
 Every delay row runs with ec_trim in echo_comp at mid-code, and every bench that instantiates
 ec_input directly carries a DAC of its own at mid-code with the 2 fF route. The figures below come
-from ``signoff sim`` on this branch, with the chain and the comparator extracted as in the
-configuration. The README gives the figures without the DAC.
+from design-time ``signoff sim`` runs, with the chain and the comparator extracted as in the
+configuration; the column without the DAC is the landing before it. The README gives the clean-clone
+run with the DAC in place (delay_variation 1.351 ns at fast, 1.476 ns at fast and 1.14 V, power
+1.099 mW).
 
 =============================================  ===========  ========  ========  ========
 Figure                                         without DAC  attempt 1 attempt 2 kept
@@ -1171,7 +1173,7 @@ not been tried yet.
 below their vdss, and their output conductance (0.20 mS against the common-gate device's 0.53 mS of
 gm) takes about a third of the N pair's signal current, so every error behind the fold node reaches
 the input about 1.4 times larger. A 2/3 um drop under the vcg_p replica (2/2 before) lowers the fold
-nodes by about 30 to 45 mV. In design-time runs on a branch (``signoff sim``, schematic, not kept)
+nodes by about 30 to 45 mV. In design-time runs of a copy (``signoff sim``, schematic, not kept)
 the current division at 0.95 V rose from about 0.69 to 0.81 at slow, offset_sigma at slow, 0.95 V
 fell from 6.19 to 5.75 mV on the same seeds, and trim_dac's nominal range at slow rose from 19.06 to
 20.56 mV. But delay_variation_fast_low_supply rose from 1.476 to 1.513 ns against 1.5 ns: the fold

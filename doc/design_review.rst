@@ -334,7 +334,8 @@ and at references inside the range), with cases that the project did not hold, a
 untrimmed offset, not the delay spread, is the largest timing error of a real part. E3 to E5 come
 from the review of the first draft of the plan, which raised the chain's gain, and E9 to E13 from
 the review of the trim plan that replaced it. Figures in the last column name the run that made
-them; a design-time run is ``signoff sim`` on one bench.
+them; a design-time run is ``signoff sim`` on one bench, and "the CI run" is ``.ci/run`` on a clean
+clone of commit 2c3028b (the README's results).
 
 .. list-table::
    :header-rows: 1
@@ -353,8 +354,10 @@ them; a design-time run is ``signoff sim`` on one bench.
        on the input stage's upper fold nodes, and a successive-approximation calibration in ec_seq
        with the input held at the reference.
      - Row ``trimmed_offset`` (bench ``ofs``, 30 samples at three references and three corners, at
-       most 0.3 mV) and the ``cal`` rows on the whole circuit. The untrimmed ``offset_sigma`` row is
-       unchanged.
+       most 0.3 mV; 0.145 mV at worst in the CI run) and the ``cal`` rows on the whole circuit (met).
+       The untrimmed ``offset_sigma`` row is unchanged; with the DAC's devices in the netlist its
+       samples drew new values and it reads 6.19 mV at slow, 0.95 V in the CI run, pending (design
+       notes, "Offset with the DAC in place").
    * - E2
      - Sines of 30 to 300 mV at 0.5 to 10 MHz span 1.6 to 2.3 ns, against the reference paper's
        under 1 ns, and the delay rows' steps see neither the chain's switching threshold nor the
@@ -364,8 +367,8 @@ them; a design-time run is ``signoff sim`` on one bench.
        cases, timed from the reference and from the circuit's own DC trip level, prints stretch rows;
        the model runs the same cases and longer records (``make sine-record``).
      - Bench ``sine`` at every corner (stretch rows ``sine_spread`` and ``sine_reference_spread``,
-       1.0 ns target, missed: 1.35 ns at tt, 1.89 ns at slow, 1.07 ns at fast from the trip level in
-       the design-time runs). A probe of the same deck puts the extra time of the slow sine in
+       1.0 ns target, missed: 1.37 ns at tt, 1.91 ns at slow, 1.10 ns at fast from the trip level in
+       the CI run). A probe of the same deck puts the extra time of the slow sine in
        ec_icomp, and the model meets the circuit on the fast sine but is 1.2 to 1.3 ns early on the
        slow one, which is recorded in the model notes.
    * - E3
@@ -410,22 +413,27 @@ them; a design-time run is ``signoff sim`` on one bench.
      - dly, probe and rest stop 10 ns after the step (dly at tt gave 1.2262 ns in 262 s of analysis,
        the same figure as the 25 ns runs); the new faults aim at the seq bench; the trim search rides
        in each ofs run; the bench-time table stays in CI's output.
-     - CI's wall time on a clean clone, in the README.
+     - CI's wall time on a clean clone, in the README: 38 minutes in the CI run, against the 30
+       aimed at, with design-time runs sharing the machine for part of it. The faults' stage takes
+       8 minutes, set by the model bench behind fault_circuit_model. Not met.
    * - E9
      - A DAC on stage_p/stage_n adds 4 to 6 fF a side where the fast, 1.14 V delay row has 0.053 ns of
        room.
      - high
      - ec_trim sinks from the upper fold nodes, 13 switch drains and 2 fF of route a side; the returns
        carry most of its mid-code current back; every delay row runs with it at mid-code.
-     - Rows ``delay_variation`` and ``delay_variation_fast_low_supply`` with ec_trim in place (1.349 and
-       1.476 ns at fast in design-time runs). Row ``delay_variation_trimmed`` (bench ``dly_trim``, the
-       code at 0 and 511 with an offset source in the reference path): 1.75 ns, out of reach after
+     - Rows ``delay_variation`` and ``delay_variation_fast_low_supply`` with ec_trim in place (1.351 and
+       1.476 ns at fast in the CI run, met). Row ``delay_variation_trimmed`` (bench ``dly_trim``, the
+       code at 0 and 511 with an offset source in the reference path): 1.746 ns, out of reach after
        three attempts, because a trim behind the pairs leaves them off balance at the trip.
    * - E10
      - Eight bits cannot give both +-18 mV at the highest gm and 0.15 mV steps at the lowest.
      - high
      - Nine bits and a unit near 41 nA, the current division at the fold node included.
-     - Rows ``trim_range`` and ``trim_step`` (bench ``trim_dac``, 30 samples at every corner).
+     - Rows ``trim_range`` and ``trim_step`` (bench ``trim_dac``, 30 samples at every corner). In the
+       CI run each misses in one sample of 90 (17.84 mV at slow, 0.156 mV at fast): the fold nodes'
+       current division moves alpha over gm by 1.86 over corners and references, not the 1.52 of gm
+       alone. Pending (design notes, "Measured range, step and monotonicity").
    * - E11
      - Binary weights from the bias units cannot hold the carry within a step, and a search cannot
        see a gap.
@@ -433,7 +441,9 @@ them; a design-time run is ``signoff sim`` on one bench.
      - A unit cell of the DAC's own (0.3/80 um NMOS), seven thermometer segments of 64 units and
        binary weights of 32 to 1, each weight one instance of unit fingers; the worst carry's sigma
        is 9.2 % of a unit.
-     - Row ``trim_monotonic`` (every code of 30 samples at every corner, smallest step above zero).
+     - Row ``trim_monotonic`` (every code of 30 samples at every corner, smallest step above zero):
+       met in the CI run, smallest step 30.5 nA, after the reference's cascode gate got a branch of
+       its own (design notes, "A zero-current state of the reference").
    * - E12
      - Near balance a single decision sees 0.15 to 0.3 mV rms of noise, and a noiseless transient
        rests mid-rail inside the switching band.
@@ -441,8 +451,8 @@ them; a design-time run is ``signoff sim`` on one bench.
      - The logic decides t2 to t0 by a majority of 31 synchronised samples; the benches decide at DC
        on out against vdd/2, or on a slow ramp; the trimmed-offset row prints the noise of a single
        and of a majority decision.
-     - Stretch rows ``decision_noise`` and ``majority_noise`` (bench ``nse``: 227 to 311 uV and 46 to
-       63 uV at tt in a design-time run); row ``cal_time`` (4.11 us against 5 us).
+     - Stretch rows ``decision_noise`` and ``majority_noise`` (bench ``nse``: 214 to 352 uV and 38 to
+       63 uV over the corners in the CI run); row ``cal_time`` (4.11 us against 5 us).
    * - E13
      - 270 searches of transient steps would cost hours of CPU, and a search checked at +5 mV alone
        passes an MSB stuck high.

@@ -37,25 +37,28 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 ## Results
 
 The figures below come from `make test` (signoff 1.6c), run by `.ci/run` on a clean clone of commit
-9e98524 on 2026-12-23 with an empty HOME and a copy of the locked limits beside it. It exited 0 after
-54 minutes of wall time on 8 cores, against the 30 minutes aimed at, with other simulations sharing
-the machine for part of the run. The whole circuit ran with the drawn chain and comparator
-extracted (capacitance only) and every other cell as its schematic with estimated wire loads on every
-internal node. The offset and noise benches ran on the schematic, as the specification defines them,
-and the block benches on the cells they name. Where names the worst corner, and every row ran at
-every corner it names. The table was written by `tools/results_table.py` from that run's
-`report.json` and `spec/table.md`.
+2c3028b on 2026-12-24 with an empty HOME and a copy of the locked limits beside it. It exited 0 after
+38 minutes of wall time on 8 cores, against the 30 minutes aimed at; for about 25 minutes of it,
+design-time simulations at the lowest priority shared the machine. The whole circuit ran with the
+drawn chain and comparator extracted (capacitance only), ec_trim at mid-code unless the bench trims,
+and every other cell as its schematic with estimated wire loads on every internal node. The offset,
+noise and trim DAC benches ran on the schematic, as the specification defines the first two, and the
+block benches on the cells they name. Where names the worst corner, and every row ran at every corner
+it names. The table was written by `tools/results_table.py` from that run's `report.json` and
+`spec/table.md`.
 
 The verdicts were SIGNOFF PASS for `ec_chain` and `ec_icomp` and SIGNOFF OPEN for `echo_comp`: every
 failed row is in `signoff/pending`, and LOCK passed against the locked limits. The rows below the
-locked ones are the project's own. input_step_spread, headroom and the common-mode rows come from the
-design review's findings, delay_variation_fast_low_supply and headroom_fast_low_supply hold the
-crossing of fast transistors, 85 C and 1.14 V, which the locked corners leave out, and
-model_grid_spread bounds the model's own delay spread. input_step_spread, headroom and
+locked ones are the project's own. One locked row is missed: offset_sigma reads 6.19 mV at slow,
+0.95 V against 6 mV. The DAC itself adds about 0.13 mV to it; its devices gave every mismatch sample
+new random values, and the same deck over seeds 31 to 90 reads 4.92 and 4.35 mV (design notes,
+"Offset with the DAC in place"). The trim rows trim_range and trim_step are each missed by one sample
+of 90, delay_variation_trimmed by 0.25 ns, and input_step_spread, headroom and
 headroom_fast_low_supply stand as out of reach, each with its three attempt records in
-`doc/attempts/`. The four planted faults were caught: `layout_crossed_links` (links between stages
+`doc/attempts/`. The five planted faults were caught: `layout_crossed_links` (links between stages
 crossed) by LVS of `ec_chain`, `bias_start_device` (the bias cell's start-up device left out) by
-bias_running, `fault_logic` (the sequencer compares before the count is stable) by seq_bench, and
+bias_running, `fault_logic` (the sequencer compares before the count is stable) and
+`fault_cal_votes` (the calibration's vote count carried from one bit to the next) by seq_bench, and
 `fault_circuit_model` (the input stage's NMOS common-gate devices drawn 1.5 um long) by
 model_grid_spread.
 
@@ -63,47 +66,62 @@ model_grid_spread.
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
 | function | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
-| delay_variation | at most 1.5 | 1.3316 | ns | fast | whole circuit, core extracted | met |
-| delay_10mv | at most 30 | 3.7746 | ns | slow | whole circuit, core extracted | met |
-| power | at most 1.2 | 1.0631 | mW | tt | whole circuit, core extracted | met |
-| offset_sigma | at most 6 | 4.6553 | mV | slow vref=0.95, sigma of 30 samples | schematic | met |
-| noise | at most 300 | 69.893 | uV | fast vref=0.15 | schematic | met |
-| overlap | at least 1 | 169.53 | mV | slow | schematic | met |
+| delay_variation | at most 1.5 | 1.3513 | ns | fast | whole circuit, core extracted | met |
+| delay_10mv | at most 30 | 3.8121 | ns | slow | whole circuit, core extracted | met |
+| power | at most 1.2 | 1.0993 | mW | tt | whole circuit, core extracted | met |
+| offset_sigma | at most 6 | 6.1916 | mV | slow vref=0.95, sigma of 30 samples | schematic | missed |
+| noise | at most 300 | 72.021 | uV | fast vref=0.15 | schematic | met |
+| overlap | at least 1 | 169.47 | mV | slow | schematic | met |
 | stability | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
-| startup | at most 500 | 14.214 | ns | slow | whole circuit, core extracted | met |
-| model_agreement | at most 0.5 | 0.10713 | ns | tt | model against the whole circuit, core extracted | met |
+| startup | at most 500 | 14.243 | ns | slow | whole circuit, core extracted | met |
+| model_agreement | at most 0.5 | 0.11492 | ns | tt | model against the whole circuit, core extracted | met |
 | seq_bench | at most 0 | 0 | checks | tt | RTL and model in Icarus | met |
 | seq_reset | at most 0 | 0 | outputs | tt | RTL in Icarus | met |
-| seq_setup_slack | at least 0 | 2.7933 | ns | tt | routed sequencer | met |
-| seq_hold_slack | at least 0 | 0.1201 | ns | tt | routed sequencer | met |
+| seq_setup_slack | at least 0 | 2.7855 | ns | tt | routed sequencer | met |
+| seq_hold_slack | at least 0 | 0.1087 | ns | tt | routed sequencer | met |
 | seq_violations | at most 0 | 0 | violations | tt | routed sequencer | met |
-| input_step_spread | at most 0.45 | 0.53202 | ns | fast | schematic | missed |
+| delay_variation_fast_low_supply | at most 1.5 | 1.4762 | ns | fast vdd=1.14 | whole circuit, core extracted | met |
+| headroom_fast_low_supply | at least 50 | -332.29 | mV | fast vdd=1.14 | schematic | missed |
+| cal_residual | at most 0.3 | 0.055474 | mV | slow | whole circuit and sequencer, core extracted | met |
+| cal_residual_below | at most 0.3 | 0.07283 | mV | tt cal_offset=-0.005 | whole circuit and sequencer, core extracted | met |
+| cal_time | at most 5 | 4.1101 | us | tt | whole circuit and sequencer, core extracted | met |
+| cal_code_held | at most 0 | 0 |  | tt | whole circuit and sequencer, core extracted | met |
+| delay_variation_trimmed | at most 1.5 | 1.7458 | ns | fast vdd=1.32 | whole circuit, core extracted | missed |
+| input_step_spread | at most 0.45 | 0.57763 | ns | fast | schematic | missed |
 | first_stage_limiter_rest | at most 250 | 14.769 | nA | fast | schematic | met |
 | headroom | at least 50 | -345.51 | mV | fast | schematic | missed |
 | gain_stage_limiter_rest | at most 250 | 84.053 | nA | fast | schematic | met |
-| early_stage_common_mode | at least 1.25 | 1.425 |  | slow | schematic | met |
-| gain_stage_common_mode | at least 1.25 | 1.3488 |  | slow | schematic | met |
-| bias_startup | at most 2 | 0.99712 | us | fast | whole circuit, core extracted | met |
+| early_stage_common_mode | at least 1.25 | 1.437 |  | slow | schematic | met |
+| gain_stage_common_mode | at least 1.25 | 1.3628 |  | slow | schematic | met |
+| bias_startup | at most 2 | 0.99734 | us | fast | whole circuit, core extracted | met |
 | bias_running | at least 0.3 | 0.47733 | V | fast | whole circuit, core extracted | met |
-| delay_variation_fast_low_supply | at most 1.5 | 1.4465 | ns | fast vdd=1.14 | whole circuit, core extracted | met |
-| headroom_fast_low_supply | at least 50 | -332.29 | mV | fast vdd=1.14 | schematic | missed |
-| model_grid_spread | at most 1.5 | 1.2185 | ns | fast | model fitted to block benches | met |
-| delay spread, stretch limit | at most 0.7 | 1.3316 | ns | fast | - | missed (stretch) |
-| input-referred noise, stretch limit | at most 250 | 69.893 | uV | fast vref=0.15 | - | met (stretch) |
-| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2625 |  | tt | - | measured (stretch) |
-| the same ratio at the slow corner | no limit | 1.2871 |  | slow | - | measured (stretch) |
-| the same ratio at the fast corner | no limit | 1.2258 |  | fast | - | measured (stretch) |
-| path probe: how much later the first receiver crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.57095 | ns | tt | - | measured (stretch) |
-| path probe: level of the first receiver under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 28.19 |  | tt | - | measured (stretch) |
-| path probe: how much later link 1 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.7847 | ns | tt | - | measured (stretch) |
-| path probe: level of link 1 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 16.584 |  | tt | - | measured (stretch) |
-| path probe: how much later link 2 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.92278 | ns | tt | - | measured (stretch) |
-| path probe: level of link 2 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 9.6829 |  | tt | - | measured (stretch) |
-| path probe: how much later link 3 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 1.0137 | ns | tt | - | measured (stretch) |
-| path probe: level of link 3 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 4.6603 |  | tt | - | measured (stretch) |
-| delay at 10 mV overdrive from rest levels 5 to 400 mV on the far side of a 0.55 V reference, largest minus smallest | no limit | 0.87328 | ns | tt | - | measured (stretch) |
+| model_grid_spread | at most 1.5 | 1.2443 | ns | fast | model fitted to block benches | met |
+| trim_range | at least 18 | 17.838 | mV | slow sample 17 | schematic | missed |
+| trim_step | at most 0.15 | 0.15619 | mV | fast sample 23 | schematic | missed |
+| trim_monotonic | at least 0.001 | 30.507 | nA | slow sample 10 | schematic | met |
+| trimmed_offset | at most 0.3 | 0.145 | mV | fast vref=0.15 sample 4 | schematic | met |
+| delay spread, stretch limit | at most 0.7 | 1.3513 | ns | fast | - | missed (stretch) |
+| input-referred noise, stretch limit | at most 250 | 72.021 | uV | fast vref=0.15 | - | met (stretch) |
+| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2561 |  | tt | - | measured (stretch) |
+| the same ratio at the slow corner | no limit | 1.2818 |  | slow | - | measured (stretch) |
+| the same ratio at the fast corner | no limit | 1.2186 |  | fast | - | measured (stretch) |
+| largest over smallest transconductance of the input stage at refs 0.15 to 0.95 V in 0.1 V steps | no limit | 1.4192 |  | tt | - | measured (stretch) |
+| path probe: how much later the first receiver crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.63226 | ns | tt | - | measured (stretch) |
+| path probe: level of the first receiver under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 28.838 |  | tt | - | measured (stretch) |
+| path probe: how much later link 1 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.83 | ns | tt | - | measured (stretch) |
+| path probe: level of link 1 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 16.761 |  | tt | - | measured (stretch) |
+| path probe: how much later link 2 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.96019 | ns | tt | - | measured (stretch) |
+| path probe: level of link 2 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 9.7625 |  | tt | - | measured (stretch) |
+| path probe: how much later link 3 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 1.047 | ns | tt | - | measured (stretch) |
+| path probe: level of link 3 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 4.6864 |  | tt | - | measured (stretch) |
+| delay at 10 mV overdrive from rest levels 5 to 400 mV on the far side of a 0.55 V reference, largest minus smallest | no limit | 0.89518 | ns | tt | - | measured (stretch) |
+| delay from the DC trip level of 30 mV at 0.5 MHz and 300 mV at 10 MHz about 0.55 V, both directions from rest at a peak, largest minus smallest | at most 1 | 1.9122 | ns | slow | - | missed (stretch) |
+| the same sines timed from the input's crossing of the reference, largest minus smallest | at most 1 | 2.0794 | ns | slow | - | missed (stretch) |
+| trimmed offset, stretch limit | at most 0.1 | 0.145 | mV | fast vref=0.15 sample 4 | - | missed (stretch) |
+| input-referred noise of a single trim decision, output noise at the comparator's input over the chain's bandwidth divided by its gain, .noise estimate on the schematic | no limit | 311.88 | uV | tt vref=0.15 | - | measured (stretch) |
+| the same over the root of the samples in the search's majority decision | no limit | 56.015 | uV | tt vref=0.15 | - | measured (stretch) |
 
-The tracking goals came to 1.95% (ratio_shift_slow_pct) and 2.91% (ratio_shift_fast_pct), against 10%.
+The tracking goals came to 2.04% (ratio_shift_slow_pct) and 2.99% (ratio_shift_fast_pct), against 10%.
 The delay rows are measured by 90 short transients a corner at a 20 ps step, which halving moved by
 under 0.005 ns on the schematic. The model rows come from the real-number model, fitted at each corner
 to block benches, with the chain's bench on the extracted chain. The seq rows come from the RTL and the
@@ -111,12 +129,12 @@ model in Icarus and from the routed sequencer. The flow's KLayout DRC also repor
 kit's chip-level density rules (global and 800 um window densities), which the flow's reader prints
 apart and does not count as violations of the 140 um block.
 
-In the same run the dly bench on the extracted core gave these figures.
+In the same run the dly bench on the extracted core, with ec_trim at mid-code, gave these figures.
 
 | Figure | tt | slow | fast | fast, 1.14 V | Unit |
 |---|---|---|---|---|---|
-| delay spread (delay_variation) | 1.226 | 1.216 | 1.332 | 1.447 | ns |
-| delay at 10 mV (delay_10mv) | 3.465 | 3.775 | 3.392 | 3.656 | ns |
+| delay spread (delay_variation) | 1.270 | 1.261 | 1.351 | 1.476 | ns |
+| delay at 10 mV (delay_10mv) | 3.492 | 3.812 | 3.411 | 3.680 | ns |
 
 The probe bench of the same run gives, for each node along the signal, how much later it crosses zero
 after a 3 mV step than after a 100 mV step (ns, the range over refs 0.15, 0.55 and 0.95 V and both
@@ -126,19 +144,12 @@ from about 27 times the 3 mV signal's level.
 
 | Corner | first receiver | link1 | link2 | link3 | link4 | link5 | decide |
 |---|---|---|---|---|---|---|---|
-| tt | 0.52-0.57 (25-28) | 0.72-0.78 (13-17) | 0.85-0.92 (7.0-9.7) | 0.93-1.01 (3.4-4.7) | 0.99-1.08 (1.6-2.2) | 1.03-1.12 (1.1-1.2) | 1.03-1.14 (1.0) |
-| slow | 0.49-0.56 (23-26) | 0.69-0.77 (12-16) | 0.82-0.89 (6.9-9.5) | 0.90-0.98 (3.3-4.5) | 0.97-1.05 (1.6-2.1) | 1.00-1.09 (1.1-1.2) | 1.00-1.10 (1.0) |
-| fast | 0.58-0.62 (25-31) | 0.80-0.84 (13-18) | 0.94-0.99 (7.0-10) | 1.03-1.09 (3.2-4.6) | 1.09-1.16 (1.5-2.1) | 1.12-1.20 (1.0-1.2) | 1.13-1.22 (1.0) |
+| tt | 0.55-0.63 (26-29) | 0.75-0.83 (12-17) | 0.88-0.96 (7.0-9.8) | 0.96-1.05 (3.4-4.7) | 1.02-1.11 (1.6-2.2) | 1.06-1.16 (1.1-1.2) | 1.07-1.17 (1.0) |
+| slow | 0.51-0.62 (23-27) | 0.71-0.82 (11-16) | 0.83-0.94 (6.6-9.6) | 0.92-1.02 (3.1-4.6) | 0.99-1.09 (1.5-2.1) | 1.02-1.13 (1.0-1.2) | 1.03-1.15 (1.0) |
+| fast | 0.62-0.68 (25-30) | 0.83-0.88 (13-18) | 0.97-1.02 (7.1-9.9) | 1.06-1.11 (3.3-4.6) | 1.12-1.18 (1.5-2.1) | 1.15-1.22 (1.0-1.2) | 1.16-1.24 (1.0) |
 
-A confirming `.ci/run` on a clean clone of commit adfb541, which adds the stretch row input_gm_ratio and
-the attempt records as files, exited 0 after 44 minutes with the same verdicts and faults and a spec
-table identical to that of 9e98524 but for the added row. The input stage's largest over smallest gm
-at refs 0.15 to 0.95 V came to 1.417 at tt, 1.415 at slow and 1.414 at fast, highest in mid range
-where both pairs conduct. The commits after adfb541 change only the README, the documents, the plots,
-the title text of one plot in `tools/plot_datasheet.py` and size notes in three schematics, whose
-netlists are unchanged.
-
-`signoff run --release` was not run on this landing.
+The commits after 2c3028b change only the README, the documents, the plots and the reasons in
+`signoff/pending`. `signoff run --release` was not run on this landing.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
@@ -211,7 +222,7 @@ every whole-circuit bench simulates them as extracted, without the schematic wir
 against netlists that xschem writes with `lvs_ignore` set, which leaves out those loads (`cparasitic`,
 marked `lvs_ignore=open`).
 
-The figures below come from the same `make test` run of commit 9e98524, on the extracted layout
+The figures below come from the same `make test` run of commit 2c3028b, on the extracted layout
 (capacitance only). Both configurations gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an
 LVS match (90 devices and 8 ports for the chain, 12 devices and 7 ports for the comparator), and the
 planted fault `layout_crossed_links` (the links between stages crossed) caught by LVS. The chain covers
@@ -288,30 +299,34 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 ### Analysis time
 
 ngspice analysis time of each deck bench in the same run, summed over its runs, as `make test` prints
-it. The command benches are not in it. Run alone with `signoff sim` on the extracted core, the model
-bench took about 4 minutes at tt and 7 minutes at fast. The three planted faults of `echo_comp` took
-815 s of wall time in this run, and the whole `make test` 54 minutes on 8 cores, with other
-simulations on the machine for part of it. One corner of dly on the extracted core takes 13 to 17
-minutes in one ngspice process, and the four of them start together, so dly sets the length of the
-run.
+it: 10875 s in all, about 23 minutes of 8 cores. The command benches (model, seq, flow) are not
+in it. In this run the spec group of `echo_comp` took 1675 s of wall time and its four planted faults
+475 s, which the model bench behind fault_circuit_model sets (474 s; the other three ended within
+2 minutes). The first clean-clone run of this landing (commit 115f9cf) took 1966 s for the spec
+group; since then the project's rows whose benches run longest (dly at fast and 1.14 V, dly_trim and
+cal) come first in the configuration, so that their runs start with the locked rows'.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| bias_start | 3 | 219.6 |
-| chatter | 3 | 135.9 |
-| dly | 4 | 4074.1 |
-| func | 3 | 893.9 |
-| headroom | 4 | 2.7 |
-| inp_dc | 1 | 6.9 |
-| inp_step | 3 | 133.4 |
-| limamp_rest | 3 | 1.6 |
-| nse | 9 | 8.0 |
-| ofs | 270 | 1377.1 |
-| probe | 3 | 382.0 |
-| pwr | 1 | 63.7 |
-| rest | 3 | 440.9 |
-| tloop | 3 | 550.5 |
-| tstart | 3 | 486.2 |
+| bias_start | 3 | 185.0 |
+| cal | 4 | 1044.6 |
+| chatter | 3 | 84.6 |
+| dly | 4 | 1437.1 |
+| dly_trim | 2 | 571.6 |
+| func | 3 | 518.4 |
+| headroom | 4 | 2.0 |
+| inp_dc | 3 | 17.8 |
+| inp_step | 3 | 136.2 |
+| limamp_rest | 3 | 2.6 |
+| nse | 9 | 13.1 |
+| ofs | 270 | 2710.7 |
+| probe | 3 | 150.0 |
+| pwr | 1 | 24.8 |
+| rest | 3 | 196.8 |
+| sine | 3 | 336.3 |
+| tloop | 3 | 342.2 |
+| trim_dac | 90 | 2829.7 |
+| tstart | 3 | 271.8 |
 
 ## Documents
 
