@@ -455,7 +455,11 @@ both fitted and simulated at the same corner in the run above, with the core ext
 .. image:: echo_record.png
 
 A long echo record through the model at tt (``make echo-record``): 12 bursts of a 1 MHz carrier with
-amplitudes from 3 to 100 mV, with the tt parameters of the run above. The 72 crossings came 1.93 to
+amplitudes from 3 to 100 mV, with the tt parameters of the clean-clone run of commit 9e98524, before
+the trim mode. With the parameters of the run above the record stops: the model, which now trips
+half a trim step above its fitted offset at mid-code, puts the falling edge of the 3.96 mV burst
+2.6 ns ahead of its ideal crossing, and the record's delay search takes only edges after a crossing.
+That item is on ``signoff/pending``. In the earlier run the 72 crossings came 1.93 to
 4.19 ns after their ideal crossings, a spread of 2.25 ns, most of it from the smallest bursts, whose
 slow sine takes over a nanosecond to cover the comparator's trip level. The figures are from the
 model only.
