@@ -415,7 +415,8 @@ clone of commit 2c3028b (the README's results).
        in each ofs run; the bench-time table stays in CI's output.
      - CI's wall time on a clean clone, in the README: 38 minutes in the CI run, against the 30
        aimed at, with design-time runs sharing the machine for part of it. The faults' stage takes
-       8 minutes, set by the model bench behind fault_circuit_model. Not met.
+       8 to 10 minutes, set by the model bench behind fault_circuit_model. A confirming run of commit
+       b66fac4 alone on the machine took 44 minutes. Not met.
    * - E9
      - A DAC on stage_p/stage_n adds 4 to 6 fF a side where the fast, 1.14 V delay row has 0.053 ns of
        room.

@@ -148,8 +148,12 @@ from about 27 times the 3 mV signal's level.
 | slow | 0.51-0.62 (23-27) | 0.71-0.82 (11-16) | 0.83-0.94 (6.6-9.6) | 0.92-1.02 (3.1-4.6) | 0.99-1.09 (1.5-2.1) | 1.02-1.13 (1.0-1.2) | 1.03-1.15 (1.0) |
 | fast | 0.62-0.68 (25-30) | 0.83-0.88 (13-18) | 0.97-1.02 (7.1-9.9) | 1.06-1.11 (3.3-4.6) | 1.12-1.18 (1.5-2.1) | 1.15-1.22 (1.0-1.2) | 1.16-1.24 (1.0) |
 
-The commits after 2c3028b change only the README, the documents, the plots and the reasons in
-`signoff/pending`. `signoff run --release` was not run on this landing.
+The commits after 2c3028b change only the README, the documents, the plots and `signoff/pending`
+(its reasons, and the echo record's item). A confirming `.ci/run` on a clean clone of commit b66fac4,
+with nothing else running on the machine, exited 0 after 44 minutes (spec group 1913 s, faults 572 s)
+with the same verdicts and faults and a `values.csv` identical to that of 2c3028b. So the 30 minutes
+aimed at are not met on this machine: the analysis time in the table below is about 23 to 28 minutes
+of 8 cores before the faults' stage. `signoff run --release` was not run on this landing.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
