@@ -152,7 +152,7 @@ The commits after 2c3028b change only the README, the documents, the plots and `
 (its reasons, and the echo record's item). A confirming `.ci/run` on a clean clone of commit b66fac4,
 with nothing else running on the machine, exited 0 after 44 minutes (spec group 1913 s, faults 572 s)
 with the same verdicts and faults and a `values.csv` identical to that of 2c3028b. So the 30 minutes
-aimed at are not met on this machine: the analysis time in the table below is about 23 to 28 minutes
+aimed at are not met on this machine: the analysis time of the deck benches alone is 23 to 26 minutes
 of 8 cores before the faults' stage. `signoff run --release` was not run on this landing.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
