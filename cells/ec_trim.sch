@@ -17,8 +17,8 @@ is 4 um long and Mrefcasc holds Mref's drain near vbn plus a little, close to th
 the bias tree's own diode. Mrefcasc's gate, vcasc, comes from a branch of its own on vbp
 (Mcascsrc, about 0.6 uA, into two stacked diodes that copy vbn and a V_GS above it). Its
 gate was vstack, which only Mfeed feeds, and Mfeed only draws what Mrefcasc passes: that
-loop had a state with no current in the cell, and every operating point fell back to
-source stepping. Without them the unit moved by 19 % from slow to fast, as vret follows
+loop had a state with no current in the cell, and operating points fell back to source
+stepping or a transient. Without them the unit moved by 19 % from slow to fast, as vret follows
 vdd, and the step limit at fast had no room left for mismatch. Now it moves by 4 %.
 The unit's gain error scales range and step together, so the ratios need a few percent.
 Mret_p and Mret_n return most of the mid-code current (255.5 units, 10.4 uA a side)
@@ -849,7 +849,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=Mcascsrc w=0.75u l=2u ng=1 m=1
 C {lab_pin.sym} 3020 170 0 0 {name=l711 lab=vdd}
 C {lab_pin.sym} 3020 200 0 0 {name=l712 lab=vdd}
 C {lab_pin.sym} 2980 200 0 1 {name=l713 lab=vbp}
-T {0.75/2 on vbp, about 0.6 uA: a sixteenth of a unit's density keeps the budget} 3030 210 0 0 0.2 0.2 {}
+T {0.75/2 on vbp: a sixteenth of the bias tree's 6/1 PMOS unit, about 0.6 uA, keeps the budget} 3030 210 0 0 0.2 0.2 {}
 N 3020 230 3020 260 {lab=vcasc}
 N 3020 260 3020 310 {lab=vcasc}
 N 2980 340 2980 260 {lab=vcasc}
