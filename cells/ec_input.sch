@@ -481,11 +481,12 @@ the node below it: the upper fold nodes about 0.2 V below vdd, the lower ones ab
 that the wider sinks saturate at ss (a 0.8/4 drop squeezed the NMOS common-gate devices). vsw_n is one
 replica V_GS above its drop, so tail_n never falls below it, and the 1.8/1 drop keeps some overlap at ss.
 The switch replicas are a quarter of one pair device, like the switches.} 60 2660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2380 0 0 {name=Mcgpdrop w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2380 0 0 {name=Mcgpdrop w=2u l=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2350 0 0 {name=l601 lab=vdd}
 C {lab_pin.sym} 220 2380 0 0 {name=l602 lab=vdd}
 C {lab_pin.sym} 180 2380 0 1 {name=l603 lab=vcg_p}
-T {2/2 drop} 230 2390 0 0 0.2 0.2 {}
+T {2/2.6 drop: upper fold sources nearer saturation at ss
+(offset at 0.95 V), 2/3 cost the fast, 1.14 V delay} 230 2390 0 0 0.2 0.2 {}
 N 220 2410 220 2430 {lab=cgp_drop}
 C {lab_pin.sym} 220 2420 0 0 {name=l604 lab=cgp_drop}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2460 0 0 {name=Mcgprep w=0.6u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
