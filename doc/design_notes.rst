@@ -1162,12 +1162,12 @@ input stage 2.53 mV (the N pair 1.55 mV each, the PMOS common-gate devices 0.7 m
 stage 2.21 mV, the third 1.06 mV and the rest under 0.7 mV. The DAC's returns give 0.1 mV each.
 Current-factor and size mismatch are not in the budget.
 
-The offset is the circuit's own, and the seeds of the row fall at the high end of its spread. The
-row stands in ``signoff/pending`` with its figure. The lever is the receivers' inputs: at 0.95 V only
+The offset is the circuit's own, and the seeds of the row fall at the high end of its spread. A row
+that was met stays a gate, so the offset had to come back under 6 mV in the design. The lever is the receivers' inputs: at 0.95 V only
 the N pair drives the first receiver, and each receiver device's Vt error reaches the input at about
-half its size. Receiver inputs of the same area at lower gm cut that share without more capacitance,
-and any change there must keep the 0.024 ns that delay_variation_fast_low_supply has left. It has
-not been tried yet.
+half its size. Receiver inputs of the same area at lower gm would cut that share without more
+capacitance, and any change there must keep the 0.024 ns that delay_variation_fast_low_supply has
+left; that was not tried. The attempts below work on the current division instead.
 
 **Attempt 1: the upper fold sources out of triode.** At slow, 0.95 V the fold sources sit 37 mV
 below their vdss, and their output conductance (0.20 mS against the common-gate device's 0.53 mS of
@@ -1180,6 +1180,24 @@ fell from 6.19 to 5.75 mV on the same seeds, and trim_dac's nominal range at slo
 node's pole slows once its source stops loading it. A drop between the two would need about two
 thirds of the change to leave 0.1 mV on the offset, and that costs the whole 0.024 ns of the delay
 row, so the fold node trades the offset's margin against the delay's. Not kept.
+
+**Attempt 2, kept: a drop between the two.** Design-time copies with 2/2.4 and 2/2.6 drops
+(``signoff sim``, ofs at slow and tt, 0.95 V, and dly at fast, 1.14 V, on the same seeds) gave:
+
+============  ====================  ==================  =================================
+vcg_p drop    offset_sigma, slow    offset_sigma, tt    delay_variation_fast_low_supply
+============  ====================  ==================  =================================
+2/2           6.19 mV               5.87 mV             1.476 ns
+2/2.4         5.94 mV               5.70 mV             1.482 ns
+2/2.6         5.86 mV               5.66 mV             1.491 ns
+2/3           5.75 mV                                   1.513 ns
+============  ====================  ==================  =================================
+
+The 2/2.6 drop is kept: it leaves 0.14 mV on the offset and 9 ps on the delay row, against the
+under 5 ps that halving the delay benches' time step moves them. With it trim_dac at slow and fast
+(30 samples each) read a range of 18.81 to 21.25 mV at slow and 22.63 to 25.30 mV at fast, so
+trim_range is met, and a largest step of 0.134 to 0.159 mV at fast, so trim_step is still missed by
+sample 23. The figures of the whole circuit are those of the README's run.
 
 **Dead-state operating point.** In the same run the planted fault bias_start_device was not caught:
 with the start-up device left out, bias_start at slow found no operating point, and signoff counts a
