@@ -21,6 +21,7 @@ SOURCES = {
     "function_tt": EXTRACTED, "function": EXTRACTED, "delay_variation": EXTRACTED,
     "delay_10mv": EXTRACTED, "power": EXTRACTED, "stability": EXTRACTED, "startup": EXTRACTED,
     "bias_startup": EXTRACTED, "bias_running": EXTRACTED, "delay_variation_fast_low_supply": EXTRACTED,
+    "delay_variation_slow_hot_low_supply": EXTRACTED, "delay_variation_typical_hot_low_supply": EXTRACTED,
     "model_agreement": "model against the whole circuit, core extracted",
     "model_grid_spread": "model fitted to block benches",
     "seq_bench": "RTL and model in Icarus",
