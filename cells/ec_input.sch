@@ -19,11 +19,13 @@ headroom bench reports.
 The switches are a quarter of a pair device with a quarter-size replica in their gate bias, so the
 switch point is unchanged and the tail nodes carry less capacitance. A switch steers its pair's tail
 into the Wilson loop of the other side once the common mode leaves that pair's range.
-The fold sources are 62/1 (about 97 uA at mid range) and the sinks 21.2/2 (about 48 uA), which puts
-about 50 uA of common mode on the receiver, so that the 100 mV pre-step leaves its weak side near 20 uA.
-L = 1 um on the sources halves their Vt mismatch against 0.5 um for the same drain capacitance. At 1 um
-the sinks were a leading offset term, so they stay at 2 um, doubled in width with their diode so that
-they saturate at ss and 0.15 V.
+The fold sources are 22/0.35 in five fingers (about 93 uA at mid range, tt) and the sinks 10.6/1 in
+four (about 53 uA), which puts about 39 uA of common mode on the receiver. Their drains, with the
+common-gate devices' and the DAC's returns, are the input stage's output capacitance on the fold
+nodes, and that output and the first receiver make the largest share of the delay spread at 85 C on
+1.14 V, so both are short for their W/L: 62/1 sources and 21.2/2 sinks gave 1.86 ns at ss there.
+Short devices raise the Vt mismatch; the offset row holds with them. The sinks' W/L saturates them at ss
+and 0.15 V.
 The common-gate devices are minimum length and 4 um wide, since their drains are a third of the
 receiver node of the chain. PMOS 4/0.15 in two fingers carries about 78 uA and NMOS 4/0.15 about
 29 uA at mid range, and their gate replicas shrank with them to keep the density.} 40 2800 0 0 0.2 0.2 {}
@@ -123,11 +125,11 @@ C {lab_pin.sym} 760 400 0 0 {name=l27 lab=trim_p}
 C {lab_pin.sym} 840 400 0 0 {name=l28 lab=trim_n}
 C {lab_pin.sym} 600 440 0 0 {name=l29 lab=fold_dn_p}
 C {lab_pin.sym} 600 460 0 0 {name=l30 lab=fold_dn_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=Mfoldup_p w=62u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=Mfoldup_p w=22u l=0.35u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 130 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 160 0 0 {name=l32 lab=vdd}
 C {lab_pin.sym} 980 160 0 1 {name=l33 lab=fold_bias_p}
-T {62/1} 1030 170 0 0 0.2 0.2 {}
+T {22/0.35 ng=5} 1030 170 0 0 0.2 0.2 {}
 N 1020 190 1020 230 {lab=trim_p}
 N 1020 230 1020 270 {lab=trim_p}
 N 1020 230 1120 230 {lab=trim_p}
@@ -144,16 +146,16 @@ C {lab_pin.sym} 980 500 0 1 {name=l37 lab=vcg_n}
 T {4/0.15 ng=2} 1030 510 0 0 0.2 0.2 {}
 N 1020 530 1020 570 {lab=fold_dn_p}
 N 1020 570 1020 610 {lab=fold_dn_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=Mfolddn_p w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 640 0 0 {name=Mfolddn_p w=10.6u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1020 640 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 980 640 0 1 {name=l40 lab=fold_bias_n}
-T {21.2/2} 1030 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 160 0 0 {name=Mfoldup_n w=62u l=1u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10.6/1 ng=4} 1030 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 160 0 0 {name=Mfoldup_n w=22u l=0.35u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 130 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1320 160 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1280 160 0 1 {name=l43 lab=fold_bias_p}
-T {62/1} 1330 170 0 0 0.2 0.2 {}
+T {22/0.35 ng=5} 1330 170 0 0 0.2 0.2 {}
 N 1320 190 1320 250 {lab=trim_n}
 N 1320 250 1320 270 {lab=trim_n}
 N 1320 250 1500 250 {lab=trim_n}
@@ -170,11 +172,11 @@ C {lab_pin.sym} 1280 500 0 1 {name=l47 lab=vcg_n}
 T {4/0.15 ng=2} 1330 510 0 0 0.2 0.2 {}
 N 1320 530 1320 590 {lab=fold_dn_n}
 N 1320 590 1320 610 {lab=fold_dn_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=Mfolddn_n w=21.2u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 640 0 0 {name=Mfolddn_n w=10.6u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 670 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 1320 640 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1280 640 0 1 {name=l50 lab=fold_bias_n}
-T {21.2/2} 1330 650 0 0 0.2 0.2 {}
+T {10.6/1 ng=4} 1330 650 0 0 0.2 0.2 {}
 T {WILSON, P SIDE} 160 1060 0 0 0.3 0.3 {}
 T {Level-shifted four-transistor Wilson. The mirror gates sit one
 shift-diode V_SG below wilson_p, so wilson_p is only 0.1 to 0.2 V
@@ -338,10 +340,10 @@ tenfold. Mfbpsub removes about s_n/16 and the two 4.4/1
 in series add about s_p/16. A single 2.2/1 moved by -20 to
 +25 % over corners, because its narrow finger does not
 track the 4 um fingers.} 60 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=Mfbpdiode w=6u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1800 0 0 {name=Mfbpdiode w=2.1u l=0.35u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 0 {name=l301 lab=vdd}
 C {lab_pin.sym} 220 1800 0 0 {name=l302 lab=vdd}
-T {6/1 diode, 1:10.3} 230 1810 0 0 0.2 0.2 {}
+T {2.1/0.35 diode, 1:10.5} 230 1810 0 0 0.2 0.2 {}
 N 220 1830 220 1850 {lab=fold_ref_p}
 C {lab_pin.sym} 220 1840 0 0 {name=l303 lab=fold_ref_p}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1880 0 0 {name=Mfbpcasc w=1.6u l=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -416,10 +418,10 @@ C {lab_pin.sym} 780 2020 0 1 {name=l409 lab=vcg_n}
 T {4.6/0.15} 830 2030 0 0 0.2 0.2 {}
 N 820 2050 820 2070 {lab=fold_ref_n}
 C {lab_pin.sym} 820 2060 0 0 {name=l410 lab=fold_ref_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=Mfbndiode w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=Mfbndiode w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2130 0 0 {name=l411 lab=vss}
 C {lab_pin.sym} 820 2100 0 0 {name=l412 lab=vss}
-T {4/2 diode, 1:5.3} 830 2110 0 0 0.2 0.2 {}
+T {2/1 diode, 1:5.3} 830 2110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1880 0 0 {name=Mfbnadd w=5.9u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1850 0 0 {name=l413 lab=wilson_pz}
 C {lab_pin.sym} 1020 1880 0 0 {name=l414 lab=vdd}
@@ -479,7 +481,7 @@ T {COMMON-GATE AND SWITCH BIAS} 160 2300 0 0 0.3 0.3 {}
 T {Each gate line is a replica at the density of the device it drives, on a long triode drop that sets
 the node below it: the upper fold nodes about 0.2 V below vdd, the lower ones about 0.2 V above vss, so
 that the wider sinks saturate at ss (a 0.8/4 drop squeezed the NMOS common-gate devices). vsw_n is one
-replica V_GS above its drop, so tail_n never falls below it, and the 1.8/1 drop keeps some overlap at ss.
+replica V_GS above its drop, so tail_n never falls below it, and the 1.2/1.2 drop keeps about 0.1 V of overlap at ss.
 The switch replicas are a quarter of one pair device, like the switches.} 60 2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2380 0 0 {name=Mcgpdrop w=2u l=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2350 0 0 {name=l601 lab=vdd}
@@ -534,16 +536,16 @@ C {lab_pin.sym} 820 2480 0 0 {name=l623 lab=vss}
 T {6.25/0.25} 830 2490 0 0 0.2 0.2 {}
 N 820 2510 820 2550 {lab=swn_drop}
 C {lab_pin.sym} 820 2530 0 0 {name=l624 lab=swn_drop}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2580 0 0 {name=Mswndrop w=1.8u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2580 0 0 {name=Mswndrop w=1.2u l=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2610 0 0 {name=l625 lab=vss}
 C {lab_pin.sym} 820 2580 0 0 {name=l626 lab=vss}
 C {lab_pin.sym} 780 2580 0 1 {name=l627 lab=vsw_n}
-T {1.8/1 drop} 830 2590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2380 0 0 {name=Mswpdrop w=7.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2/1.2 drop} 830 2590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2380 0 0 {name=Mswpdrop w=5u l=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 2350 0 0 {name=l628 lab=vdd}
 C {lab_pin.sym} 1120 2380 0 0 {name=l629 lab=vdd}
 C {lab_pin.sym} 1080 2380 0 1 {name=l630 lab=vsw_p}
-T {7.5/1 drop} 1130 2390 0 0 0.2 0.2 {}
+T {5/1.2 drop} 1130 2390 0 0 0.2 0.2 {}
 N 1120 2410 1120 2430 {lab=swp_drop}
 C {lab_pin.sym} 1120 2420 0 0 {name=l631 lab=swp_drop}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2460 0 0 {name=Mswprep w=14.4u l=0.25u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}

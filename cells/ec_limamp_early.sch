@@ -10,7 +10,8 @@ T {SOURCES AND FOLDED CASCODES} 860 200 0 0 0.3 0.3 {}
 T {NOTES
 The first stage gains only about 1.5, so the mismatch of stages 2 and 3 still reaches the input.
 Their input diodes are 0.6/0.75, which keeps the W/L and gm of the later stages at twice their area
-and the link node small. The pair is 4/0.25, 1 um2 for offset. Its drains
+and the link node small. The pair is 3/0.25, 0.75 um2: its gates are most of link 1, which adds more to
+the delay spread at 85 C on 1.14 V than any node but the first receiver. Its drains
 fold into the cascode sources, crossed to keep the stage non-inverting. This leaves the pair headroom
 above a low receiver and keeps its drains off the output.
 The 30 uA tail (three bias units) sets the output limit at about 13 uA a side. Each source is four
@@ -18,9 +19,11 @@ The 30 uA tail (three bias units) sets the output limit at about 13 uA a side. E
 the fold node. The short fingers carry about 32 uA, not 40 uA, so the next receiver sits near 19 uA,
 about 1.43 times the limit at every corner (limamp_rest, schematic).
 The cascodes hide the sources and pair drains from the next stage's input node, and carry at least
-5 uA even with the whole tail on one side. The 1/1 diode at 10 uA splits vdd less the next receiver
-evenly between the sources and the cascodes. With 1/1.5 the cascodes fell into triode at 1.14 V and
-85 C, and the spread at 1.14 V with ff devices grew by 0.2 ns. A 3/1 diode starves the sources.
+5 uA even with the whole tail on one side. The 1.3/1 diode at 10 uA splits vdd less the next receiver
+about evenly between the sources and the cascodes where it is tightest, ss at 85 C and 1.14 V: both
+sit 10 to 40 mV below their vdss there (design-time operating point). A 1/1 diode left the sources
+above it and the cascodes 60 to 90 mV below, and with 1/1.5 the spread at 1.14 V with ff devices grew
+by 0.2 ns. A 3/1 diode starves the sources.
 The limiters are two 0.5/0.5 diodes in series each way between the inputs, off below about 0.7 V of
 input excursion.
 The wire loads stand for the planned routes while the cell is undrawn: 20 um to the next stage and
@@ -93,12 +96,12 @@ N 380 770 380 700 {lab=lim_n}
 C {lab_pin.sym} 380 770 0 1 {name=l9 lab=lim_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 2 1 {name=MLIMN2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 700 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 650 0 0 {name=MPP w=4u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 650 0 0 {name=MPP w=3u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 650 0 0 {name=l11 lab=vss}
-T {4/0.25 ng=2} 470 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 650 0 1 {name=MPN w=4u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3/0.25 ng=2} 470 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 650 0 1 {name=MPN w=3u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 650 0 1 {name=l12 lab=vss}
-T {4/0.25 ng=2} 750 590 0 0 0.2 0.2 {}
+T {3/0.25 ng=2} 750 590 0 0 0.2 0.2 {}
 N 540 680 540 720 {lab=tail}
 N 540 720 640 720 {lab=tail}
 N 640 720 740 720 {lab=tail}
@@ -149,10 +152,10 @@ N 1000 680 1070 680 {lab=cas_gate}
 N 1070 650 1070 680 {lab=cas_gate}
 N 1070 680 1070 730 {lab=cas_gate}
 C {lab_pin.sym} 860 540 0 1 {name=l27 lab=cas_gate}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 620 0 0 {name=MCASD w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 620 0 0 {name=MCASD w=1.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 590 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 1070 620 0 0 {name=l29 lab=vdd}
-T {1/1, 10 uA} 1090 630 0 0 0.2 0.2 {}
+T {1.3/1, 10 uA} 1090 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 760 0 0 {name=MCASB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1030 760 0 1 {name=l30 lab=vbn}
 C {lab_pin.sym} 1070 790 0 0 {name=l31 lab=vss}

@@ -8,20 +8,21 @@ T {RECEIVERS AND LIMITERS} 160 200 0 0 0.3 0.3 {}
 T {PAIR} 500 560 0 0 0.3 0.3 {}
 T {SOURCES AND FOLDED CASCODES} 860 200 0 0 0.3 0.3 {}
 T {NOTES
-The input diodes are 2/0.75. The receiver node of the input stage is the slowest node ahead of
-limiting, so the diode is small. 1.5 um2 diodes with a 2 um2 pair raised the offset sigma by a quarter
-to a third over the 4 um2 cut, and 0.75 um2 diodes with a 1.5 um2 pair by two thirds.
-The pair is 8/0.25, 2 um2. Its gate is most of the receiver node, so it is half the first cut. Its
-drains fold into the cascode sources, crossed to keep the stage non-inverting. This leaves the pair headroom
-above a low receiver and keeps its drains off the output.
-The 30 uA tail (three bias units) sets the output limit at 15 uA a side. The receiver diodes leave it
-only about 0.13 V at tt, at the edge of saturation, and the limit still holds once one side takes
-the whole tail. Each source is four units,
-so 40 uA less 15 uA of pair current leaves 25 uA of common mode at the next stage.
+The input diodes are 1.75/0.65 and the pair 6/0.25, 1.14 and 1.5 um2. The receiver node of the input
+stage is the slowest node ahead of limiting and makes the largest share of the delay spread at 85 C on
+1.14 V, and the diodes and the pair's gates are most of it, so both are small. Smaller devices raise
+the offset, which their Vt mismatch reaches at about half its size; the offset row holds with these.
+The pair's drains fold into the cascode sources, crossed to keep the stage non-inverting. This leaves
+the pair headroom above a low receiver and keeps its drains off the output.
+The 30 uA tail (three bias units) sets the output limit at about 14 uA a side. Each source is four
+3/0.5 fingers, the W/L of the bias unit at a quarter of its area, which halves the source drain on
+the fold node. The short fingers carry about 33 uA, so the next receiver sits near 19 uA at tt.
 The cascodes hide the sources and pair drains from the next stage's input node, and carry at least
-10 uA even with the whole tail on one side. The 1/1 diode at 10 uA splits vdd less the next receiver
-evenly between the sources and the cascodes. With 1/1.5 the cascodes fell into triode at 1.14 V and
-85 C, and the spread at 1.14 V with ff devices grew by 0.2 ns. A 3/1 diode starves the sources.
+5 uA even with the whole tail on one side. The 1.3/1 diode at 10 uA splits vdd less the next receiver
+about evenly between the sources and the cascodes where it is tightest, ss at 85 C and 1.14 V: both
+sit 10 to 40 mV below their vdss there (design-time operating point). A 1/1 diode left the sources
+above it and the cascodes 60 to 90 mV below, and with 1/1.5 the spread at 1.14 V with ff devices grew
+by 0.2 ns. A 3/1 diode starves the sources.
 The limiters are two 0.5/0.5 diodes in series each way between the inputs, off below about 0.7 V of
 input excursion.
 The wire loads stand for the planned routes while the cell is undrawn: 20 um to the next stage,
@@ -51,10 +52,10 @@ N 420 400 420 670 {lab=iip}
 N 420 400 460 400 {lab=iip}
 N 460 400 460 650 {lab=iip}
 N 460 650 500 650 {lab=iip}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 500 0 0 {name=MDP w=2u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 500 0 0 {name=MDP w=1.75u l=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 530 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 260 500 0 0 {name=l2 lab=vss}
-T {2/0.75} 150 440 0 0 0.2 0.2 {}
+T {1.75/0.65} 150 440 0 0 0.2 0.2 {}
 N 0 900 180 900 {lab=iin}
 N 180 900 180 800 {lab=iin}
 N 180 800 220 800 {lab=iin}
@@ -65,10 +66,10 @@ N 360 900 420 900 {lab=iin}
 N 420 900 820 900 {lab=iin}
 N 820 900 820 650 {lab=iin}
 N 820 650 780 650 {lab=iin}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 2 1 {name=MDN w=2u l=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 800 2 1 {name=MDN w=1.75u l=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 260 800 0 0 {name=l4 lab=vss}
-T {2/0.75} 150 850 0 0 0.2 0.2 {}
+T {1.75/0.65} 150 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 560 0 0 {name=MLIMP1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 560 0 0 {name=l5 lab=vss}
 N 360 590 360 640 {lab=lim_p}
@@ -94,12 +95,12 @@ N 380 770 380 700 {lab=lim_n}
 C {lab_pin.sym} 380 770 0 1 {name=l9 lab=lim_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 2 1 {name=MLIMN2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 700 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 650 0 0 {name=MPP w=8u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 650 0 0 {name=MPP w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 650 0 0 {name=l11 lab=vss}
-T {8/0.25 ng=2} 470 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 650 0 1 {name=MPN w=8u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6/0.25 ng=2} 470 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 650 0 1 {name=MPN w=6u l=0.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 650 0 1 {name=l12 lab=vss}
-T {8/0.25 ng=2} 750 590 0 0 0.2 0.2 {}
+T {6/0.25 ng=2} 750 590 0 0 0.2 0.2 {}
 N 540 680 540 720 {lab=tail}
 N 540 720 640 720 {lab=tail}
 N 640 720 740 720 {lab=tail}
@@ -121,16 +122,16 @@ N 540 340 1220 340 {lab=src_n}
 N 1220 330 1220 340 {lab=src_n}
 N 1220 340 1220 430 {lab=src_n}
 C {lab_pin.sym} 540 340 0 1 {name=l18 lab=src_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MSRCP w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MSRCP w=12u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 920 300 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 880 300 0 1 {name=l21 lab=vbp}
-T {24/1 ng=4, 40 uA} 940 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MSRCN w=24u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12/0.5 ng=4, about 32 uA} 940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MSRCN w=12u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1220 300 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 1180 300 0 1 {name=l24 lab=vbp}
-T {24/1 ng=4, 40 uA} 1240 240 0 0 0.2 0.2 {}
+T {12/0.5 ng=4, about 32 uA} 1240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 460 0 0 {name=MCASP w=4u l=0.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 460 0 0 {name=l25 lab=vdd}
 T {4/0.2 ng=2} 940 470 0 0 0.2 0.2 {}
@@ -150,10 +151,10 @@ N 1000 680 1070 680 {lab=cas_gate}
 N 1070 650 1070 680 {lab=cas_gate}
 N 1070 680 1070 730 {lab=cas_gate}
 C {lab_pin.sym} 860 540 0 1 {name=l27 lab=cas_gate}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 620 0 0 {name=MCASD w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 620 0 0 {name=MCASD w=1.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 590 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 1070 620 0 0 {name=l29 lab=vdd}
-T {1/1, 10 uA} 1090 630 0 0 0.2 0.2 {}
+T {1.3/1, 10 uA} 1090 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 760 0 0 {name=MCASB w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1030 760 0 1 {name=l30 lab=vbn}
 C {lab_pin.sym} 1070 790 0 0 {name=l31 lab=vss}

@@ -23,9 +23,10 @@ vdd, and the step limit at fast had no room left for mismatch. Now it moves by 4
 The unit's gain error scales range and step together, so the ratios need a few percent.
 Mret_p and Mret_n return most of the mid-code current (255.5 units, 10.4 uA a side)
 from vdd, so the common-gate devices keep their current at every code. They are copies
-of the bias unit on vbp at the fold sources' density, since they see the same 0.15 to
-0.25 V of V_SD. At 5.5/1 they give about 8.8 uA, which keeps the cell within 30 uA and
-leaves the common-gate devices about 1.6 uA (2 %) short at mid-code.
+of nearly the bias unit's W/L on vbp, 0.5 um long like the short fold sources, since they see
+the same 0.2 to 0.25 V of V_SD and their drains load the fold nodes. At 2.75/0.5 they give
+about 8.2 uA (tt), which keeps the cell within 30 uA and leaves the common-gate devices
+about 2.2 uA (3 %) short at mid-code.
 A return in the cell leaves the fold sources and their common-mode tracking as they are.} 2360 560 0 0 0.2 0.2 {}
 T {RETURNS} 4400 900 0 0 0.3 0.3 {}
 N 4500 1400 4500 1100 {lab=trim_p}
@@ -34,17 +35,17 @@ N 4800 1100 5100 1100 {lab=trim_p}
 N 4650 1430 4650 1250 {lab=trim_n}
 N 4650 1250 4950 1250 {lab=trim_n}
 N 4950 1250 5100 1250 {lab=trim_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4780 1040 0 0 {name=Mret_p w=5.5u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4780 1040 0 0 {name=Mret_p w=2.75u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4800 1010 0 0 {name=l705 lab=vdd}
 C {lab_pin.sym} 4800 1040 0 0 {name=l706 lab=vdd}
 C {lab_pin.sym} 4760 1040 0 1 {name=l707 lab=vbp}
-T {5.5/1 return} 4810 1050 0 0 0.2 0.2 {}
+T {2.75/0.5 return} 4810 1050 0 0 0.2 0.2 {}
 N 4800 1070 4800 1100 {lab=trim_p}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4930 1190 0 0 {name=Mret_n w=5.5u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4930 1190 0 0 {name=Mret_n w=2.75u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4950 1160 0 0 {name=l708 lab=vdd}
 C {lab_pin.sym} 4950 1190 0 0 {name=l709 lab=vdd}
 C {lab_pin.sym} 4910 1190 0 1 {name=l710 lab=vbp}
-T {5.5/1 return} 4960 1200 0 0 0.2 0.2 {}
+T {2.75/0.5 return} 4960 1200 0 0 0.2 0.2 {}
 N 4950 1220 4950 1250 {lab=trim_n}
 T {STEERING SWITCHES} 160 1340 0 0 0.3 0.3 {}
 T {Every weight is steered to one side or the other, so the fold nodes' common-mode
