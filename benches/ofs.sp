@@ -27,9 +27,11 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * A mismatch draw once let the operating point settle on vbn near -3e16 V, where the bias
-* resistor leaves its model's range and carries no current, so the bias line starts from its own level.
-.nodeset v(xdut.vbn)=0.45
-.option method=gear reltol=1e-4
+* resistor leaves its model's range and carries no current, so the bias line and the current
+* input start from their own level. Without the shunt, a few draws solved their operating point
+* only by the transient fallback; 1e12 ohm to ground on every node moves no trip level.
+.nodeset v(xdut.vbn)=0.45 v(ibias)=0.45
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(out) v(xdut.stage_p) v(xdut.stage_n)
 let reference = @vreference[dc]
