@@ -56,6 +56,25 @@ let settle_us = (ramp_us gt dead_us) * ramp_us + (ramp_us le dead_us) * dead_us
 let vbp_drop_v = (ramp_drop_v lt dead_drop_v) * ramp_drop_v + (ramp_drop_v ge dead_drop_v) * dead_drop_v
 let supply_ua = -ramp_current_end * 1e6
 print ramp_us dead_us settle_us ramp_drop_v dead_drop_v vbp_drop_v supply_ua
+
+* TRIM REFERENCE
+* vunit, the gate line of every 0.3/80 DAC unit, is fed by about 1.25 uA and settles long after
+* the bias. A second run from the same start follows one 64-unit segment, whose current is a
+* fixed share of the DAC's full scale, to 150 us: the last time it is more than 1 % of its final
+* value away from it, and its share of that value 5 us after the ramp began.
+save v(vdd) @n.xdut.xtrim.xmseg1.nsg13_lv_nmos[ids]
+tran 1n 150u 0 80n
+let segment = @n.xdut.xtrim.xmseg1.nsg13_lv_nmos[ids]
+meas tran segment_end find segment at=150u
+meas tran segment_5us find segment at=5u
+let segment_outside = abs(segment - segment_end) gt abs(0.01 * segment_end)
+let trim_reference_settle_us = vecmax(time * segment_outside) * 1e6
+let trim_reference_share_5us_pct = segment_5us / segment_end * 100
+if trim_reference_settle_us gt 140
+  echo Error: the trim reference does not settle within the run
+  quit 1
+end
+print trim_reference_settle_us trim_reference_share_5us_pct
 rusage time
 .endc
 .end
