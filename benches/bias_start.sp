@@ -61,9 +61,12 @@ print ramp_us dead_us settle_us ramp_drop_v dead_drop_v vbp_drop_v supply_ua
 * vunit, the gate line of every 0.3/80 DAC unit, is fed by about 1.25 uA and settles long after
 * the bias. A second run from the same start follows one 64-unit segment, whose current is a
 * fixed share of the DAC's full scale, to 150 us: the last time it is more than 1 % of its final
-* value away from it, and its share of that value 5 us after the ramp began.
+* value away from it, and its share of that value 5 us after the ramp began. The step is at most
+* 20 ns: with 40 and 80 ns the copy of the planted fault bias_start_device stopped on a time step
+* too small at tt, and with it no figure of the run counts. At tt the settling time read 64.70,
+* 64.76 and 64.78 us with 80, 40 and 20 ns steps (design-time runs).
 save v(vdd) @n.xdut.xtrim.xmseg1.nsg13_lv_nmos[ids]
-tran 1n 150u 0 80n
+tran 1n 150u 0 20n
 let segment = @n.xdut.xtrim.xmseg1.nsg13_lv_nmos[ids]
 meas tran segment_end find segment at=150u
 meas tran segment_5us find segment at=5u
