@@ -10,8 +10,8 @@ Circuits
 
 - **Input stage too slow (first cut).** In a block bench, the zero crossing of the input stage's current after a 3 mV step
   came 1.08 ns later than after a 100 mV step at tt. The 115/0.5 um PMOS pair put its drain capacitance
-  on the lower fold nodes, which saw only 0.43 mS of common-gate device. We moved both pairs to
-  L = 0.25 um at the same W/L, raised the common-gate currents to 69 and 43 uA and cut the switch devices
+  on the lower fold nodes, which saw only 0.43 mS of common-gate device. Both pairs moved to
+  L = 0.25 um at the same W/L, the common-gate currents rose to 69 and 43 uA and the switch devices were cut
   to a quarter of their width. The spread at the fold nodes came down to about 0.4 ns.
 - **Output common mode drifting with the input level.** Channel-length modulation of the tails and the
   fold bias diodes moved the 25 uA common mode by 5 uA at tt and let it fall to 18 uA at the slow corner,
@@ -104,7 +104,7 @@ sizing moves it by a few hundredths of a ns. At 1.14 V the chain's sources and c
 **First attempt on the extracted core.** With the chain and the comparator extracted from
 ``layout/ec_core.tcl`` at commit 81f7acd, the dly bench gave 1.43 ns at tt, 1.50 ns at slow, 1.53 ns at
 fast and 1.69 ns at fast, 85 C, 1.14 V. The link and fold nodes carry two to three times the wire loads
-of the schematic. We ran each change with ``signoff sim`` on the whole circuit with the extracted core,
+of the schematic. Each change ran with ``signoff sim`` on the whole circuit with the extracted core,
 first on a reduced copy of the dly deck (refs 0.15, 0.25, 0.55 and 0.85 V, 3, 10 and 100 mV both ways,
 the same step), then on the dly bench itself.
 
@@ -162,8 +162,8 @@ nse and the remaining block benches were not run. The ec_input levers left move 
 corners in opposite directions by a few hundredths of a ns.
 
 **Third attempt on the extracted core, layout.** This attempt aimed at shorter links and fold nodes in
-stages 1 to 3, starting from the layout of commit d110b81. We drew each change in ``layout/ec_core.tcl``,
-read its wiring capacitance net by net from ``signoff extract signoff/ec_chain.toml``, and ran it with
+stages 1 to 3, starting from the layout of commit d110b81. Each change was drawn in ``layout/ec_core.tcl``,
+its wiring capacitance read net by net from ``signoff extract signoff/ec_chain.toml``, and run with
 ``signoff sim`` on the whole circuit with the extracted core, on the reduced dly deck of the first
 attempt with 3, 10 and 100 mV at fast. That deck gives 1.526 ns on the base layout, the same as the dly
 bench. No change was kept.
@@ -217,7 +217,7 @@ a 3 mV step than after a 100 mV step, with an L/s of 25 to 29. Links 1 and 2 add
 receiver cannot be clipped, since the two pairs' currents first add there and a MOS shunt needs about
 200 mV between passing the signal and taking the pre-step. Its time constant is the lever.
 
-We worked on the input stage, the chain and the layout side by side, each change judged by the dly
+The input stage, the chain and the layout were worked on side by side, each change judged by the dly
 bench on the whole circuit with the core extracted, first on a reduced copy (refs 0.15, 0.25, 0.55,
 0.85 and 0.95 V, 3, 10 and 100 mV both ways), then on the full bench. The reduced copy read the same
 1.526 ns at fast but about 0.1 ns low at slow.
@@ -383,7 +383,7 @@ over their vdss of about 0.2 V each would need about 0.68 V more over the two ta
 a dead zone in the middle of the reference range. At fast, 1.14 V the chain's folded cascodes come
 next at -93 mV. Both rows carry their three recorded attempts as out of reach.
 
-We checked that these margins are not an artefact of the bench. At tt, ref 0.55 V, an operating point
+A check that these margins are not an artefact of the bench: At tt, ref 0.55 V, an operating point
 printed the raw PSP quantities: the PMOS tail reads vds 0.275 V, vdss 0.198 V and ids 19.2 uA, all
 positive, so PSP gives PMOS magnitudes and the margin's sign is right, and the pair currents that
 decide whether a tail is listed are positive too. The tail cascode at that point reads vds 25 mV
@@ -428,7 +428,7 @@ Benches and measurements
   maximum step, which timed a slow 3 mV edge 0.10 to 0.15 ns early and read a spread of 1.46 ns at the
   fast corner. The bench now runs every crossing as a transient of its own, 25 ns long, from the
   operating point with the input 100 mV on the far side of the reference. The maximum step is the
-  parameter ``max_step`` of ``benches/dly.sp`` and is 20 ps. We checked it on the schematic at the fast
+  parameter ``max_step`` of ``benches/dly.sp`` and is 20 ps. It was checked on the schematic at the fast
   corner with ``signoff sim signoff/echo_comp.toml dly --corner fast`` and the same command with
   ``--at max_step=10p``: variation_ns came to 1.637 and 1.641 ns (1.793 and 1.796 ns at 1.14 V). A run
   over refs 0.15 and 0.85 alone gave 1.624 ns at 40 ps, 0.013 ns short of 20 ps, which leaves too little
@@ -465,7 +465,7 @@ probe then put the extra spread in the chain: each stage's PMOS source and folde
 the next receiver, which leaves 0.46 V at 1.14 V. A 1/1 um cascode gate diode in place of 1/1.5 um
 splits that evenly, which brought the crossing from 1.78 to 1.58 ns with the coarse bench.
 
-After the changes of this round we ran each block's shortest bench once more with ``signoff sim`` at
+After the changes of this round each block's shortest bench ran once more with ``signoff sim`` at
 fast transistors, 85 C and 1.14 V (``--corner fast --at vdd=1.14``), and tloop with the passives of the
 other extreme (a scratch configuration with fast transistors on wcs passives and slow transistors on
 bcs passives). Slow and cold transistors on the lowest supply are the locked slow corner, which every
@@ -588,7 +588,7 @@ Failures met while drawing ``layout/ec_core.tcl``, each found by signoff's DRC, 
     drop.
   - A substrate tap bar under the channel takes the NMOS sources, and the n-tap ring the PMOS sources.
   - Each cascode sits whole between dummies. Its two source strips meet on a metal3 bar and drop once,
-    away from the output's drop. The cascodes are no longer interleaved, which we accept because a
+    away from the output's drop. The cascodes are no longer interleaved, which is accepted because a
     cascode's mismatch moves its source node more than its current. No mismatch was simulated on the
     layout.
   - The limiters lost their end dummies, since they carry no matched current.
@@ -934,8 +934,8 @@ trim_n     output     sinks 511 - c units, to the fold node of Mcgp_n (fold_up_n
 =========  =========  =======================================================================
 
 A higher code sinks more from trim_p, which lowers the current of Mcgp_p into the first receiver, so
-inp must rise further to turn the output high: the trip point rises with the code. We checked the
-sign on the whole circuit at tt, 0.55 V (echo_comp_schematic, DC sweeps of inp read at link 3 as in
+inp must rise further to turn the output high: the trip point rises with the code. The
+sign was checked on the whole circuit at tt, 0.55 V (echo_comp_schematic, DC sweeps of inp read at link 3 as in
 ofs_shift, a design-time deck not kept in the project). Codes 0, 256 and 511 put the trip at 533.19,
 550.03 and 566.76 mV, so codes c and 511 - c shift it by opposite amounts.
 
@@ -963,7 +963,7 @@ Sizes and their reasons
 - **Returns.** Mret_p and Mret_n, 5.5/1 on vbp, return about 8.8 uA a side from vdd, at the fold
   sources' current density, because they work at the same 0.15 to 0.25 V of V_SD. The mid-code sink
   is 255.5 units (10.4 uA), so the common-gate devices run about 1.6 uA (2 %) short at mid-code. A
-  full return would take the cell past its 30 uA. We put the returns in the cell, rather than
+  full return would take the cell past its 30 uA. The returns are in the cell, rather than
   widening the fold sources in ec_input, because the fold sources follow the N pair's current through
   the fold bias, and a wider source would change that tracking by the DAC's share.
 - **Current.** Mref, Mfeed, the cascode branch and the returns draw about 10 + 1.25 + 0.6 + 17.6 uA
@@ -1040,7 +1040,7 @@ reference where it is largest, and step_min_na the smallest step of the differen
   source, the N pair's drain and the return sit near the edge of saturation, and their output
   conductance takes 10 to 23 % of the current (alpha of 0.77 to 0.90 at tt, lowest at high refs). The
   bench now measures alpha, and with it the range at tt fell from 19.7 to 16.7 mV with a unit of
-  31 nA. We raised the unit to about 41 nA (array diode of 39, then 32, then 30 unit fingers).
+  31 nA. The unit was raised to about 41 nA (array diode of 39, then 32, then 30 unit fingers).
 - **Outputs on the fold nodes.** With the DAC under test on the fold nodes themselves, the code sweep
   stopped at code 326, where the transient fallback of the operating point failed, and with itl2 at
   200 it took 600 s and read a step of -12.9 uA. With held outputs the sweep takes about 10 s.
@@ -1088,7 +1088,7 @@ pwr power_mw, tt                               1.063        1.098               
 The DAC costs 0.03 ns of delay spread at fast and 1.14 V, which leaves 0.024 ns of room. The probe
 puts the loss at the first receiver (0.03 to 0.06 ns later at 3 mV), and shortening the route by
 2 fF moved dly by 0.002 ns. What remains comes from the devices on the fold nodes (13 switch drains
-and a 5.5/1 return a side), whose shares we did not separate. The power rose by 0.035 mW (29.3 uA at 1.2 V), within the 30 uA allowed for the DAC and its
+and a 5.5/1 return a side), whose shares were not separated. The power rose by 0.035 mW (29.3 uA at 1.2 V), within the 30 uA allowed for the DAC and its
 bias.
 
 Measured range, step and monotonicity
@@ -1248,3 +1248,86 @@ by two fine sweeps with it in place. The row stands out of reach after three att
 33 mV behind the input pairs, and the pairs then sit that far off their balance at the trip, so the
 100 mV pre-step lands unevenly on the two sides of their tanh. A trim that moves the pairs' own
 balance is the topology that the row needs.
+
+Delay spread at 85 C on the lowest supply
+-----------------------------------------
+
+**The fault.** The locked corners run slow transistors at -20 C and fast ones at 85 C, so no row ran
+slow or typical transistors at 85 C on 1.14 V. Rows delay_variation_slow_hot_low_supply and
+delay_variation_typical_hot_low_supply now do. dly there, with the core extracted (design-time
+``signoff sim``, full grid), gave 1.859 ns at ss and 1.621 ns at tt against 1.5 ns. How much later
+each node crosses zero after a 3 mV step than after a 100 mV step (refs 0.15 and 0.95 V, both
+directions) showed where: at ss, 85 C, 1.14 V the first receiver took 0.81 to 0.87 ns, link 1 1.17 to
+1.24 ns, link 3 1.47 to 1.54 ns and the comparator's input 1.66 to 1.72 ns, against 0.51 to 0.59,
+0.71 to 0.79, 0.92 to 1.00 and 1.04 to 1.12 ns at the slow corner. Of the 0.66 ns that heat and the
+low supply add, about 0.3 ns is made at the first receiver and about 0.16 ns between it and link 1.
+Two causes meet there. The input pairs run in weak inversion, whose gm/I falls with absolute
+temperature while the level that the 100 mV pre-step leaves does not, so the 3 mV step starts from a
+larger L/s. And at 1.14 V the chain's sources and cascodes lose their headroom: at ss, 85 C and
+1.14 V the 1/1 cascode diodes left the sources 11 to 18 mV above their vdss and the cascodes 60 to
+90 mV below it (design-time operating point).
+
+**Budget.** The first receiver's time constant is its diodes' gm against all that hangs on the node:
+the input stage's output (the fold sources' and sinks' drains, the common-gate devices' drains, the
+DAC's returns) and the first stage's diodes and pair gates. Link 1 is the first stage's fold node and
+sources against the second stage's pair gates. More gm on either costs current, and the power row
+had about a tenth of its 1.2 mW left, so the repair takes capacitance off both nodes.
+
+**Fix.** The fold sources went from 62/1 in 14 fingers to 22/0.35 in five, with their diode from 6/1
+to 2.1/0.35; the sinks from 21.2/2 in eight fingers to 10.6/1 in four, with their diode from 4/2 to
+2/1; the DAC's returns from 5.5/1 to 2.75/0.5. The switch drops went from 1.8/1 to 1.2/1.2 and from
+7.5/1 to 5/1.2, which moves the switch points and narrows the overlap of the two pairs: with all else
+as kept, the old drops gave 1.514 ns at ss, 85 C, 1.14 V, the latest delay being the 3 mV fall at
+0.35 V (4.80 ns against 4.77 ns at 0.45 V with the new drops), and 169 mV of overlap at the slow corner
+(design-time ``signoff sim``). In the first stage the diodes went from
+2/0.75 to 1.75/0.65, the pair from 8/0.25 to 6/0.25 and the sources from 24/1 to 12/0.5, the short
+fingers of the later stages; the early stages' pair from 4/0.25 to 3/0.25. The cascode diodes of
+every stage went from 1/1 to 1.3/1, which at ss, 85 C and 1.14 V leaves both the sources and the
+cascodes 10 to 40 mV below their vdss. The chain was redrawn from the netlists by ``make layout``
+(DRC clean, LVS matched, 4772 um2).
+
+Design-time dly with the core extracted, full grid, every crossing of tt, ss and ff with 1.14 and
+1.32 V and -20 and 85 C (ns):
+
+=========  =============  =============  =============  =============
+Devices    85 C, 1.14 V   85 C, 1.32 V   -20 C, 1.14 V  -20 C, 1.32 V
+=========  =============  =============  =============  =============
+ss before  1.859          1.442          1.201          1.067
+ss after   1.486          1.329          1.149          1.010
+tt before  1.621          1.392          1.163          1.061
+tt after   1.400          1.303          1.077          0.987
+ff before  1.491          1.357          1.087          1.046
+ff after   1.346          1.282          1.038          0.978
+=========  =============  =============  =============  =============
+
+The worst crossing is ss at 85 C and 1.14 V, 14 ps inside the row. dly there with a 10 ps maximum
+step in place of 20 ps read 1.490 ns, 3.6 ps later. The probe at that crossing now reads 0.60 to
+0.70 ns at the first receiver, 0.85 to 0.92 ns at link 1, 1.15 to 1.20 ns at link 3, 1.30 to 1.36 ns
+at link 5 and 1.31 to 1.38 ns at the comparator's input (refs 0.15, 0.55 and 0.95 V, design-time
+``signoff sim``); the first receiver's L/s is 28 to 31.
+
+**Against the design before it.** The clean-clone run of the README (commit 277aee6) against that of
+db69e24, the design before this change: offset_sigma 5.65 mV at tt, 0.95 V and 5.61 mV at slow,
+0.95 V against 5.86 mV at slow, 0.95 V; power 1.070 against 1.103 mW; input_step_spread 0.534 against
+0.569 ns at fast; trim_step 0.150 against 0.159 mV at fast; headroom -334 against
+-388 mV at fast. The overlap at slow fell from 169 to 111 mV (at least 1 mV), with the switch drops
+above. The sines moved apart: the stretch row sine_spread reads 2.26 ns at slow against 1.86 ns
+(1.0 ns, missed before and after). At slow the 30 mV sine at 0.5 MHz now comes 5.44 to 5.47 ns after
+the trip level and the 300 mV sine at 10 MHz 3.21 ns.
+
+**ofs operating points.** In a clean-clone run of these sizes before the change below, two of the 270
+ofs runs solved their operating point only by the transient fallback. The deck now starts the current input from its
+own level as well as vbn and puts 1 pA/V from every node to ground (``rshunt``); design-time runs of
+all 270 gave the same offsets with no fallback.
+
+**Trim reference after power-up.** vunit, the gate line of every 0.3/80 DAC unit, is fed by about
+1.25 uA and settles long after the bias. bias_start now follows one 64-unit segment to 150 us after
+the ramp (row trim_reference_settle). At tt it carries 4.2 % of its final current 5 us after the ramp
+began and comes within 1 % of it at 64.7 us. A calibration started before that trims against part of
+the DAC's weight and ends off once the reference has settled, so the datasheet gives the wait. The
+first form stepped at most 80 ns through the 150 us. In the first clean-clone run with it (commit
+f88ec82) the copy of the planted fault bias_start_device, whose dead comparator stays dead, stopped
+on a time step too small on node ibias at tt and fast, so its bias_running had no value and the fault
+counted as not caught. Design-time runs of the faulted copy stopped with 40 ns as well, at 90 us, and
+ran through at every corner with 20 and 10 ns. The bench now steps at most 20 ns; the unfaulted
+settling time at tt read 64.70, 64.76 and 64.78 us with 80, 40 and 20 ns steps.

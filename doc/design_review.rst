@@ -333,7 +333,8 @@ the signals that its users feed it (echo bursts, sines, square waves, steps from
 and at references inside the range), with cases that the project did not hold, and found that the
 untrimmed offset, not the delay spread, is the largest timing error of a real part. E3 to E5 come
 from the review of the first draft of the plan, which raised the chain's gain, and E9 to E13 from
-the review of the trim plan that replaced it. Figures in the last column name the run that made
+the review of the trim plan that replaced it, and E14 from dly runs at crossings of the ranges that
+the locked corners leave out. Figures in the last column name the run that made
 them; a design-time run is ``signoff sim`` on one bench, and "the CI run" is ``.ci/run`` on a clean
 clone of commit 2c3028b (the README's results).
 
@@ -463,3 +464,9 @@ clone of commit 2c3028b (the README's results).
        sequencer's bench sweeps offsets over the whole range and past it around the model.
      - Rows ``trimmed_offset``, ``cal_residual``, ``cal_residual_below``, ``cal_code_held`` and
        ``seq_bench``, and the planted fault ``fault_cal_votes``.
+   * - E14
+     - ss and tt at 85 C, 1.14 V: delay spread 1.86 and 1.62 ns.
+     - high
+     - Less capacitance on the input stage's output, first receiver and link 1; cascode diodes 1.3/1.
+     - Rows ``delay_variation_slow_hot_low_supply`` and ``delay_variation_typical_hot_low_supply``:
+       1.486 and 1.400 ns in the README's run.

@@ -37,127 +37,133 @@ rsil/cap_cmim network closes the comparator into an oscillation whose half-perio
 ## Results
 
 The figures below come from `make test` (signoff 1.6c), run by `.ci/run` on a clean clone of commit
-2c3028b on 2026-12-24 with an empty HOME and a copy of the locked limits beside it. It exited 0 after
-38 minutes of wall time on 8 cores, against the 30 minutes aimed at; for about 25 minutes of it,
-design-time simulations at the lowest priority shared the machine. The whole circuit ran with the
-drawn chain and comparator extracted (capacitance only), ec_trim at mid-code unless the bench trims,
-and every other cell as its schematic with estimated wire loads on every internal node. The offset,
-noise and trim DAC benches ran on the schematic, as the specification defines the first two, and the
-block benches on the cells they name. Where names the worst corner, and every row ran at every corner
-it names. The table was written by `tools/results_table.py` from that run's `report.json` and
-`spec/table.md`.
+277aee6 on 2026-12-25 with an empty HOME and a copy of the locked limits beside it. It exited 0 after
+75 minutes of wall time on 8 cores, with nothing else running on the machine, against the 30
+minutes aimed at. The whole circuit ran with the drawn chain and comparator extracted (capacitance
+only), ec_trim at mid-code unless the bench trims, and every other cell as its schematic with
+estimated wire loads on every internal node. The offset, noise and trim DAC benches ran on the
+schematic, as the specification defines the first two, and the block benches on the cells they name.
+Where names the worst corner, and every row ran at every corner it names. The table was written by
+`tools/results_table.py` from that run's `report.json` and `spec/table.md`.
 
 The verdicts were SIGNOFF PASS for `ec_chain` and `ec_icomp` and SIGNOFF OPEN for `echo_comp`: every
 failed row is in `signoff/pending`, and LOCK passed against the locked limits. The rows below the
-locked ones are the project's own. One locked row is missed: offset_sigma reads 6.19 mV at slow,
-0.95 V against 6 mV. The DAC itself adds about 0.13 mV to it; its devices gave every mismatch sample
-new random values, and the same deck over seeds 31 to 90 reads 4.92 and 4.35 mV (design notes,
-"Offset with the DAC in place"). The trim rows trim_range and trim_step are each missed by one sample
-of 90, delay_variation_trimmed by 0.25 ns, and input_step_spread, headroom and
-headroom_fast_low_supply stand as out of reach, each with its three attempt records in
-`doc/attempts/`. The five planted faults were caught: `layout_crossed_links` (links between stages
-crossed) by LVS of `ec_chain`, `bias_start_device` (the bias cell's start-up device left out) by
-bias_running, `fault_logic` (the sequencer compares before the count is stable) and
-`fault_cal_votes` (the calibration's vote count carried from one bit to the next) by seq_bench, and
-`fault_circuit_model` (the input stage's NMOS common-gate devices drawn 1.5 um long) by
-model_grid_spread.
+locked ones are the project's own. Every locked row is met, offset_sigma with 0.35 mV of room (5.65 mV
+at tt, 0.95 V). The delay rows hold at every crossing that ran: the locked corners, and fast, slow and
+typical transistors at 85 C on 1.14 V, the last two 14 and 100 ps inside the row. trim_step is missed
+by sample 23 of 90 at fast (0.1504 mV against 0.15 mV), and delay_variation_trimmed (1.553 ns at fast,
+1.14 V), input_step_spread (0.534 ns at fast), headroom and headroom_fast_low_supply stand as out of
+reach, each with its three attempt records in `doc/attempts/`. The five planted faults were caught:
+`layout_crossed_links` (links between stages crossed) by LVS of `ec_chain`, `bias_start_device` (the
+bias cell's start-up device left out) by bias_running, `fault_logic` (the sequencer compares before
+the count is stable) and `fault_cal_votes` (the calibration's vote count carried from one bit to the
+next) by seq_bench, and `fault_circuit_model` (the input stage's NMOS common-gate devices drawn
+1.5 um long) by model_grid_spread.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
 | function | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
-| delay_variation | at most 1.5 | 1.3513 | ns | fast | whole circuit, core extracted | met |
-| delay_10mv | at most 30 | 3.8121 | ns | slow | whole circuit, core extracted | met |
-| power | at most 1.2 | 1.0993 | mW | tt | whole circuit, core extracted | met |
-| offset_sigma | at most 6 | 6.1916 | mV | slow vref=0.95, sigma of 30 samples | schematic | missed |
-| noise | at most 300 | 72.021 | uV | fast vref=0.15 | schematic | met |
-| overlap | at least 1 | 169.47 | mV | slow | schematic | met |
+| delay_variation | at most 1.5 | 1.282 | ns | fast | whole circuit, core extracted | met |
+| delay_10mv | at most 30 | 3.6329 | ns | slow | whole circuit, core extracted | met |
+| power | at most 1.2 | 1.0696 | mW | tt | whole circuit, core extracted | met |
+| offset_sigma | at most 6 | 5.6479 | mV | tt vref=0.95, sigma of 30 samples | schematic | met |
+| noise | at most 300 | 74.219 | uV | fast vref=0.15 | schematic | met |
+| overlap | at least 1 | 110.87 | mV | slow | schematic | met |
 | stability | at most 0 | 0 | edges | tt | whole circuit, core extracted | met |
-| startup | at most 500 | 14.243 | ns | slow | whole circuit, core extracted | met |
-| model_agreement | at most 0.5 | 0.11492 | ns | tt | model against the whole circuit, core extracted | met |
+| startup | at most 500 | 14.071 | ns | slow | whole circuit, core extracted | met |
+| model_agreement | at most 0.5 | 0.11868 | ns | fast | model against the whole circuit, core extracted | met |
 | seq_bench | at most 0 | 0 | checks | tt | RTL and model in Icarus | met |
 | seq_reset | at most 0 | 0 | outputs | tt | RTL in Icarus | met |
 | seq_setup_slack | at least 0 | 2.7855 | ns | tt | routed sequencer | met |
 | seq_hold_slack | at least 0 | 0.1087 | ns | tt | routed sequencer | met |
 | seq_violations | at most 0 | 0 | violations | tt | routed sequencer | met |
-| delay_variation_fast_low_supply | at most 1.5 | 1.4762 | ns | fast vdd=1.14 | whole circuit, core extracted | met |
-| headroom_fast_low_supply | at least 50 | -332.29 | mV | fast vdd=1.14 | schematic | missed |
-| cal_residual | at most 0.3 | 0.055474 | mV | slow | whole circuit and sequencer, core extracted | met |
-| cal_residual_below | at most 0.3 | 0.07283 | mV | tt cal_offset=-0.005 | whole circuit and sequencer, core extracted | met |
+| delay_variation_fast_low_supply | at most 1.5 | 1.3462 | ns | fast vdd=1.14 | whole circuit, core extracted | met |
+| delay_variation_slow_hot_low_supply | at most 1.5 | 1.4861 | ns | slow temp=85 vdd=1.14 | whole circuit, core extracted | met |
+| delay_variation_typical_hot_low_supply | at most 1.5 | 1.3996 | ns | tt temp=85 vdd=1.14 | whole circuit, core extracted | met |
+| headroom_fast_low_supply | at least 50 | -334.31 | mV | fast vdd=1.14 | schematic | missed |
+| cal_residual | at most 0.3 | 0.074766 | mV | fast | whole circuit and sequencer, core extracted | met |
+| cal_residual_below | at most 0.3 | 0.07589 | mV | tt cal_offset=-0.005 | whole circuit and sequencer, core extracted | met |
 | cal_time | at most 5 | 4.1101 | us | tt | whole circuit and sequencer, core extracted | met |
 | cal_code_held | at most 0 | 0 |  | tt | whole circuit and sequencer, core extracted | met |
-| delay_variation_trimmed | at most 1.5 | 1.7458 | ns | fast vdd=1.32 | whole circuit, core extracted | missed |
-| input_step_spread | at most 0.45 | 0.57763 | ns | fast | schematic | missed |
-| first_stage_limiter_rest | at most 250 | 14.769 | nA | fast | schematic | met |
-| headroom | at least 50 | -345.51 | mV | fast | schematic | missed |
+| delay_variation_trimmed | at most 1.5 | 1.5534 | ns | fast vdd=1.14 | whole circuit, core extracted | missed |
+| input_step_spread | at most 0.45 | 0.53407 | ns | fast | schematic | missed |
+| first_stage_limiter_rest | at most 250 | 14.417 | nA | fast | schematic | met |
+| headroom | at least 50 | -334.33 | mV | fast | schematic | missed |
 | gain_stage_limiter_rest | at most 250 | 84.053 | nA | fast | schematic | met |
-| early_stage_common_mode | at least 1.25 | 1.437 |  | slow | schematic | met |
-| gain_stage_common_mode | at least 1.25 | 1.3628 |  | slow | schematic | met |
-| bias_startup | at most 2 | 0.99734 | us | fast | whole circuit, core extracted | met |
-| bias_running | at least 0.3 | 0.47733 | V | fast | whole circuit, core extracted | met |
-| model_grid_spread | at most 1.5 | 1.2443 | ns | fast | model fitted to block benches | met |
-| trim_range | at least 18 | 17.838 | mV | slow sample 17 | schematic | missed |
-| trim_step | at most 0.15 | 0.15619 | mV | fast sample 23 | schematic | missed |
-| trim_monotonic | at least 0.001 | 30.507 | nA | slow sample 10 | schematic | met |
-| trimmed_offset | at most 0.3 | 0.145 | mV | fast vref=0.15 sample 4 | schematic | met |
-| delay spread, stretch limit | at most 0.7 | 1.3513 | ns | fast | - | missed (stretch) |
-| input-referred noise, stretch limit | at most 250 | 72.021 | uV | fast vref=0.15 | - | met (stretch) |
-| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2561 |  | tt | - | measured (stretch) |
-| the same ratio at the slow corner | no limit | 1.2818 |  | slow | - | measured (stretch) |
-| the same ratio at the fast corner | no limit | 1.2186 |  | fast | - | measured (stretch) |
-| largest over smallest transconductance of the input stage at refs 0.15 to 0.95 V in 0.1 V steps | no limit | 1.4192 |  | tt | - | measured (stretch) |
-| path probe: how much later the first receiver crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.63226 | ns | tt | - | measured (stretch) |
-| path probe: level of the first receiver under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 28.838 |  | tt | - | measured (stretch) |
-| path probe: how much later link 1 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.83 | ns | tt | - | measured (stretch) |
-| path probe: level of link 1 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 16.761 |  | tt | - | measured (stretch) |
-| path probe: how much later link 2 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.96019 | ns | tt | - | measured (stretch) |
-| path probe: level of link 2 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 9.7625 |  | tt | - | measured (stretch) |
-| path probe: how much later link 3 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 1.047 | ns | tt | - | measured (stretch) |
-| path probe: level of link 3 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 4.6864 |  | tt | - | measured (stretch) |
-| delay at 10 mV overdrive from rest levels 5 to 400 mV on the far side of a 0.55 V reference, largest minus smallest | no limit | 0.89518 | ns | tt | - | measured (stretch) |
-| delay from the DC trip level of 30 mV at 0.5 MHz and 300 mV at 10 MHz about 0.55 V, both directions from rest at a peak, largest minus smallest | at most 1 | 1.9122 | ns | slow | - | missed (stretch) |
-| the same sines timed from the input's crossing of the reference, largest minus smallest | at most 1 | 2.0794 | ns | slow | - | missed (stretch) |
-| trimmed offset, stretch limit | at most 0.1 | 0.145 | mV | fast vref=0.15 sample 4 | - | missed (stretch) |
-| input-referred noise of a single trim decision, output noise at the comparator's input over the chain's bandwidth divided by its gain, .noise estimate on the schematic | no limit | 311.88 | uV | tt vref=0.15 | - | measured (stretch) |
-| the same over the root of the samples in the search's majority decision | no limit | 56.015 | uV | tt vref=0.15 | - | measured (stretch) |
+| early_stage_common_mode | at least 1.25 | 1.4779 |  | fast | schematic | met |
+| gain_stage_common_mode | at least 1.25 | 1.3463 |  | slow | schematic | met |
+| bias_startup | at most 2 | 0.99707 | us | fast | whole circuit, core extracted | met |
+| bias_running | at least 0.3 | 0.47734 | V | fast | whole circuit, core extracted | met |
+| model_grid_spread | at most 1.5 | 1.1989 | ns | fast | model fitted to block benches | met |
+| trim_range | at least 18 | 20.465 | mV | slow sample 28 | schematic | met |
+| trim_step | at most 0.15 | 0.15039 | mV | fast sample 23 | schematic | missed |
+| trim_monotonic | at least 0.001 | 30.36 | nA | slow sample 10 | schematic | met |
+| trimmed_offset | at most 0.3 | 0.12 | mV | fast vref=0.15 sample 29 | schematic | met |
+| delay spread, stretch limit | at most 0.7 | 1.282 | ns | fast | - | missed (stretch) |
+| input-referred noise, stretch limit | at most 250 | 74.219 | uV | fast vref=0.15 | - | met (stretch) |
+| test-mode half-period over normal-mode delay at 10 mV overdrive, for the tracking goals | no limit | 1.2821 |  | tt | - | measured (stretch) |
+| the same ratio at the slow corner | no limit | 1.2996 |  | slow | - | measured (stretch) |
+| the same ratio at the fast corner | no limit | 1.2336 |  | fast | - | measured (stretch) |
+| largest over smallest transconductance of the input stage at refs 0.15 to 0.95 V in 0.1 V steps | no limit | 1.3175 |  | tt | - | measured (stretch) |
+| path probe: how much later the first receiver crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.52525 | ns | tt | - | measured (stretch) |
+| path probe: level of the first receiver under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 30.095 |  | tt | - | measured (stretch) |
+| path probe: how much later link 1 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.71355 | ns | tt | - | measured (stretch) |
+| path probe: level of link 1 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 16.183 |  | tt | - | measured (stretch) |
+| path probe: how much later link 2 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.83905 | ns | tt | - | measured (stretch) |
+| path probe: level of link 2 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 9.163 |  | tt | - | measured (stretch) |
+| path probe: how much later link 3 crosses zero after a 3 mV step than after a 100 mV step, worst of refs 0.15, 0.55, 0.95 V and both directions | no limit | 0.92992 | ns | tt | - | measured (stretch) |
+| path probe: level of link 3 under the 100 mV pre-step over its final level after a 3 mV step, largest | no limit | 5.0278 |  | tt | - | measured (stretch) |
+| delay at 10 mV overdrive from rest levels 5 to 400 mV on the far side of a 0.55 V reference, largest minus smallest | no limit | 0.82714 | ns | tt | - | measured (stretch) |
+| delay from the DC trip level of 30 mV at 0.5 MHz and 300 mV at 10 MHz about 0.55 V, both directions from rest at a peak, largest minus smallest | at most 1 | 2.2647 | ns | slow | - | missed (stretch) |
+| the same sines timed from the input's crossing of the reference, largest minus smallest | at most 1 | 2.5071 | ns | slow | - | missed (stretch) |
+| trimmed offset, stretch limit | at most 0.1 | 0.12 | mV | fast vref=0.15 sample 29 | - | missed (stretch) |
+| input-referred noise of a single trim decision, output noise at the comparator's input over the chain's bandwidth divided by its gain, .noise estimate on the schematic | no limit | 303.43 | uV | tt vref=0.15 | - | measured (stretch) |
+| the same over the root of the samples in the search's majority decision | no limit | 54.498 | uV | tt vref=0.15 | - | measured (stretch) |
 
-The tracking goals came to 2.04% (ratio_shift_slow_pct) and 2.99% (ratio_shift_fast_pct), against 10%.
-The delay rows are measured by 90 short transients a corner at a 20 ps step, which halving moved by
-under 0.005 ns on the schematic. The model rows come from the real-number model, fitted at each corner
-to block benches, with the chain's bench on the extracted chain. The seq rows come from the RTL and the
-model in Icarus and from the routed sequencer. The flow's KLayout DRC also reported 12 items of the
-kit's chip-level density rules (global and 800 um window densities), which the flow's reader prints
-apart and does not count as violations of the 140 um block.
+startup runs from the rise of test_en to the third edge of the test-mode oscillation (bench tstart),
+not from power-up; bias_startup and trim_reference_settle time the start from the supply ramp.
+The tracking goals came to 1.37% (ratio_shift_slow_pct) and 3.78% (ratio_shift_fast_pct), against 10%.
+The delay rows are measured by 90 short transients a corner at a 20 ps step. Halving it moved them by
+under 0.005 ns on the schematic, and by 3.6 ps on the extracted core at slow transistors, 85 C and
+1.14 V, where the row has least room (design notes). The model rows come from the real-number model,
+fitted at each corner to block benches, with the chain's bench on the extracted chain. The seq rows
+come from the RTL and the model in Icarus and from the routed sequencer. The flow's KLayout DRC also
+reported 12 items of the kit's chip-level density rules (global and 800 um window densities), which the
+flow's reader prints apart and does not count as violations of the 140 um block. The stretch row
+trim_reference_settle gives the time after the supply ramp at which the trim DAC carries its full
+weight: 58.3 to 71.4 us over the corners.
 
-In the same run the dly bench on the extracted core, with ec_trim at mid-code, gave these figures.
+In the same run the dly bench on the extracted core, with ec_trim at mid-code, gave these figures at
+every crossing that the configuration runs. A design-time run of dly at each of the other crossings of
+tt, ss and ff with 1.14 and 1.32 V and -20 and 85 C gave 0.978 to 1.329 ns (design notes, "Delay
+spread at 85 C on the lowest supply").
 
-| Figure | tt | slow | fast | fast, 1.14 V | Unit |
-|---|---|---|---|---|---|
-| delay spread (delay_variation) | 1.270 | 1.261 | 1.351 | 1.476 | ns |
-| delay at 10 mV (delay_10mv) | 3.492 | 3.812 | 3.411 | 3.680 | ns |
+| Figure | tt | slow | fast | fast, 1.14 V | slow, 85 C, 1.14 V | tt, 85 C, 1.14 V | Unit |
+|---|---|---|---|---|---|---|---|
+| delay spread (delay_variation) | 1.152 | 1.149 | 1.282 | 1.346 | 1.486 | 1.400 | ns |
+| delay at 10 mV (delay_10mv) | 3.346 | 3.633 | 3.292 | 3.491 | 4.107 | 3.764 | ns |
 
 The probe bench of the same run gives, for each node along the signal, how much later it crosses zero
 after a 3 mV step than after a 100 mV step (ns, the range over refs 0.15, 0.55 and 0.95 V and both
 directions), and in brackets its L/s, its level under the 100 mV pre-step over its final level after
 the 3 mV step. Most of the spread is still made at the first receiver, which the input stage drives
-from about 27 times the 3 mV signal's level.
+from about 27 to 32 times the 3 mV signal's level.
 
 | Corner | first receiver | link1 | link2 | link3 | link4 | link5 | decide |
 |---|---|---|---|---|---|---|---|
-| tt | 0.55-0.63 (26-29) | 0.75-0.83 (12-17) | 0.88-0.96 (7.0-9.8) | 0.96-1.05 (3.4-4.7) | 1.02-1.11 (1.6-2.2) | 1.06-1.16 (1.1-1.2) | 1.07-1.17 (1.0) |
-| slow | 0.51-0.62 (23-27) | 0.71-0.82 (11-16) | 0.83-0.94 (6.6-9.6) | 0.92-1.02 (3.1-4.6) | 0.99-1.09 (1.5-2.1) | 1.02-1.13 (1.0-1.2) | 1.03-1.15 (1.0) |
-| fast | 0.62-0.68 (25-30) | 0.83-0.88 (13-18) | 0.97-1.02 (7.1-9.9) | 1.06-1.11 (3.3-4.6) | 1.12-1.18 (1.5-2.1) | 1.15-1.22 (1.0-1.2) | 1.16-1.24 (1.0) |
+| tt | 0.46-0.53 (27-30) | 0.65-0.71 (12-16) | 0.77-0.84 (6.8-9.2) | 0.86-0.93 (3.7-5.0) | 0.93-1.00 (1.8-2.4) | 0.97-1.04 (1.1-1.3) | 0.98-1.06 (1.0) |
+| slow | 0.40-0.52 (26-28) | 0.60-0.66 (13-14) | 0.71-0.77 (7.4-8.3) | 0.80-0.86 (4.1-4.7) | 0.87-0.93 (2.0-2.3) | 0.91-0.97 (1.1-1.2) | 0.92-0.99 (1.0) |
+| fast | 0.57-0.62 (27-32) | 0.75-0.81 (13-17) | 0.89-0.94 (7.1-9.4) | 0.99-1.03 (3.7-4.9) | 1.06-1.11 (1.7-2.2) | 1.10-1.15 (1.1-1.2) | 1.11-1.17 (1.0) |
 
-The commits after 2c3028b change only the README, the documents, the plots and `signoff/pending`
-(its reasons, and the echo record's item). A confirming `.ci/run` on a clean clone of commit b66fac4,
-with nothing else running on the machine, exited 0 after 44 minutes (spec group 1913 s, faults 572 s)
-with the same verdicts and faults and a `values.csv` identical to that of 2c3028b. So the 30 minutes
-aimed at are not met on this machine: the analysis time of the deck benches alone is 23 to 26 minutes
-of 8 cores before the faults' stage. `signoff run --release` was not run on this landing.
+The spec group of `echo_comp` took 3417 s of wall time and its four planted faults 878 s, so
+the 30 minutes aimed at are not met on this machine: the analysis time of the deck benches alone is
+about 48 minutes of 8 cores before the faults' stage. `signoff run --release` was not run on
+this landing.
 
 ![Delay against overdrive at the three corners](doc/delay_vs_overdrive.png)
 
-The plot was drawn by `make plots` (`tools/plot_delay.py`) from the dly tables of the run above, with
+The plot was drawn by the commands of `make plots` (`tools/plot_delay.py`) from the dly tables of the run above, with
 the core extracted. The datasheet (`doc/datasheet.rst`) has the other curves.
 
 ## Ports
@@ -226,23 +232,22 @@ every whole-circuit bench simulates them as extracted, without the schematic wir
 against netlists that xschem writes with `lvs_ignore` set, which leaves out those loads (`cparasitic`,
 marked `lvs_ignore=open`).
 
-The figures below come from the same `make test` run of commit 2c3028b, on the extracted layout
+The figures below come from the same `make test` run of commit 277aee6, on the extracted layout
 (capacitance only). Both configurations gave SIGNOFF PASS: no DRC error in the kit's KLayout deck, an
 LVS match (90 devices and 8 ports for the chain, 12 devices and 7 ports for the comparator), and the
 planted fault `layout_crossed_links` (the links between stages crossed) caught by LVS. The chain covers
-5588 um2 with 293 fF of wiring capacitance in all, and the comparator 891 um2 with 52 fF.
+4772 um2 with 277 fF of wiring capacitance in all, and the comparator 891 um2 with 52 fF.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| chain_delay_3mv | at most 10 | 2.446 | 2.384 | 2.580 | ns |
-| icomp_decide | at most 4 | 0.829 | 1.052 | 0.728 | ns |
+| chain_delay_3mv | at most 10 | 2.325 | 2.258 | 2.451 | ns |
+| icomp_decide | at most 4 | 0.845 | 1.080 | 0.737 | ns |
 
 The limits are the chain's and the comparator's shares of the planned delay at 10 mV. Halving the time
 step moved chain_delay_3mv at fast by 0.0001 ns, and icomp_decide at slow by 0.001 ns, in the runs
-recorded in the design notes. In the same run chain_step gave a spread of 0.90 to 0.99 ns between its
-3 mV and 100 mV steps. Magic finds about 6.4 to 7.7 fF on each link node between stages and 7 to 9 fF
-on each fold node (`src_p`, `src_n`), against the 4 and 3 fF that the schematic's wire loads estimate.
-The design notes give the figures node by node.
+recorded in the design notes, on an earlier layout. In the same run chain_step gave a spread of 0.84
+to 0.93 ns between its 3 mV and 100 mV steps. The design notes give the wiring capacitance node by
+node for an earlier layout of the chain; this run's extraction was not read node by node.
 
 ## Tools
 
@@ -291,7 +296,7 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 | rest | delay_from_Nmv_ns, rest_spread_ns | whole circuit, a 10 mV step from rest levels 5 to 400 mV on the far side of a 0.55 V ref, both ways |
 | sine | delay_trip_CASE_ns, delay_ref_CASE_ns, sine_spread_ns, sine_ref_spread_ns | whole circuit, 30 mV at 0.5 MHz and 300 mV at 10 MHz about a 0.55 V ref, both ways, each from rest at a peak; timed from the DC trip level found in the same run and from the ref; breakpoints every 40 ps around the crossing |
 | ofs_shift | each device's offset for a 5 mV threshold shift, threshold_sigma_mv | design time only, run by `signoff sim`: one device at a time of the input stage and stages 1 to 3, weighted by the kit's mismatch coefficients |
-| bias_start | settle_us, vbp_drop_v | 1 us supply ramp, and a second comparator released from the dead bias state; bias and supply current settling |
+| bias_start | settle_us, vbp_drop_v, trim_reference_settle_us, trim_reference_share_5us_pct | 1 us supply ramp, and a second comparator released from the dead bias state; bias and supply current settling over 4 us; then a second run from the same start to 150 us, at most 20 ns a step, in which one 64-unit segment of the trim DAC is followed to within 1 % of its final current |
 | chain_step | delay_3mv_ns, spread_ns | ec_chain alone, fed 25 uA +- 17.7 uA by bench sources and stepped by 0.9 and 17.7 uA both ways, into ec_icomp; to the zero crossing of its output currents |
 | icomp_decide | decide_ns | ec_icomp behind one ec_limamp held limited and switched both ways; from the crossing of its input currents to cmp at half the supply |
 | seq | failures, unknown_outputs | no corners: the self-checking Icarus bench of `rtl/ec_seq.sv` (`tb/ec_seq_tb.sv`, exact windows at every window length, dead, stuck and runaway loops, half-periods of 13 and 31 ns, a slow loop whose last edge comes after the window, reset and start during a run), the calibration around the real-number model (`tb/ec_seq_cal_tb.sv`, offsets over the trim range and past both ends, every trial code, its hold time and its decision, the final code against the ideal one, the code through a test-mode run and after reset, once noiseless and once with 0.2 mV rms of seeded noise) and a reset test that counts outputs still unknown after reset, the trim code included (`tb/ec_seq_reset_tb.sv`) |
@@ -303,34 +308,32 @@ simulate the chain and the comparator as extracted. ofs, nse and ofs_shift simul
 ### Analysis time
 
 ngspice analysis time of each deck bench in the same run, summed over its runs, as `make test` prints
-it: 10875 s in all, about 23 minutes of 8 cores. The command benches (model, seq, flow) are not
-in it. In this run the spec group of `echo_comp` took 1675 s of wall time and its four planted faults
-475 s, which the model bench behind fault_circuit_model sets (474 s; the other three ended within
-2 minutes). The first clean-clone run of this landing (commit 115f9cf) took 1966 s for the spec
-group; since then the project's rows whose benches run longest (dly at fast and 1.14 V, dly_trim and
-cal) come first in the configuration, so that their runs start with the locked rows'.
+it: 22976 s in all, about 48 minutes of 8 cores. The command benches (model, seq, flow) are not
+in it. In this run the spec group of `echo_comp` took 3417 s of wall time and its four planted faults
+878 s. The project's rows whose benches run longest (dly at the crossings of 85 C and 1.14 V,
+dly_trim and cal) come first in the configuration, so that their runs start with the locked rows'.
 
 | Bench | Runs | Analysis time (s) |
 |---|---|---|
-| bias_start | 3 | 185.0 |
-| cal | 4 | 1044.6 |
-| chatter | 3 | 84.6 |
-| dly | 4 | 1437.1 |
-| dly_trim | 2 | 571.6 |
-| func | 3 | 518.4 |
-| headroom | 4 | 2.0 |
-| inp_dc | 3 | 17.8 |
-| inp_step | 3 | 136.2 |
-| limamp_rest | 3 | 2.6 |
-| nse | 9 | 13.1 |
-| ofs | 270 | 2710.7 |
-| probe | 3 | 150.0 |
-| pwr | 1 | 24.8 |
-| rest | 3 | 196.8 |
-| sine | 3 | 336.3 |
-| tloop | 3 | 342.2 |
-| trim_dac | 90 | 2829.7 |
-| tstart | 3 | 271.8 |
+| bias_start | 3 | 864.1 |
+| cal | 4 | 2166.8 |
+| chatter | 3 | 135.9 |
+| dly | 6 | 4294.6 |
+| dly_trim | 2 | 1285.2 |
+| func | 3 | 998.7 |
+| headroom | 4 | 4.1 |
+| inp_dc | 3 | 32.0 |
+| inp_step | 3 | 287.2 |
+| limamp_rest | 3 | 6.1 |
+| nse | 9 | 15.8 |
+| ofs | 270 | 4615.0 |
+| probe | 3 | 333.3 |
+| pwr | 1 | 46.4 |
+| rest | 3 | 409.7 |
+| sine | 3 | 635.5 |
+| tloop | 3 | 561.9 |
+| trim_dac | 90 | 5825.9 |
+| tstart | 3 | 457.7 |
 
 ## Documents
 
