@@ -70,6 +70,12 @@ tran 1n 150u 0 20n
 let segment = @n.xdut.xtrim.xmseg1.nsg13_lv_nmos[ids]
 meas tran segment_end find segment at=150u
 meas tran segment_5us find segment at=5u
+* A DAC that never starts would read as settled at once, so the segment must end near its 64 units
+* of about 41 nA (2.6 uA at tt).
+if segment_end lt 1u
+  echo Error: the trim DAC's segment carries under 1 uA at the end of the run
+  quit 1
+end
 let segment_outside = abs(segment - segment_end) gt abs(0.01 * segment_end)
 let trim_reference_settle_us = vecmax(time * segment_outside) * 1e6
 let trim_reference_share_5us_pct = segment_5us / segment_end * 100
